@@ -1,0 +1,23 @@
+CONFIG := signoff/receiver.toml
+BENCH ?= rx_typ
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: sim decisions test signoff check
+
+# one bench at one corner
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# receiver at typical, code on pins
+decisions:
+	signoff sim $(CONFIG) rx_typ --corner tt
+	@cat build/signoff/receiver.sim.rx_typ/spec/rx_typ/tt/post.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff

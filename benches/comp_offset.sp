@@ -1,0 +1,37 @@
+* Comparator offset with the detector and replica followers
+
+* SUPPLIES AND THRESHOLDS
+* The replica sits at 1.2 V and the detector threshold ramps slowly through
+* the point where 0.95 of it equals 1.2 V, one decision every 50 ns.
+Vdd vdd 0 {vdd}
+Vthr vthrsrc 0 1.2
+Rthr vthrsrc vthr 1k
+Vthd vthdsrc 0 pwl(0 1.2511 200n 1.2511 5.2u 1.2937)
+Rthd vthdsrc vthd 1k
+
+* QUIET TANK
+Rp vdd inp 25
+Rn vdd inn 25
+
+* DETECTOR, REPLICA AND COMPARATOR
+Xdet inp inn vthd dout vdd 0 det
+Xrep vthr rout vdd 0 rep
+Vclk clksrc 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
+Rclk clksrc clk 100
+Xcomp dout rout clk data vdd 0 comp
+XCload data 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+
+.save v(dout) v(rout) v(data) v(vthd) v(vthr)
+.tran 20p 5.2u
+
+* FOLLOWER GAIN, SAMPLED 5 NS BEFORE A CLOCK EDGE
+.meas tran d1 find par('v(dout)-v(rout)') at=0.52u
+.meas tran d2 find par('v(dout)-v(rout)') at=4.52u
+.meas tran g1 find par('0.95*v(vthd)-v(vthr)') at=0.52u
+.meas tran g2 find par('0.95*v(vthd)-v(vthr)') at=4.52u
+.meas tran follower_gain param='(d2-d1)/(g2-g1)'
+
+* FIRST DECISION OF A 1
+.meas tran gflip find par('0.95*v(vthd)-v(vthr)') when v(data)={vdd/2} rise=1 td=300n
+.meas tran offset_mv param='1000*follower_gain*gflip'
+.end

@@ -1,0 +1,29 @@
+"""Receiver at the corner's calibrated code: ring search first, then the 12-bit pattern at -60 dBm."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ring_cal  # noqa: E402
+import rxmeasure  # noqa: E402
+import rxrun  # noqa: E402
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    try:
+        code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
+        path, cpu = rxrun.simulate(rxrun.deck_text(header, netlist, vdd, code), folder, "rx")
+        result = rxmeasure.figures(path, vdd)
+    except (ring_cal.MeasurementError, OSError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
+        print(f"rx: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    rxmeasure.report(result)
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

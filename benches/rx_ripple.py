@@ -1,0 +1,66 @@
+"""Receiver at the calibrated code, -57 dBm, with a 24 MHz square on VDD whose edge meets a silent bit's start-up."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ring_cal  # noqa: E402
+import rxmeasure  # noqa: E402
+import rxrun  # noqa: E402
+
+PROBE_STOP = 700e-9
+SILENT_BIT = rxmeasure.PATTERN.index("0")
+
+
+def silent_crossing(path, vdd):
+    """Start-up crossing of the first silent bit of the pattern, from a run without ripple."""
+    table = rxmeasure.read_table(path, rxmeasure.NEEDED)
+    edges = rxmeasure.judged_edges(table, vdd)
+    if len(edges) <= SILENT_BIT:
+        raise rxmeasure.MeasurementError("the probe run ended before the first silent bit")
+    crossings = rxrun.startup_crossings(path)
+    earlier = crossings[crossings < edges[SILENT_BIT]]
+    if not len(earlier) or edges[SILENT_BIT] - earlier[-1] > 40e-9:
+        raise rxmeasure.MeasurementError("no start-up crossing within 40 ns before the silent bit's clock edge")
+    return earlier[-1]
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    try:
+        code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
+        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP)
+        probe, cpu = rxrun.simulate(quiet.replace("prf_dbm=-60", "prf_dbm=-57"), folder, "probe")
+        crossing = silent_crossing(probe, vdd)
+        totals = {"errors": 0, "false_ones": 0}
+        zeros, ones = [], []
+        for polarity, rising in (("rise", True), ("fall", False)):
+            supply = rxrun.ripple_supply(vdd, rxrun.ripple_delay(crossing, rising))
+            text = rxrun.deck_text(header, netlist, vdd, code, supply=supply).replace("prf_dbm=-60", "prf_dbm=-57")
+            path, used = rxrun.simulate(text, folder, f"ripple_{polarity}")
+            cpu += used
+            result = rxmeasure.figures(path, vdd)
+            print(f"{polarity} edge sent: {result['sent']}")
+            print(f"{polarity} edge decisions: {result['decisions']}")
+            totals["errors"] += result["errors"]
+            totals["false_ones"] += result["false_ones"]
+            if "zeros_max_mv" not in result:
+                raise rxmeasure.MeasurementError(f"the {polarity} edge run decided too few bits for levels")
+            zeros.append(result["zeros_max_mv"])
+            ones.append(result["ones_min_mv"])
+    except (ring_cal.MeasurementError, OSError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
+        print(f"rx_ripple: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"errors = {totals['errors']}")
+    print(f"false_ones = {totals['false_ones']}")
+    print(f"zeros_max_mv = {max(zeros):.6g}")
+    print(f"ones_min_mv = {min(ones):.6g}")
+    print(f"silent_crossing_ns = {crossing * 1e9:.4g}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+"""Receiver transients for the command benches: the rx_typ deck at a given code, supply and window."""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rxmeasure  # noqa: E402
+
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "rx_typ.sp")
+RIPPLE_PERIOD = 1 / 24e6
+RIPPLE_PP = 0.1
+RIPPLE_EDGE = 1e-9
+
+
+class SimulationError(Exception):
+    pass
+
+
+def deck_text(header, netlist, vdd, code, supply=None, tstop=None, template=DECK):
+    """The bench deck with the corner's header and cells, the code and, if given, another supply line."""
+    with open(template) as stream:
+        lines = stream.read().split("\n")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    if supply is not None:
+        found = [index for index, line in enumerate(body) if re.match(r"(?i)^vsup\s", line)]
+        if len(found) != 1:
+            raise SimulationError("the bench deck must hold exactly one Vsup line")
+        body[found[0]] = supply
+    overrides = [f".param vdd={vdd}", f".param code={code}"]
+    if tstop is not None:
+        overrides.append(f".param tstop={tstop}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *body, *overrides, ".end", ""])
+
+
+def ripple_supply(vdd, delay):
+    """100 mV p-p, 24 MHz square with 1 ns edges, centred on VDD, first rising edge starting at delay."""
+    width = RIPPLE_PERIOD / 2 - RIPPLE_EDGE
+    return (f"Vsup sup 0 pulse({vdd - RIPPLE_PP / 2} {vdd + RIPPLE_PP / 2} {delay:.6e} {RIPPLE_EDGE:.1e} "
+            f"{RIPPLE_EDGE:.1e} {width:.6e} {RIPPLE_PERIOD:.6e})")
+
+
+def ripple_delay(crossing, rising):
+    """Delay that puts the middle of a rising (or falling) ripple edge on the given time."""
+    offset = RIPPLE_EDGE / 2 if rising else RIPPLE_PERIOD / 2 + RIPPLE_EDGE / 2
+    return (crossing - offset) % RIPPLE_PERIOD
+
+
+def simulate(text, folder, name):
+    """Run ngspice in batch on the deck; returns the waveform file and the CPU seconds."""
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as stream:
+        stream.write(text)
+    begun = os.times()
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    ended = os.times()
+    cpu = (ended.children_user - begun.children_user) + (ended.children_system - begun.children_system)
+    with open(os.path.join(folder, f"{name}.log")) as stream:
+        log_text = stream.read()
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} on {name}; see its log")
+    bad = re.search(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", log_text)
+    if bad:
+        raise SimulationError(f"ngspice on {name}: {bad.group(1).strip()}")
+    data = os.path.join(folder, "rx.dat")
+    if not os.path.isfile(data):
+        raise SimulationError(f"ngspice wrote no waveform for {name}")
+    target = os.path.join(folder, f"{name}.dat")
+    os.replace(data, target)
+    return target, cpu
+
+
+def startup_crossings(path):
+    """Times at which the tail gate rises through the middle of its swing."""
+    table = rxmeasure.read_table(path, ["v(xrx.tail)"])
+    wave = table["v(xrx.tail)"]
+    settled = table["time"] > 100e-9
+    middle = (wave[settled].min() + wave[settled].max()) / 2
+    return rxmeasure.crossings(table["time"], wave, middle)

@@ -1,0 +1,210 @@
+SRO growth rate, regenerative gain and saturated amplitude
+.include ../cells/coils.spice
+
+* SUPPLY
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+
+* RING TAPS
+Va tapa_src 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+Ra tapa_src tapa 100
+Vb tapb_src 0 pulse(0 {vdd} 30n 1n 1n 49n 100n)
+Rb tapb_src tapb 100
+
+* QUENCH BUFFER AND SRO
+Xq tapa tapb tail vdd_q 0 qbuf
+Vqbuf vdd vdd_q 0
+Xs outp outn tail sro_vss sro
+Vtail sro_vss 0 0
+
+* TANK COILS AND STAND-IN LOADS
+Xlp outp vdd coil_tank
+Xln outn vdd coil_tank
+Cload_p outp 0 60f
+Cload_n outn 0 60f
+
+* SEED
+* The burst has died away before the tail starts, so the envelope minimum marks the start-up crossing.
+* The second run repeats it with a large burst late enough to saturate the tank.
+.param iseed=2u tseed=16n
+Iseed outn outp sin(0 {iseed} 2.44g {tseed} 2e9)
+Rseed outp outn 1meg
+
+.control
+save outp outn vtail#branch vqbuf#branch
+tran 5p 120n 0 5p
+linearize
+let vd = v(outp) - v(outn)
+let avd = abs(vd)
+let it = i(vtail)
+let t0 = time[0]
+let dt = time[1] - time[0]
+let half = floor(0.21e-9/dt)
+
+* ENVELOPE
+* Peak of |vd| over one carrier period around each grid point
+let tstart = 17e-9
+let tgrid = 0.05e-9
+let npts = 560
+let env = vector(npts)
+let tenv = vector(npts)
+let k = 0
+while k < npts
+  let tenv[k] = tstart + k*tgrid
+  let ic = floor((tenv[k] - t0)/dt)
+  let env[k] = vecmax(avd[ic-half,ic+half])
+  let k = k + 1
+end
+
+* START-UP CROSSING AND END OF GROWTH
+let kmin = 0
+let k = 0
+while tenv[k] < 28e-9
+  if env[k] < env[kmin]
+    let kmin = k
+  end
+  let k = k + 1
+end
+let kmax = kmin
+let k = kmin
+while k < npts
+  if env[k] > env[kmax]
+    let kmax = k
+  end
+  let k = k + 1
+end
+let tmin = tenv[kmin]
+let tmax = tenv[kmax]
+let ic = floor((tmin - t0)/dt)
+let istart = mean(it[ic-half,ic+half])
+
+* LOG-ENVELOPE SLOPES
+* Least-squares fits, 2 to 7 ns after the crossing for growth and 1 to 8 ns after the peak for decay
+let ta = tmin + 2e-9
+let tb = tmin + 7e-9
+let tc = tmax + 1e-9
+let td = tmax + 8e-9
+let sg = vector(5)*0
+let sd = vector(5)*0
+let k = 0
+while k < npts
+  let y = ln(env[k])
+  let x = tenv[k]*1e9
+  let term = vector(5)*0
+  let term[0] = 1
+  let term[1] = x
+  let term[2] = y
+  let term[3] = x*y
+  let term[4] = x*x
+  if tenv[k] >= ta
+    if tenv[k] <= tb
+      let sg = sg + term
+    end
+  end
+  if tenv[k] >= tc
+    if tenv[k] <= td
+      let sd = sd + term
+    end
+  end
+  let k = k + 1
+end
+let sigma = (sg[0]*sg[3] - sg[1]*sg[2])/(sg[0]*sg[4] - sg[1]*sg[1])
+let decay = -(sd[0]*sd[3] - sd[1]*sd[2])/(sd[0]*sd[4] - sd[1]*sd[1])
+
+let ok = 1
+
+* CARRIER FREQUENCY
+* Rising zero crossings of vd during growth, interpolated
+let i1 = floor((tmin + 2e-9 - t0)/dt)
+let i2 = floor((tmax - t0)/dt)
+let ncross = 0
+let tfirst = 0
+let tlast = 0
+let i = i1
+while i < i2
+  if vd[i] < 0
+    if vd[i+1] >= 0
+      let tz = time[i] + dt*vd[i]/(vd[i] - vd[i+1])
+      if ncross = 0
+        let tfirst = tz
+      end
+      let tlast = tz
+      let ncross = ncross + 1
+    end
+  end
+  let i = i + 1
+end
+let f_ghz = (ncross - 1)/(tlast - tfirst)/1e9
+
+* QUENCH EDGE THROUGH THE START-UP CURRENT
+let i = floor((19e-9 - t0)/dt)
+let ilast = floor((32e-9 - t0)/dt)
+let tlo = 0
+let thi = 0
+while i < ilast
+  if tlo = 0
+    if it[i] >= 0.5*istart
+      let tlo = time[i]
+    end
+  end
+  if thi = 0
+    if it[i] >= 1.5*istart
+      let thi = time[i]
+    end
+  end
+  let i = i + 1
+end
+let quench_edge_ns = (thi - tlo)*1e9
+if thi = 0
+  let ok = 0
+end
+
+* TAIL CURRENTS
+let itail_peak_ma = vecmax(it)*1e3
+let ia = floor((15e-9 - t0)/dt)
+let ib = floor((115e-9 - t0)/dt)
+let isro_avg_ma = mean(it[ia,ib])*1e3
+let iq = i(vqbuf)
+let iqbuf_avg_ma = mean(iq[ia,ib])*1e3
+
+let gain_db = 20*log10(env[kmax]/env[kmin])
+let istart_ma = istart*1e3
+let x_peak = 1 + sigma/decay
+if kmin = 0
+  let ok = 0
+end
+if tmax - tmin < 5e-9
+  let ok = 0
+end
+if ncross < 10
+  let ok = 0
+end
+if ok = 1
+  echo "sigma_per_ns = $&sigma"
+  echo "decay_per_ns = $&decay"
+  echo "x_peak = $&x_peak"
+  echo "gain_db = $&gain_db"
+  echo "f_ghz = $&f_ghz"
+  echo "istart_ma = $&istart_ma"
+  echo "quench_edge_ns = $&quench_edge_ns"
+  echo "itail_peak_ma = $&itail_peak_ma"
+  echo "isro_avg_ma = $&isro_avg_ma"
+  echo "iqbuf_avg_ma = $&iqbuf_avg_ma"
+else
+  echo "growth not found: kmin $&kmin, crossing $&tmin, peak $&tmax, zero crossings $&ncross"
+end
+
+* SATURATED AMPLITUDE
+alterparam iseed=1m
+alterparam tseed=20n
+reset
+tran 5p 40n 0 5p
+let vd = v(outp) - v(outn)
+meas tran amp_hi max vd from=20n to=35n
+meas tran amp_lo min vd from=20n to=35n
+let amp_v = (amp_hi - amp_lo)/2
+if amp_v > 0.05
+  echo "amp_v = $&amp_v"
+end
+.endc
+.end

@@ -1,0 +1,192 @@
+.subckt ring iref code0 code1 code2 code3 code4 code5 tapa tapb qclk vdd vss
+
+* REFERENCE
+* Reference and base are groups of 0.84/8 fingers. Same width and L bin as the
+* units, so their ratios hold over corners. m with an equal mult gives the group's mismatch.
+XREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=27 mult=27 $ 27 fingers give 0.3 uA per unit from 20 uA
+XBASE ctl iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=26 mult=26 $ 26 fingers set f0
+
+* DAC UNITS
+* Each unit is its own instance so that it draws its own mismatch. At 0.84/20 the
+* unit current sigma is near 1%. At 0.42/20 the ss model stops with a negative pclm.
+* bit 0
+XU0_0 dac0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+* bit 1
+XU1_0 dac1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU1_1 dac1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+* bit 2
+XU2_0 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU2_1 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU2_2 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU2_3 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+* bit 3
+XU3_0 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU3_1 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU3_2 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU3_3 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU3_4 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU3_5 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU3_6 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU3_7 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+* bit 4
+XU4_0 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_1 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_2 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_3 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_4 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_5 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_6 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_7 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_8 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_9 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_10 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_11 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_12 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_13 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_14 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU4_15 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+* bit 5
+XU5_0 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_1 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_2 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_3 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_4 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_5 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_6 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_7 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_8 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_9 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_10 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_11 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_12 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_13 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_14 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_15 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_16 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_17 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_18 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_19 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_20 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_21 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_22 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_23 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_24 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_25 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_26 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_27 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_28 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_29 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_30 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+XU5_31 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+
+* BIT SWITCHES
+XS0 dac0 code0 ctl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit
+XS1 dac1 code1 ctl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two units
+XS2 dac2 code2 ctl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four units
+XS3 dac3 code3 ctl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ eight units
+XS4 dac4 code4 ctl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 16 units, wider for a small drop
+XS5 dac5 code5 ctl vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 32 units, wider for a small drop
+
+* CONTROL MIRRORS
+XPC ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice a stage source, so each stage gets half of the DAC sum
+XPN nctl ctl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one stage current into the NMOS diode
+XNC nctl nctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ same as a stage sink
+
+* Stages 1, 3, 4 and 5 detect their ramp with a common-source NMOS and a mirrored
+* load, which has one threshold for both edges. A CMOS inverter would add a dead zone
+* at ss_cold (Vtn + |Vtp| above 1.62 V) and slow the ring by 20% there. Stage 2 sets
+* the on-phase, so it uses a CMOS inverter, whose threshold follows VDD.
+* stage 1
+XP1W high1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail-side switch shares no charge into the ramp, wide for a small drop
+XP1S ramp1 ctl high1 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
+XN1S ramp1 nctl low1 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
+XN1W low1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
+XC1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XP1T sense1 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load of a few uA from ctl
+XN1T sense1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near Vtn, little gate load on the ramp
+XP1B gate2 sense1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XN1B gate2 sense1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* stage 2
+XP2W high2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail-side switch shares no charge into the ramp, wide for a small drop
+XP2S ramp2 ctl high2 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
+XN2S ramp2 nctl low2 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
+XN2W low2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
+XC2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XP2T sense2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ threshold near 0.42 VDD, long L limits crowbar current
+XN2T sense2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near 0.42 VDD, long L limits crowbar current
+XP2B gate3 sense2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XN2B gate3 sense2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* stage 3
+XP3W high3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail-side switch shares no charge into the ramp, wide for a small drop
+XP3S ramp3 ctl high3 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
+XN3S ramp3 nctl low3 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
+XN3W low3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
+XC3 ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XP3T sense3 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load of a few uA from ctl
+XN3T sense3 ramp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near Vtn, little gate load on the ramp
+XP3B gate4 sense3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XN3B gate4 sense3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* stage 4
+XP4W high4 gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail-side switch shares no charge into the ramp, wide for a small drop
+XP4S ramp4 ctl high4 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
+XN4S ramp4 nctl low4 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
+XN4W low4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
+XC4 ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XP4T sense4 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load of a few uA from ctl
+XN4T sense4 ramp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near Vtn, little gate load on the ramp
+XP4B gate5 sense4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XN4B gate5 sense4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* stage 5
+XP5W high5 gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rail-side switch shares no charge into the ramp, wide for a small drop
+XP5S ramp5 ctl high5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
+XN5S ramp5 nctl low5 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
+XN5W low5 gate5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
+XC5 ramp5 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XP5T sense5 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load of a few uA from ctl
+XN5T sense5 ramp5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near Vtn, little gate load on the ramp
+XP5B gate1 sense5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XN5B gate1 sense5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* TAPS
+* tapa AND NOT tapb is high while ramp1 is high and ramp2 has not yet fallen, which
+* is the falling ramp of stage 2, about 11 ns.
+XPA1 tapa1 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XNA1 tapa1 gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPA2 tapa tapa1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the qbuf input
+XNA2 tapa tapa1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the qbuf input
+XPB tapb gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the qbuf input
+XNB tapb gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the qbuf input
+
+* COMPARATOR CLOCK
+* Three inversions after gate3 make qclk rise about 0.3 ns after tapb, so the
+* decision follows the end of the on-phase through the qbuf gate.
+XPQ1 clk1 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XNQ1 clk1 gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPQ2 clk2 clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XNQ2 clk2 clk1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XPQ3 qclk clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice minimum for the 20 fF clock load
+XNQ3 qclk clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum for the 20 fF clock load
+
+* WIRE LOADS
+Cwire_iref iref vss 20f $ wire load, gate line across the unit array
+Cwire_ctl ctl vss 10f $ wire load
+Cwire_nctl nctl vss 5f $ wire load
+Cwire_ramp1 ramp1 vss 2f $ wire load
+Cwire_ramp2 ramp2 vss 2f $ wire load
+Cwire_ramp3 ramp3 vss 2f $ wire load
+Cwire_ramp4 ramp4 vss 2f $ wire load
+Cwire_ramp5 ramp5 vss 2f $ wire load
+Cwire_gate1 gate1 vss 2f $ wire load, closes the ring
+Cwire_gate2 gate2 vss 1f $ wire load
+Cwire_gate3 gate3 vss 1f $ wire load
+Cwire_gate4 gate4 vss 1f $ wire load
+Cwire_gate5 gate5 vss 1f $ wire load
+Cwire_tapa tapa vss 2f $ wire load
+Cwire_tapb tapb vss 2f $ wire load
+Cwire_qclk qclk vss 3f $ wire load
+
+.ends ring
