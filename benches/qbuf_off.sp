@@ -1,5 +1,5 @@
 Quench buffer off-phase tail current against the SRO start-up current
-.include ../cells/coils.spice
+.include cells/coils.spice
 
 * SUPPLY
 Vsup vsup 0 {vdd}
@@ -23,15 +23,18 @@ Cload_p outp 0 60f
 Cload_n outn 0 60f
 
 * SEED
-* A short burst that has died away before the tail starts, so the envelope minimum marks the start-up crossing
-.param iseed=2u tseed=16n
+* A short burst that has died away before the tail starts, so the envelope minimum marks the start-up crossing.
+* It falls in the eighth quench period, after the switched-capacitor reference has settled.
+.param tq=700n
+.param iseed=2u tseed={tq+16n}
 Iseed outn outp sin(0 {iseed} 2.44g {tseed} 2e9)
 Rseed outp outn 1meg
 
 .control
 save outp outn vtail#branch
-tran 5p 120n 0 5p
+tran 5p 820n 600n 5p
 linearize
+let tq = 700e-9
 let vd = v(outp) - v(outn)
 let avd = abs(vd)
 let it = i(vtail)
@@ -41,7 +44,7 @@ let half = floor(0.21e-9/dt)
 
 * ENVELOPE
 * Peak of |vd| over one carrier period around each grid point
-let tstart = 17e-9
+let tstart = tq + 17e-9
 let tgrid = 0.05e-9
 let npts = 300
 let env = vector(npts)
@@ -57,7 +60,7 @@ end
 * START-UP CROSSING
 let kmin = 0
 let k = 0
-while tenv[k] < 28e-9
+while tenv[k] < tq + 28e-9
   if env[k] < env[kmin]
     let kmin = k
   end
@@ -69,9 +72,9 @@ let istart = mean(it[ic-half,ic+half])
 
 * OFF-PHASE TAIL CURRENT
 * Both stretches where the taps agree, and the time before the on-phase
-meas tran ioff_a max it from=33n to=69n
-meas tran ioff_b max it from=72n to=119n
-meas tran ioff_c max it from=5n to=19n
+meas tran ioff_a max it from=733n to=769n
+meas tran ioff_b max it from=772n to=819n
+meas tran ioff_c max it from=705n to=719n
 let ioff = ioff_a
 if ioff_b > ioff
   let ioff = ioff_b

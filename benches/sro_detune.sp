@@ -1,5 +1,5 @@
 SRO regenerative gain against carrier frequency
-.include ../cells/coils.spice
+.include cells/coils.spice
 
 * SUPPLY
 Vsup vsup 0 {vdd}
@@ -22,7 +22,9 @@ Cload_p outp 0 60f
 Cload_n outn 0 60f
 
 * CARRIER
-* Constant current amplitude at every frequency, small enough to stay linear at the highest gain
+* Constant current amplitude at every frequency, small enough to stay linear at the highest gain.
+* The quench period read is the fourth. Every run starts from the same operating point, so the
+* reference is in the same state at every frequency even where it has not fully settled.
 .param fc=2.44g
 Icw outn outp sin(0 3n {fc} 0 0)
 Rcw outp outn 1meg
@@ -37,11 +39,11 @@ while k < npoints
   let f = freqs[k]
   alterparam fc = $&f
   reset
-  tran 5p 36n 0 5p
+  tran 5p 336n 290n 5p
   let vd = v(outp) - v(outn)
   let avd = abs(vd)
   let peak = -1
-  meas tran peak max avd from=24n to=36n
+  meas tran peak max avd from=324n to=336n
   let level[k] = peak
   let k = k + 1
 end

@@ -1,5 +1,5 @@
 SRO growth rate, regenerative gain and saturated amplitude
-.include ../cells/coils.spice
+.include cells/coils.spice
 
 * SUPPLY
 Vsup vsup 0 {vdd}
@@ -25,15 +25,18 @@ Cload_n outn 0 60f
 
 * SEED
 * The burst has died away before the tail starts, so the envelope minimum marks the start-up crossing.
-* The second run repeats it with a large burst late enough to saturate the tank.
-.param iseed=2u tseed=16n
+* The second run repeats it with a large burst late enough to saturate the tank. Both fall in the
+* eighth quench period, after the switched-capacitor reference has settled.
+.param tq=700n
+.param iseed=2u tseed={tq+16n}
 Iseed outn outp sin(0 {iseed} 2.44g {tseed} 2e9)
 Rseed outp outn 1meg
 
 .control
 save outp outn vtail#branch vqbuf#branch
-tran 5p 120n 0 5p
+tran 5p 820n 600n 5p
 linearize
+let tq = 700e-9
 let vd = v(outp) - v(outn)
 let avd = abs(vd)
 let it = i(vtail)
@@ -43,7 +46,7 @@ let half = floor(0.21e-9/dt)
 
 * ENVELOPE
 * Peak of |vd| over one carrier period around each grid point
-let tstart = 17e-9
+let tstart = tq + 17e-9
 let tgrid = 0.05e-9
 let npts = 560
 let env = vector(npts)
@@ -59,7 +62,7 @@ end
 * START-UP CROSSING AND END OF GROWTH
 let kmin = 0
 let k = 0
-while tenv[k] < 28e-9
+while tenv[k] < tq + 28e-9
   if env[k] < env[kmin]
     let kmin = k
   end
@@ -137,8 +140,8 @@ end
 let f_ghz = (ncross - 1)/(tlast - tfirst)/1e9
 
 * QUENCH EDGE THROUGH THE START-UP CURRENT
-let i = floor((19e-9 - t0)/dt)
-let ilast = floor((32e-9 - t0)/dt)
+let i = floor((tq + 19e-9 - t0)/dt)
+let ilast = floor((tq + 32e-9 - t0)/dt)
 let tlo = 0
 let thi = 0
 while i < ilast
@@ -161,8 +164,8 @@ end
 
 * TAIL CURRENTS
 let itail_peak_ma = vecmax(it)*1e3
-let ia = floor((15e-9 - t0)/dt)
-let ib = floor((115e-9 - t0)/dt)
+let ia = floor((tq + 15e-9 - t0)/dt)
+let ib = floor((tq + 115e-9 - t0)/dt)
 let isro_avg_ma = mean(it[ia,ib])*1e3
 let iq = i(vqbuf)
 let iqbuf_avg_ma = mean(iq[ia,ib])*1e3
@@ -196,12 +199,12 @@ end
 
 * SATURATED AMPLITUDE
 alterparam iseed=1m
-alterparam tseed=20n
+alterparam tseed=720n
 reset
-tran 5p 40n 0 5p
+tran 5p 740n 700n 5p
 let vd = v(outp) - v(outn)
-meas tran amp_hi max vd from=20n to=35n
-meas tran amp_lo min vd from=20n to=35n
+meas tran amp_hi max vd from=720n to=735n
+meas tran amp_lo min vd from=720n to=735n
 let amp_v = (amp_hi - amp_lo)/2
 if amp_v > 0.05
   echo "amp_v = $&amp_v"

@@ -11,16 +11,45 @@ XG1NB nand1 tapbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XI2P on onn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sub-ns edge into the follower
 XI2N on onn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sub-ns edge into the follower
 
-* CONSTANT-GM REFERENCE
-XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.35 ad=0.48 as=0.48 pd=3.92 ps=3.92 ; 1/18 of an sro pair device
-XMN2 n2 n1 nr vss sky130_fd_pr__nfet_01v8 w=6.68 l=0.35 ad=1.94 as=1.94 pd=13.94 ps=13.94 ; K = 4
-XR1 nr vss vss sky130_fd_pr__res_high_po w=1 l=8.2 ; sets the pair gm, 45 dB at tt
-XMP1 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; low overdrive keeps XMN2 saturated at 1.62 V
-XMP2 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; matches XMP1
+* SWITCH PHASES
+* chg is tapa AND tapb and dump is NOR of the taps. The 10 ns gaps between them keep the two
+* switches from ever conducting together.
+XH1PA chgn tapa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the inverter
+XH1PB chgn tapb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the inverter
+XH1NA chgn tapa nand2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the inverter for the stack
+XH1NB nand2 tapb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the inverter for the stack
+XH2P chg chgn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XH2N chg chgn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+XH3PA nor1 tapa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the inverter for the stack
+XH3PB dump tapb nor1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the inverter for the stack
+XH3NA dump tapa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+XH3NB dump tapb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+
+* SWITCHED-CAPACITOR REFERENCE
+* A beta multiplier with K = 16 whose resistor is the switched MIM, so the reference gm follows
+* f C of the MIM. XCN2 slows the mirror: without it the loop has gain above one while XCH holds nr,
+* and it settles into a limit cycle of about six quench periods.
+XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same L as the sro pair, minimum width for the lowest gm
+XMN2 n2 n1 nr vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.35 ad=1.95 as=1.95 pd=13.98 ps=13.98 ; K = 16 keeps the switched MIM near 5 pF
+XSWC nr chg csw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; settles within the 40 ns phase
+XSWD csw dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; settles within the 40 ns phase
+XCSW csw vss sky130_fd_pr__cap_mim_m3_1 w=50.9 l=50.9 ; 5.2 pF, 19 kohm at 10 MHz, sets x near 2 at tt
+XCH nr vss sky130_fd_pr__cap_mim_m3_1 w=50.9 l=50.9 ; equal to XCSW, a smaller hold makes the current depend on the ripple
+XCN2 vdd n2 sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; about 8 pF, 5 pF rang in the L = 1.2 trial
+XMP1 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit of the steering mirror
+XMP2 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMP1
+
+* START VALUE
+* At the operating point the switched MIM is open and nr has no other path to ground. While the taps
+* are still, idle stays high and XRP holds nr near its final value. The first chg pulse empties
+* idle, and XID1 is too weak to lift it again within a period, so XRP is out of circuit from then on.
+XID1 idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 1 uA pull-up
+XID2 idle chg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties idle within a few ns
+XCID idle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, slow against the pull-up
+XRP nr rp vss sky130_fd_pr__res_high_po w=0.5 l=50 ; start value about 60% of final at tt
+XRS rp idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; on-resistance small against XRP
 
 * START-UP
-* Without XMS3 the reference can stay at zero current (it does at ss_cold). XMS2 holds st near
-* ground once n1 is up, so XMS3 is off in operation.
 XMS1 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; a few uA pull-up
 XMS2 st n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overpowers the pull-up
 XMS3 n2 st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; kick only
@@ -29,24 +58,27 @@ XMS3 n2 st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * Source followers lower the high level of the steering gates to about 1 V, which still turns
 * the PMOS pair off because its common source sits one PMOS Vsg above ground.
 XMFA ga onn vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast rising edge
-XMKA ga n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; half the reference current
+XMKA ga n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the reference current
 XMFB gb on vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast rising edge
-XMKB gb n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; half the reference current
+XMKB gb n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the reference current
 
 * STEERING PAIR
-XMS4A s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit of the 3 x steered current
-XMS4B s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit of the 3 x steered current
-XMS4C s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; unit of the 3 x steered current
+XMS4A s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XMP1
+XMS4B s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XMP1
+XMS4C s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XMP1
+XMS4D s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XMP1
 XMSW1 tail ga s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; keeps s above the diode at ff_cold
 XMSW2 vss gb s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XMSW1
 
 * TAIL MIRROR
-XMD tail tail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/12 of the sro tail
+XMD tail tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1/12 of the sro tail
 XMPD tail onn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties the tail gate within 0.5 ns
 
 * WIRE LOADS
 Cwire_tail tail vss 10f ; wire load
 Cwire_n2 n2 vss 5f ; wire load
+Cwire_nr nr vss 3f ; wire load
+Cwire_csw csw vss 3f ; wire load
 Cwire_s s vss 3f ; wire load
 Cwire_ga ga vss 3f ; wire load
 Cwire_gb gb vss 3f ; wire load

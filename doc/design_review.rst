@@ -60,3 +60,76 @@ Plan review
      - major
      - Ring tables from eight codes in one ngspice session, and the CPU time of every run printed.
      - ``cpu_s`` of the receiver benches, recorded in the README's results
+
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan and the specification, with nothing simulated. Each was then run on the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Thermal noise alone turns 0s into 1s. The tank holds sqrt(kT/C) of about 64 uV rms, and ngspice transients are noiseless, so no error row can show it.
+     - blocker
+     - Not fixed. The sens bench estimates, from .noise with the tail held below its start-up current, the seed of a -60 dBm 1 over the rms noise seed in the same bandwidth. At tt it is about 15 dB, short of the 26 dB that a decision level with a factor of two on each side needs, so no choice of gain gives a window at -60 dBm. The fix needs more LNA gain into the tank or a narrower sensitivity window, and stays open.
+     - ``noise_window_estimate`` (sens at every corner, an estimate), listed in ``signoff/pending``
+   * - S2
+     - The plan's growth rate gives about 95 dB over the on-phase, not 65 dB, so a 0 seeded by 1 uV reaches 0.1 V.
+     - major
+     - Peak x near 2 for about 50 dB at tt. The first circuits then showed the spread of case D1.
+     - ``sro_gain_low``, ``sro_gain_high``
+   * - S3
+     - The receiver was never simulated with mismatch, although a 0 depends on the balance of the pair, the LNA dummy and the followers.
+     - major
+     - A fixed-seed mismatch run of the whole receiver, with the code on pins (5 samples) and with the supply square wave and the calibrated code (3 samples), held to the same limits.
+     - ``rx_mismatch_errors``, ``rx_mismatch_margin``, ``ripple_mismatch_errors``
+   * - S4
+     - The ripple bench could pass without a supply edge reaching a silent bit's sensitive window, because the 24 MHz edges step 4.17 ns a bit and repeat every five bits.
+     - major
+     - rx_ripple first runs the receiver without ripple to find the start-up crossing of the pattern's first silent bit, then runs twice with the ripple timed so that a rising edge, and then a falling edge, meets that crossing. Errors and false 1s are counted over both runs.
+     - ``rx_ripple_errors``, ``ripple_false_ones``, ``ripple_zero_level``
+
+Cases found in the circuits
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The constant-gm reference makes gm follow 1/R of its res_high_po, while the tank loss (fixed coil series R) follows the tank C. The locked corners move res and cap high together, so x follows 1/(R C) and the gain ran from 21 dB (ss_hot) to 83 dB (ff_cold), with every 1 lost at ss_hot.
+     - blocker
+     - The reference's resistor is a switched MIM clocked from the quench taps, so gm follows f C of a MIM and x and the growth rate hold over the cap and res corners. The gain then spans 36.8 to 48.0 dB over the corners. A res_high_po sets the start value while the taps are still.
+     - ``sro_gain_low``, ``sro_gain_high``, ``bias_startup``, ``rx_errors``
+   * - D2
+     - The tank sits 130 MHz low at ss_hot and 150 MHz high at ff_cold, and with 1/sigma near 1.6 ns the oscillator's window is narrower than the detuning, so a 2.44 GHz 1 loses 7 to 9 dB there.
+     - major
+     - Not fixed. The switched-MIM tank trim of the next mode is the fix.
+     - ``sro_detune_loss``, ``rx_errors``, listed in ``signoff/pending``
+   * - D3
+     - The whole receiver's operating point failed with the sparse solver and fell back three times to a transient operating point, so one run at tt took over 16 minutes.
+     - major
+     - The receiver benches use ngspice's KLU solver, which converges directly.
+     - every receiver bench, CPU time in the README's results
+   * - D4
+     - The reference and base mirrors of the ring are groups of fingers written as one instance with m and an equal mult. Their mismatch is one draw for the group, which is right for the group as a whole, while each DAC unit is its own instance.
+     - minor
+     - Kept, because the group's mismatch is what sets f0. The DAC units, whose mismatch moves single steps, are separate instances.
+     - ``ring_cal_mismatch``
+   * - D5
+     - At the ff corners k is near 1.1 and the ring's largest step is estimated at 1.32 to 1.34% of 10 MHz, above the plan's 1.15% budget, because the stage detectors add a nearly fixed delay and f is concave in the DAC current.
+     - minor
+     - No change yet. The calibrated error still meets 2% at every corner (worst 1.76%), with the search's worse count.
+     - ``ring_cal_error``, the ``max_step_pct`` figure of ring_cal

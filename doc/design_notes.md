@@ -1,0 +1,117 @@
+# Design notes
+
+Each failure met while designing, with its cause and the fix. Figures are from `signoff sim` on the schematic unless a note says otherwise.
+
+## Receiver
+
+- The whole receiver's operating point failed and fell back to ngspice's transient operating point three times over, so one run at tt had not finished after 16 minutes. The ring alone makes the sparse solver's direct Newton fail (the receiver without the ring converges at once). Without the bench's XSPICE pattern generator dynamic gmin stepping still rescues it, but with the XSPICE bridges present gmin and source stepping both fail, and which variant converged changed with unrelated edits. The receiver benches now use `.option klu`, which converges directly, and one run takes about 4 minutes on one core.
+- ngspice repeats a time point at breakpoints in `wrdata` output, which the measurement code first took for a garbled file. It now drops a repeated time and still refuses time that runs backwards.
+- XSPICE `d_and` takes its inputs as an array (`[a b]`).
+
+## LNA, detector, replica and comparator
+
+### LNA
+
+- Cascode gate at 1.74 V. The first bias stacked a one-twelfth copy of the cascode on the input diode. The nfet_01v8 at L = 0.15 um has a threshold near 0.72 V, and with body effect the stack put the cascode gate at 1.74 V at tt, above the 1.62 V supply at ss_cold. Fixed with a low-voltage cascode mirror: the 100 uA reference runs through a 4 kohm res_high_po above the diode, so the cascode gate sits 0.4 V above the input bias (1.22 V at tt) and the diode's drain matches the drain of M1.
+- Gate bias shorted by the antenna. The antenna port reaches the gate through coil_gate only, so the 50 ohm source would pull the gate bias to ground. Fixed with a 4 pF MIM in series inside the cell. Its reactance is taken up by coil_gate, which rose from 7.6 nH to 8.1 nH.
+- Input match. With the old coils (7.6 nH and 0.9 nH) the input read 33 - j12 ohm at 2.44 GHz. The degeneration coil went to 1.6 nH for the real part and the gate coil to 8.1 nH for the reactance.
+- Dummy half unbalanced at ff_cold. With the cascode at L = 0.15 um, out loaded tank P with 72 uS and dummy loaded tank N with 102 uS at ff_cold (59 and 58 fF at tt), because M1 sees the input network and the degeneration coil while M3 sits on a MIM-grounded gate and a grounded source. The cascode went to L = 0.4 um (MB2 with it), which divides the difference through a larger cascode gain. At ff_cold it is now 33 against 42 uS and 0.6 fF, at tt 26.6 against 27.4 uS and 0.4 fF. Isolation rose from 52 to 61 dB at the fast corners.
+- The series R of the lumped degeneration coil (2.45 ohm) also carries DC, so M1 runs at 1.17 mA and the dummy M3 at 1.22 mA at tt. A real coil has less DC resistance than its 2.44 GHz series R.
+- mu_min sits at 1.001, at 10 GHz. It is not a stability margin problem: with S12 S21 small, mu tends to 1/|S22|, and the tank stand-in makes |S22| close to 1 at high frequency.
+
+### Detector and replica
+
+- Fast hold lost the level of a flat burst. With the hold time constant cut from 30 ns to 10 ns, the follower charged faster but the hold drooped by about 40 mV/ns, and the two nanoseconds between the end of a flat burst and the clock edge cost more than the faster rise gained (400 mV burst level 96 mV against 146 mV).
+- Slow hold lost the level of a growing tank. Tuned on flat bursts (295 fF, 200 kohm, 4/1 followers), the detector gave 159 mV for a flat 400 mV burst but only 70 mV for a burst that grows like the oscillator (1.9 ns time constant to 400 mV at the end of the on-phase, then the tank's 1.3 ns decay), 1.5 times the decision level. The hold lags a growing envelope by several n Ut, because the followers' rest current is small against the hold capacitance times the envelope slope. Fixed with a 150 fF hold and a 100 kohm sink (15 ns), and with wide, short followers (16/0.25 in place of 4/1, the same area) that pull the hold up harder once they leave subthreshold. The growing burst now reads 143 mV at tt and at least 130 mV at every corner. The det bench carries that burst as level_grow_mv.
+- The level is compressed for small bursts, because a subthreshold follower settles a few n Ut below the peak and the two followers share the sink at rest. A flat 200 mV burst gives 34 to 59 mV over the corners, against a decision level of about 46 mV at the hold nodes (60 mV at the gates times a follower gain of 0.78).
+- At ss_cold the flat 200 mV burst read 58.5 mV at the middle of the clock edge against a decision level of 46.8 mV and was still decided 0. The likely cause is that the comparator integrates for a few hundred ps after that point while the hold droops by about 30 mV/ns, but this has not been separated from kickback. A 1 needs margin for it.
+- The comparator's tail step kicks both hold nodes up at the clock edge. It is common mode, and the level is taken at the middle of the clock edge, before it arrives.
+
+### Comparator
+
+- NMOS input pair at ss_cold. With the inputs at 0.42 V (the follower level at ss_cold), an NMOS-input StrongARM of the same sizes left both latch nodes near VDD 20 ns after the clock edge with 10 mV in. The PMOS-input version resolved in about 1 ns, so the comparator uses a PMOS pair. That comparison was a scratch deck at ss_cold, not a bench.
+- Offset. The comp_offset bench ramps the detector's threshold against the replica's and takes the first 1. Over 20 mismatch samples at tt the offset, referred to det.out - rep.out, has a sigma of 3.65 mV (mean -0.07 mV, from -8.7 to +5.2 mV), about 4.6 mV at the gates. Changing the followers from 4/1 to 16/0.25 moved no sample by more than 0.6 mV, so the comparator's own mismatch sets most of it. The bench's ramp covers about -20 to +18 mV, so a sample beyond that would fail its measure.
+
+### Benches
+
+- ngspice forms no S-parameter vectors when a narrow save list is set. The LNA bench saves everything for the sp analyses and narrows the list with `delete all` before the transient.
+- A `.meas` `at=` cannot take another measure's result. The offset bench finds the flip point with `find ... when` in one line.
+
+## Quench ring
+
+### Failures met
+
+- **Unit device at 0.42/20 stops the ss model.** At the ss corners ngspice ends with "Fatal: Pclm is not positive" for an nfet_01v8 of W = 0.42 um and L = 20 um. The bin that this geometry falls in has a negative pclm at ss. The DAC units are now 0.84/20, which also gives a lower mismatch (sigma of Vt about 1.0 mV against 1.8 mV).
+- **Wide and narrow mirrors drift apart over corners.** A base device of 27/8 against 0.84/20 units gave a base-to-unit ratio from 96 to 120 over the five corners, and a 10/2 reference diode gave a unit current from 140 to 173 nA. The narrow-width shift of Vt moves with the process corner. The reference and the base are now groups of 0.84/8 fingers. They have the width of the units and sit in the same L bin (8 to 20 um), and the ratio then holds within 0.3%. They are written as one instance with m and an equal mult, so that the model's mismatch term is that of the whole group. Neither needs its own draw per finger.
+- **A CMOS inverter has a dead zone at ss_cold.** With Vtn + |Vtp| above 1.62 V, an inverter that watches a slow ramp switches at about 0.59 VDD on the way up and 0.37 VDD on the way down. That hysteresis adds to every stage, and the ring ran 20% slow at ss_cold (k = 0.79, f(63) = 9.75 MHz). Four stages now detect their ramp with a common-source NMOS and a mirrored PMOS load, which has one threshold for both edges. Stage 2 keeps a CMOS inverter because it sets the on-phase, and its threshold follows VDD. Its hysteresis costs about 3% at ss_cold.
+- **Switches between source and ramp share charge into the ramp.** With the switch at the output, the source drain charges to VDD while the stage is off and dumps about 0.7 V of a 10 fF node into the ramp at turn-on, so the ramp started with a step that did not track the MIM. The switches now sit on the rail side of the current sources.
+- **A rail-side switch starves its source.** A 1/0.15 PMOS switch dropped 20 mV, which took 16% off the source current at an overdrive of 0.15 V. The switches are now 4/0.15 (PMOS) and 2/0.15 (NMOS).
+- **PMOS headroom for the NMOS units.** The PMOS diode that takes the DAC current sits at VDD - 1.26 V at ss_cold, so ctl is near 0.36 V there and the units (Vdsat about 0.17 V) keep only a little margin. The diode must not be made narrower or longer.
+- **Transient step sets the frequency.** ngspice limits the internal step to the print step when no tmax is given. A 1 ns step read the ring 1.3% fast and 0.5 ns read it 0.45% fast. Tighter tolerances (trtol, reltol, gear) did not help. A 0.3 ns step is within 0.1% of 0.1 ns, so the benches use 0.3 ns (ring_cal) or 0.2 ns (ring).
+- **.meas cannot take an earlier measure as td or from.** The ring bench measures in a control block, with the half supply passed in by .csparam.
+- **Summed frequency weights hide the MSB step.** The ring's frequency is concave in its current, because the detectors add a nearly fixed delay (about 13 ns a period at tt). Summing the bit weights f(2^k) - f(0) put the 31 to 32 step at 0.016 MHz at tt. ring_cal now fits T = t0 + a / (b + code) to the eight codes, reads each weight back as DAC units and sums those. A step estimate still carries about 0.1% of noise from the 0.3 ns time step.
+- **signoff sim runs every sample on every core.** A ring_cal row with samples ran 20 samples on 8 cores at once. Run it with `-j 1` or `-j 2`, and with `--samples 0` for the corners.
+
+### Open points
+
+- The on-phase is the falling ramp of stage 2 (10.9 ns at tt). Its threshold is a CMOS inverter, so the width follows about 0.58 of a stage ramp at every corner except ss_cold, where the dead zone moves it.
+- A search with the plus-one count can end one step plus one count below 10 MHz (1.77% at tt), which uses most of the 2% row.
+
+## Oscillator and quench buffer, first cut
+
+- A PMOS follower under the PMOS steering pair put the common source at 1.67 V at tt, so the steering source was in triode and the tail peaked at 0.18 mA. Two PMOS Vsg of about 0.85 V each do not fit under 1.62 V. The pair gates are now driven low to ground and high through NMOS followers to about 1 V, which still turns the off side fully off.
+- A beta multiplier at L = 0.15 did not scale. Narrowing the reference and the pair by 1.5 x left the current unchanged and dropped the gain from 45 dB to a few dB, because in velocity saturation the current no longer depends on the resistor in the square-law way. The reference and the pair now use L = 0.35.
+- With the pair in moderate inversion (gm/Id near 11) the saturated amplitude was only 0.18 to 0.29 V. Raising the current density to gm/Id near 7 at the same gm gives 0.69 V at tt.
+- The first growth bench left ngspice looping for minutes because a `while` on a tail current that never reached its threshold had no count limit. Every loop in the benches is now bounded by a count. Note also that `vector(n)` in ngspice returns 0 to n-1, not zeros, and that a bracketed list is not a valid vector literal (use `compose`).
+
+### Gain spread over corners
+
+The gain window of 35 to 60 dB is not met at four corners. The constant-gm reference works as intended, but x = gm/2G follows 1/(R C), and the corners take res and cap high together and low together. The measured x against tt tracks the prediction from the resistor and MIM corners within a few percent.
+
+| Corner | x / x(tt) measured | 1/(R C) predicted | gain_db |
+|---|---|---|---|
+| tt | 1.00 | 1.00 | 47.2 |
+| ss_cold | 0.84 | 0.81 | 29.1 |
+| ss_hot | 0.76 | 0.77 | 21.2 |
+| ff_cold | 1.33 | 1.35 | 83.2 |
+| ff_hot | 1.17 | 1.28 | 68.1 |
+
+Because the gain is proportional to x - 1 and x is near 1.8, a 25% spread in x becomes a factor of four in gain. No choice of x at tt fits 35 to 60 dB with this spread (it needs a ratio of at most 1.7 between the largest and smallest x - 1). Moving the tt gain only trades the ss_hot shortfall against the ff_cold excess. A fix has to cancel the product R C, for example:
+
+- a switched-capacitor resistor in the reference clocked from the calibrated quench taps, so gm follows f C_MIM and x no longer depends on either corner. At 10 MHz and 3 kohm it needs 33 pF, so the reference has to run at a much lower gm with a large mirror ratio and a hold capacitor well above the switched one.
+- the gain calibration against the noise-triggered rate, or a tail trim, which the architecture already lists as later work.
+
+One untuned trial of the switched-capacitor reference was made in a scratch copy of qbuf (reference devices at 1/300 of a pair device, a 1.5 pF MIM switched while both taps are high and dumped while both are low, 10 pF holding the resistor node). It did not settle within 8 us, and its current ranged from 0.15 to 3.5 mA of tail across the corners, so it was dropped from this cut. Its start-up circuit, sized for the 46 uA reference, is the first suspect. Each growth run of that trial also took 7.4 minutes, because the reference needs microseconds of 5 ps steps to settle.
+
+The same spread drives the detuning loss. At ss_hot the growth rate is 0.28 /ns, so 1/sigma is 3.6 ns, and the SRO's window is narrower than the tank's own 1.3 ns decay would give.
+
+### Start-up of the reference
+
+The bias bench ramps the supply from 0 to vdd in 1 us and reads the reference current through a copy of the reference diode on its gate node. With the start-up devices the current reaches 90% in 0.88 to 0.90 us at every corner, while the supply is still ramping. The same deck was run at every corner on a scratch copy of the cell with the kick transistor XMS3 removed:
+
+| Corner | start_us with XMS3 | start_us without XMS3 |
+|---|---|---|
+| tt | 0.89 | 2.24 |
+| ss_cold | 0.90 | never (84 pA after 20 us) |
+| ss_hot | 0.89 | 1.27 |
+| ff_cold | 0.89 | 11.8 |
+| ff_hot | 0.88 | 1.01 |
+
+Without the kick the loop starts only from leakage and coupling, and at ss_cold it stays at zero. XMS3 is off in operation because XMS2 holds its gate within 10 mV of ground.
+
+## Oscillator and quench buffer, switched-MIM reference
+
+The first cut's gain spread is fixed by a constant-gm reference whose resistor is a switched MIM clocked from the quench taps, so the pair's gm follows f C of the MIM and with it the tank's loss. The gain then held 36.8 to 48.0 dB over the five corners, against 21 to 83 dB.
+
+- The switched-MIM beta multiplier settled into a limit cycle. With the hold capacitor on nr and a fast PMOS mirror, the tail peak cycled between 0.01 and 1.16 mA with a period of six quench periods. While the capacitor holds nr, the loop through the mirror has the gain of the beta multiplier without its resistor, sqrt(K), which is above one. The mirror has to be slower than the hold (roughly C_n2 / gm_p above (sqrt(K) - 1) C_h / gm2). We added about 8 pF on the PMOS gate. In the trial version (L = 1.2, 4 pF hold) 2 pF still cycled and 5 pF rang. This is the likely cause of the first trial not settling within 8 us, because that trial had 10 pF on nr and the mirror of the first cut.
+- A hold capacitor from nr to n1 (across the Vgs of XMN2) instead of to ground was tried to avoid that loop. The charge for the switched MIM then came through the hold from n1, so the MIM charged to only 17 mV and the tail fell to 0.03 to 0.33 mA. The hold now goes to ground.
+- With a long reference device (L = 1.2 and 2 um) sized for a few uA, the required gm of 1/R_eq was above what the device reaches at that current, and the loop settled in weak inversion at 0.3 mA of tail. Made stronger, the long device gave the right current, but x then ran from 0.85 x (ss_hot) to 1.14 x (ff_cold) its tt value. The long device follows square law while the pair at gm/Id near 4 is in mobility degradation, so they part with temperature. The reference now uses L = 0.35 and K = 16, which keeps XCSW near 5 pF.
+- A hold smaller than the switched MIM made the tail current depend on the mirror capacitor (2.10 to 2.42 mA for 3 to 8 pF), because the ripple on nr then sets part of the average. XCH is now equal to XCSW, and going from 5 to 8 pF on the mirror then moved the current by 1%.
+- Benches. In ngspice a vector belongs to the plot that was current when it was made. After a second `tran` or a `reset`, vectors made before it are not found ("vector is not available"). The bias deck keeps its first-run figures in `set` variables and makes its step counts again after each run. Two `signoff sim` runs of the same bench from one configuration overwrite each other, because each run empties the bench's build folder, so a second scratch configuration is used for the second slot.
+
+### Open items
+
+- The saturated amplitude is 0.58 V at ff_cold, short of 0.8 V. The swing is limited by the tail current, about (2/pi) I Rp. The switched-MIM reference makes the peak current follow C^2 over the mobility, so it runs from 1.26 mA (ff_cold) to 3.31 mA (ss_hot). Raising the current everywhere needs a narrower pair to keep x, which pushes the pair further into mobility degradation, where its gm follows the current less. With 22/0.35 at 2.46 mA the ff_cold amplitude rose to 0.68 V but the ss_hot gain fell to 28.5 dB. We did not find sizes that meet both targets with this pair. A fixed share of tail current that does not come from the reference, or a capacitively degenerated pair, would be the next things to try.
+- The ss_hot peak tail current (3.31 mA) is above the 3 mA guide, and ss_hot draws 0.30 mA in the SRO and 0.41 mA in qbuf. The averages at tt are 0.18 and 0.23 mA.
+- The reference is within 5% after 320 ns at the ff corners and after 420 ns at ss_hot. A start resistor that sets the first period nearer the final value at tt (XRP at about 40 um) is untried.
+- The detuning loss at ff_cold (17.4 dB over the band) is larger than in the first cut (14.7 dB). This was not investigated.
