@@ -7,11 +7,11 @@ PYTHON ?= python3
 
 # one bench at one corner
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # receiver at typical, code on pins
 decisions:
-	signoff sim $(CONFIG) rx_typ --corner tt
+	signoff sim $(CONFIG) rx_typ --corner tt --samples 0
 	@cat build/signoff/receiver.sim.rx_typ/spec/rx_typ/tt/post.log
 
 test:

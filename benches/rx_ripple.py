@@ -9,6 +9,8 @@ import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 PROBE_STOP = 700e-9
+RIPPLE_START = 150e-9
+RUN_STOP = 1.5e-6
 SILENT_BIT = rxmeasure.PATTERN.index("0")
 
 
@@ -36,7 +38,7 @@ def main():
         totals = {"errors": 0, "false_ones": 0}
         zeros, ones = [], []
         for polarity, rising in (("rise", True), ("fall", False)):
-            supply = rxrun.ripple_supply(vdd, rxrun.ripple_delay(crossing, rising))
+            supply = rxrun.ripple_supply(vdd, crossing, rising, RIPPLE_START, RUN_STOP)
             text = rxrun.deck_text(header, netlist, vdd, code, supply=supply).replace("prf_dbm=-60", "prf_dbm=-57")
             path, used = rxrun.simulate(text, folder, f"ripple_{polarity}")
             cpu += used

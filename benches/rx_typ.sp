@@ -38,41 +38,30 @@ Xrx ant vth iref ibias code0 code1 code2 code3 code4 code5 data qclk vdd 0 recei
 Xload data 0 0 vdd vdd data_b sky130_fd_sc_hd__inv_1
 
 * BIT CLOCK FROM THE QUENCH
-* Each bit is launched bit_delay after a qclk edge, so its centre falls on the next start-up crossing.
-Aqclk [qclk] [qclk_d] to_digital
+* Each qclk edge after enable_at, delayed by bit_delay so the bit's centre falls on the next start-up
+* crossing, adds one to a count, and the count picks the bit. The bench uses no XSPICE, because its
+* event loop reruns the receiver's hard operating point several times over.
 Venable enable 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
-Aenable [enable] [enable_d] to_digital
-Agate [qclk_d enable_d] shift_clk gate
-.model to_digital adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd})
-.model gate d_and(rise_delay=0.1n fall_delay=0.1n)
+Eclock clock_copy 0 qclk 0 1
+Tdelay clock_copy 0 clock_late 0 Z0=1k TD={bit_delay}
+Rdelay clock_late 0 1k
+Bcount 0 count I={1e-12/vdd}*max(ddt(v(clock_late)), 0)*(v(enable) > {vdd/2} ? 1 : 0)
+Ccount count 0 1p
+* Held at zero until enable_at: a transient operating point would otherwise leave ddt's integral in it.
+Bclear count 0 I=v(count)*(v(enable) > {vdd/2} ? 1e-15 : 1e-3)
 
-* PATTERN REGISTER
-* A circular register, shifted once a quench after enable_at. Stage 0 is sent; stages 1 to 12 hold 101110001100.
-Ap0 p1 shift_clk null null p0 p0_b bit0
-Ap1 p2 shift_clk null null p1 p1_b bit1
-Ap2 p3 shift_clk null null p2 p2_b bit0
-Ap3 p4 shift_clk null null p3 p3_b bit1
-Ap4 p5 shift_clk null null p4 p4_b bit1
-Ap5 p6 shift_clk null null p5 p5_b bit1
-Ap6 p7 shift_clk null null p6 p6_b bit0
-Ap7 p8 shift_clk null null p7 p7_b bit0
-Ap8 p9 shift_clk null null p8 p8_b bit0
-Ap9 p10 shift_clk null null p9 p9_b bit1
-Ap10 p11 shift_clk null null p10 p10_b bit1
-Ap11 p12 shift_clk null null p11 p11_b bit0
-Ap12 p13 shift_clk null null p12 p12_b bit0
-Ap13 p0 shift_clk null null p13 p13_b bit0
-.model bit0 d_dff(clk_delay={bit_delay} ic=0 rise_delay=0.1n fall_delay=0.1n)
-.model bit1 d_dff(clk_delay={bit_delay} ic=1 rise_delay=0.1n fall_delay=0.1n)
+* PATTERN
+* Count 0 is the idle bit before the pattern, counts 1 to 12 send 101110001100, and later counts are 0.
+Bbit bit 0 V=pwl(v(count), -1,0, 0.5,0, 0.51,1, 1.5,1, 1.51,0, 2.5,0, 2.51,1, 5.5,1, 5.51,0, 8.5,0, 8.51,1, 10.5,1, 10.51,0, 100,0)
+Renvelope bit envelope 1k
+Cenvelope envelope 0 0.4p
 
 * OOK SOURCE
-* An EMF behind 50 ohm, gated with 1 ns edges.
-Aenvelope [p0] [envelope] to_analog
-.model to_analog dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+* An EMF behind 50 ohm, gated by the envelope's 0.4 ns time constant (about 1 ns edges).
 Bemf emf 0 V=v(envelope)*{emf_peak}*sin(6.283185307179586*{fcarrier}*time)
 Rsource emf ant 50
 
-* KLU: the sparse solver's operating point fails on the whole receiver and falls back to a slow transient one.
+* KLU: the sparse solver's operating point of the whole receiver needs gmin stepping and often a slow transient one.
 .option klu
 .tran 20p {tstop} 0 20p
 .control

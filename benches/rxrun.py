@@ -1,5 +1,6 @@
 """Receiver transients for the command benches: the rx_typ deck at a given code, supply and window."""
 
+import math
 import os
 import re
 import subprocess
@@ -34,17 +35,26 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, template=DECK
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *body, *overrides, ".end", ""])
 
 
-def ripple_supply(vdd, delay):
-    """100 mV p-p, 24 MHz square with 1 ns edges, centred on VDD, first rising edge starting at delay."""
-    width = RIPPLE_PERIOD / 2 - RIPPLE_EDGE
-    return (f"Vsup sup 0 pulse({vdd - RIPPLE_PP / 2} {vdd + RIPPLE_PP / 2} {delay:.6e} {RIPPLE_EDGE:.1e} "
-            f"{RIPPLE_EDGE:.1e} {width:.6e} {RIPPLE_PERIOD:.6e})")
+def ripple_supply(vdd, crossing, rising, start, stop):
+    """Supply at VDD until start, then a 100 mV p-p, 24 MHz square with 1 ns edges centred on VDD.
 
-
-def ripple_delay(crossing, rising):
-    """Delay that puts the middle of a rising (or falling) ripple edge on the given time."""
-    offset = RIPPLE_EDGE / 2 if rising else RIPPLE_PERIOD / 2 + RIPPLE_EDGE / 2
-    return (crossing - offset) % RIPPLE_PERIOD
+    Edge k lies at crossing + k half periods and edge 0, the one on the crossing, rises or falls
+    as asked. The ring runs exactly as in the quiet probe run until start, so the crossing found
+    there still holds.
+    """
+    half = RIPPLE_PERIOD / 2
+    k = math.ceil((start + RIPPLE_EDGE / 2 - crossing) / half)
+    points = [(0.0, vdd)]
+    level = vdd
+    while crossing + k * half - RIPPLE_EDGE / 2 < stop:
+        edge = crossing + k * half
+        up = rising == (k % 2 == 0)
+        points.append((edge - RIPPLE_EDGE / 2, level))
+        level = vdd + (RIPPLE_PP / 2 if up else -RIPPLE_PP / 2)
+        points.append((edge + RIPPLE_EDGE / 2, level))
+        k += 1
+    text = " ".join(f"{time:.6e} {volts:.4f}" for time, volts in points)
+    return f"Vsup sup 0 pwl({text})"
 
 
 def simulate(text, folder, name):

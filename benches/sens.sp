@@ -27,7 +27,7 @@ Xdet tankp tankn vth det_out vdd 0 det
 * TAIL BIAS
 * The qbuf mirror diode, held at a fixed current, so the tail sits below its start-up current.
 Itail vdd tail {tail_current}
-XMdiode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMdiode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * CIRCUIT TEMPERATURE, READ BACK FOR THE SOURCE NOISE
 Btemperature celsius 0 V=temper

@@ -2,17 +2,17 @@
 .subckt sro outp outn tail vss
 
 * CROSS-COUPLED PAIR
-XM1 outp outn src vss sky130_fd_pr__nfet_01v8 w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; sets x near 1.8 at the 2 mA peak of tt
-XM2 outn outp src vss sky130_fd_pr__nfet_01v8 w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; sets x near 1.8 at the 2 mA peak of tt
+XM1 outp outn src vss sky130_fd_pr__nfet_01v8 w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; wide for a low current density, so gm keeps up with the current at ss_hot
+XM2 outn outp src vss sky130_fd_pr__nfet_01v8 w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; matches XM1
 
 * TAIL
-XM3 src tail vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 12 x the qbuf diode, wide for the 3.3 mA peak at ss_hot
+XM3 src tail vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 8 x the qbuf diode, wide for a low Vdsat under the pair
 
 * TANK CAPACITORS
 * Tuning size, to be retuned when the stand-in loads are replaced by the real ones. The two halves
 * are drawn in opposite orientation so that each tank node sees one top and one bottom plate.
-XC1 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.66 l=14.66 ; tunes the tank to 2.44 GHz with 60 fF per side
-XC2 outn outp sky130_fd_pr__cap_mim_m3_1 w=14.66 l=14.66 ; tunes the tank to 2.44 GHz with 60 fF per side
+XC1 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 ; 2.44 GHz at tt with the pair and 60 fF per side
+XC2 outn outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 ; 2.44 GHz at tt with the pair and 60 fF per side
 
 * WIRE LOADS
 Cwire_outp outp vss 15f ; wire load

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and hand calculation, against the requirements alone. A second reading of the plan and the specification followed, and the first circuits turned up more cases of their own. Each case is kept here with its severity, the fix, and the bench or row that covers it. Rows named here are in ``signoff/receiver.toml`` and its locked limits. A case whose fix is not built yet stays on ``signoff/pending``.
+Before any circuit was designed, the plan was read against the requirements alone and its cases were worked through by hand calculation. A second reading of the plan and the specification followed, and the first circuits turned up more cases of their own. Each case is kept here with its severity, the fix, and the bench or row that covers it. Rows named here are in ``signoff/receiver.toml`` and its locked limits. A case whose fix is not built yet stays on ``signoff/pending``.
 
 Plan review
 -----------
@@ -83,7 +83,7 @@ These cases were found by reading the plan and the specification, with nothing s
    * - S2
      - The plan's growth rate gives about 95 dB over the on-phase, not 65 dB, so a 0 seeded by 1 uV reaches 0.1 V.
      - major
-     - Peak x near 2 for about 50 dB at tt. The first circuits then showed the spread of case D1.
+     - Peak x near 2, for 55.6 dB at tt in sro_growth. The first circuits then showed the spread of case D1.
      - ``sro_gain_low``, ``sro_gain_high``
    * - S3
      - The receiver was never simulated with mismatch, although a 0 depends on the balance of the pair, the LNA dummy and the followers.
@@ -111,7 +111,7 @@ Cases found in the circuits
    * - D1
      - The constant-gm reference makes gm follow 1/R of its res_high_po, while the tank loss (fixed coil series R) follows the tank C. The locked corners move res and cap high together, so x follows 1/(R C) and the gain ran from 21 dB (ss_hot) to 83 dB (ff_cold), with every 1 lost at ss_hot.
      - blocker
-     - The reference's resistor is a switched MIM clocked from the quench taps, so gm follows f C of a MIM and x and the growth rate hold over the cap and res corners. The gain then spans 36.8 to 48.0 dB over the corners. A res_high_po sets the start value while the taps are still.
+     - The reference's resistor is a switched MIM clocked from the quench taps, so gm follows f C of a MIM and x and the growth rate hold over the cap and res corners. A res_high_po sets the start value while the taps are still. The pair was then widened to 34/0.35 at a tail ratio of 8, so its current density stays near the reference device's and its gm keeps up at ss_hot. sro_growth then spans 49.0 to 57.4 dB over the corners, against 21 to 83 dB with the resistor, and every corner decodes.
      - ``sro_gain_low``, ``sro_gain_high``, ``bias_startup``, ``rx_errors``
    * - D2
      - The tank sits 130 MHz low at ss_hot and 150 MHz high at ff_cold, and with 1/sigma near 1.6 ns the oscillator's window is narrower than the detuning, so a 2.44 GHz 1 loses 7 to 9 dB there.

@@ -21,9 +21,9 @@ def square(time, first_rise, width, period=PERIOD, high=VDD):
     return wave
 
 
-def record(decisions, pattern=rxmeasure.PATTERN, one_level=0.2, zero_level=0.02, lead=3, stop=None):
+def record(decisions, pattern=rxmeasure.PATTERN, one_level=0.2, zero_level=0.02, leading=3, stop=None):
     """A receiver record with qclk rising at 100 ns steps, the envelope launched as the bench does."""
-    bits = "0" * lead + pattern + "0"
+    bits = "0" * leading + pattern + "0"
     stop = stop or (len(bits) + 1) * PERIOD
     time = numpy.arange(0, stop, STEP)
     qclk_rise = 60e-9
@@ -41,7 +41,7 @@ def record(decisions, pattern=rxmeasure.PATTERN, one_level=0.2, zero_level=0.02,
         else:
             level = zero_level
         difference[(time >= crossing) & (time < edge + 20e-9)] = level
-        judged = index - lead
+        judged = index - leading
         if 0 <= judged < len(pattern):
             decision = decisions[judged]
             value = {"1": VDD, "0": 0.0, "x": VDD / 2}[decision]

@@ -1,0 +1,73 @@
+import os
+import re
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import rxrun  # noqa: E402
+
+VDD = 1.8
+
+
+def points(line):
+    numbers = [float(word) for word in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def edges(line):
+    """Middle, direction and size of every change of level."""
+    found = []
+    pairs = points(line)
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        if v1 != v0:
+            found.append(((t0 + t1) / 2, v1 > v0, v1 - v0, t1 - t0))
+    return found
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_an_edge_of_the_asked_direction_sits_on_the_crossing(rising):
+    line = rxrun.ripple_supply(VDD, 328.4e-9, rising, 150e-9, 1.5e-6)
+    on = [edge for edge in edges(line) if abs(edge[0] - 328.4e-9) < 1e-12]
+    assert len(on) == 1
+    assert on[0][1] is rising
+    assert abs(on[0][2]) == pytest.approx(0.1)
+    assert on[0][3] == pytest.approx(1e-9)
+
+
+def test_edges_are_24_mhz_with_100_mv_and_centred_on_vdd():
+    line = rxrun.ripple_supply(VDD, 412.0e-9, True, 150e-9, 1.5e-6)
+    found = edges(line)
+    middles = [edge[0] for edge in found]
+    gaps = [later - earlier for earlier, later in zip(middles, middles[1:])]
+    assert gaps == pytest.approx([1 / 48e6] * len(gaps))
+    levels = {round(volts, 4) for _, volts in points(line)[2:]}
+    assert levels == {1.75, 1.85}
+    assert all(first[1] != second[1] for first, second in zip(found, found[1:]))
+
+
+def test_supply_holds_vdd_until_the_ripple_starts():
+    line = rxrun.ripple_supply(VDD, 328.4e-9, False, 150e-9, 1.5e-6)
+    pairs = points(line)
+    assert pairs[0] == (0.0, VDD)
+    assert pairs[1][1] == VDD
+    assert 150e-9 <= pairs[1][0] < 150e-9 + 1 / 48e6
+    assert pairs[-1][0] > 1.5e-6 - 1 / 48e6
+
+
+def test_deck_takes_the_code_and_the_supply(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\nVsup sup 0 {vdd}\n.param code=30\n.end\n")
+    text = rxrun.deck_text("head.spice", "cells.spice", 1.62, 41, supply="Vsup sup 0 pwl(0 1.62)", template=str(template))
+    lines = text.split("\n")
+    assert lines[0] == "* title"
+    assert "Vsup sup 0 pwl(0 1.62)" in lines and "Vsup sup 0 {vdd}" not in lines
+    assert lines.index(".param code=41") > lines.index(".param code=30")
+    assert ".param vdd=1.62" in lines
+
+
+def test_deck_without_its_supply_line_fails(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\nVdd vdd 0 {vdd}\n.end\n")
+    with pytest.raises(rxrun.SimulationError):
+        rxrun.deck_text("head.spice", "cells.spice", 1.8, 27, supply="Vsup sup 0 1.8", template=str(template))

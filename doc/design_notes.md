@@ -7,6 +7,8 @@ Each failure met while designing, with its cause and the fix. Figures are from `
 - The whole receiver's operating point failed and fell back to ngspice's transient operating point three times over, so one run at tt had not finished after 16 minutes. The ring alone makes the sparse solver's direct Newton fail (the receiver without the ring converges at once). Without the bench's XSPICE pattern generator dynamic gmin stepping still rescues it, but with the XSPICE bridges present gmin and source stepping both fail, and which variant converged changed with unrelated edits. The receiver benches now use `.option klu`, which converges directly, and one run takes about 4 minutes on one core.
 - ngspice repeats a time point at breakpoints in `wrdata` output, which the measurement code first took for a garbled file. It now drops a repeated time and still refuses time that runs backwards.
 - XSPICE `d_and` takes its inputs as an array (`[a b]`).
+- Under mismatch the receiver's operating point failed even with KLU, and with the bench's XSPICE pattern register each event iteration reran the transient operating point, so a sample took over 25 minutes. The bench now counts quench edges in an analog node (a B-source integrating the positive slope of the delayed qclk) and picks the bit from the count, with no XSPICE, so the fallback runs once (about a minute).
+- The first analog count started from whatever the transient operating point left in it (about -48), and the bit table extrapolated past its last point, which sent a large carrier in the trailing 0s. The count is now held at zero until the pattern starts, and the table ends flat.
 
 ## LNA, detector, replica and comparator
 
@@ -115,3 +117,59 @@ The first cut's gain spread is fixed by a constant-gm reference whose resistor i
 - The ss_hot peak tail current (3.31 mA) is above the 3 mA guide, and ss_hot draws 0.30 mA in the SRO and 0.41 mA in qbuf. The averages at tt are 0.18 and 0.23 mA.
 - The reference is within 5% after 320 ns at the ff corners and after 420 ns at ss_hot. A start resistor that sets the first period nearer the final value at tt (XRP at about 40 um) is untried.
 - The detuning loss at ff_cold (17.4 dB over the band) is larger than in the first cut (14.7 dB). This was not investigated.
+
+## Oscillator and quench buffer, ss_hot 1s
+
+With the switched-MIM reference every corner but ss_hot decoded. At ss_hot the 1s reached only 25 to 33 mV at the detector against its 46 mV decision level.
+
+We reran the ss_hot receiver at the code found by the earlier ring search (39) as a scratch deck, up to 800 ns, and saved the tank, the pair's source node and the tail drain current. The oscillator never reached its limit within the on-phase. Every 1 grew from about 2 mV at the start of the on-phase and was still growing when the tail turned off.
+
+| On-phase start | Sent | Tail peak | Tank envelope at the end | Level |
+|---|---|---|---|---|
+| 266 ns | 1 | 4.06 mA | 448 mV | 61.5 mV |
+| 468 ns | 1 | 3.55 mA | 264 mV | 24.7 mV |
+| 569 ns | 1 | 3.63 mA | 289 mV | 28.4 mV |
+| 670 ns | 1 | 3.68 mA | 307 mV | 32.5 mV |
+
+The first 1 did not see a smaller tail current. It falls in the third quench period, where the reference overshoots its final value by about 10%, so it saw the largest current of the run and grew the most. The later 1s grew by only 42 to 44 dB, and the detector compresses a 300 mV tank to about 30 mV, below its decision level of 46 mV. The level therefore follows the regenerative gain at ss_hot, which was 40 dB in sro_growth against 52 dB at tt.
+
+The gain was low because the pair's gm did not keep up with the current that the reference supplies at ss_hot. The reference holds the gm of its own small device, which runs at about a third of the pair's current density. At ss_hot the pair carried 1.8 mA per side in 26 um, with its source at 0.40 V, so it had a Vgs of 1.22 V and sat deep in mobility degradation. The growth deck (at a 20 ps step) showed this as a start-up current of 1.82 mA at ss_hot against 0.83 mA at tt, while the peak current rose only 1.59 times. That left x at 1.66 against 1.89 at tt. An operating point of one pair device (gate and drain at VDD, source fed by a current source) shows the same thing:
+
+| Corner | Device | Current | Vgs | gm | gm/Id |
+|---|---|---|---|---|---|
+| tt | 26 / 0.35 | 1.17 mA | 1.11 V | 5.86 mS | 5.0 |
+| ss_hot | 26 / 0.35 | 1.8 mA | 1.21 V | 5.73 mS | 3.2 |
+| tt | 34 / 0.35 | 0.8 mA | 1.02 V | 6.01 mS | 7.5 |
+| ss_hot | 34 / 0.35 | 1.3 mA | 1.08 V | 6.23 mS | 4.8 |
+
+At ss_hot the old pair gave less gm at 1.8 mA than at 1.17 mA at tt.
+
+Other causes were checked or estimated as follows:
+
+- The tail device sat at a Vds of 0.40 V with a Vgs of 0.93 V, so it was at the edge of triode at the ss_hot peak. That lowers the mirror ratio but not the differential gm of the pair, and the tail current itself reached 3.6 mA.
+- The tank at 2.31 GHz costs about 7 dB of seed at ss_hot. It is a MIM corner effect and is not changed here.
+- The detector's hold was not examined on its own. The level rose with the tank amplitude from one 1 to the next, and the fix raised it without any change to the detector.
+
+### Fix
+
+Widening the pair at a lower current brings its current density nearer that of the reference device, so the pair's gm follows the reference over temperature. Screening with the growth deck at a 20 ps maximum step (about 0.8 dB below the bench) gave the following:
+
+| Pair | Tail ratio | x at tt | x at ss_hot | Saturated amplitude at tt |
+|---|---|---|---|---|
+| 26 um | 12 | 1.89 | 1.66 | 1.02 V |
+| 34 um | 8.3 | 2.00 | 1.84 | 0.75 V |
+| 40 um | 6.7 | 2.00 | 1.92 | 0.62 V |
+| 52 um | 6 | 2.21 | 2.21 | 0.60 V |
+
+A wider pair flattens x further, but the saturated amplitude follows the tail current, and at ff_cold the 40 um version reached only 0.39 V with a gain of 46 dB. We took 34 um with a ratio of 8 as the balance between the ss_hot gain and the ff_cold amplitude.
+
+### Open items
+
+- The saturated amplitude at ff_cold falls from 0.67 to 0.46 V, because the tail peak there is now 0.97 mA. The ff_cold receiver still decodes, but its smallest 1 is 69 mV, under the 92 mV target (the earlier runs gave at least 141 mV there). A share of tail current that is not set by the reference, or a trim of the tail ratio, would be the next things to try.
+- The gain at ss_cold is 57.4 dB, 2.6 dB under the 60 dB limit. Raising the current for more ff_cold amplitude would push ss_cold over it.
+- The tank is still 130 MHz low at the slow corners and 150 MHz high at the fast ones.
+
+### Failures met on the way
+
+- ss_hot decided 100000000000. The oscillator was still growing at the end of every on-phase, and later 1s reached only 264 to 307 mV on the tank (25 to 33 mV at the detector). The pair ran at 1.8 mA per side in 26 um, where its gm fell below that at tt. Fixed with a 34 um pair and a tail ratio of 8, which raised the ss_hot gain from 40.1 to 49.5 dB and the smallest 1 to 106 mV.
+- The first ss_hot 1 looked as if it came from a smaller tail current. It came from a larger one (4.06 mA against 3.6 mA), because the reference overshoots in its third quench period. Reading the tail drain current in the receiver run settled it.
