@@ -8,6 +8,7 @@ import ring_cal  # noqa: E402
 import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
+POWER_DBM = -57
 PROBE_STOP = 700e-9
 RIPPLE_START = 150e-9
 RUN_STOP = 1.5e-6
@@ -32,14 +33,14 @@ def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     try:
         code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
-        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP)
-        probe, cpu = rxrun.simulate(quiet.replace("prf_dbm=-60", "prf_dbm=-57"), folder, "probe")
+        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP, power_dbm=POWER_DBM)
+        probe, cpu = rxrun.simulate(quiet, folder, "probe")
         crossing = silent_crossing(probe, vdd)
         totals = {"errors": 0, "false_ones": 0}
         zeros, ones = [], []
         for polarity, rising in (("rise", True), ("fall", False)):
             supply = rxrun.ripple_supply(vdd, crossing, rising, RIPPLE_START, RUN_STOP)
-            text = rxrun.deck_text(header, netlist, vdd, code, supply=supply).replace("prf_dbm=-60", "prf_dbm=-57")
+            text = rxrun.deck_text(header, netlist, vdd, code, supply=supply, power_dbm=POWER_DBM)
             path, used = rxrun.simulate(text, folder, f"ripple_{polarity}")
             cpu += used
             result = rxmeasure.figures(path, vdd)

@@ -45,7 +45,9 @@ Venable enable 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
 Eclock clock_copy 0 qclk 0 1
 Tdelay clock_copy 0 clock_late 0 Z0=1k TD={bit_delay}
 Rdelay clock_late 0 1k
-Bcount 0 count I={1e-12/vdd}*max(ddt(v(clock_late)), 0)*(v(enable) > {vdd/2} ? 1 : 0)
+* The edge is limited before it is counted, so supply ripple on qclk's high level adds nothing.
+Blimit clock_limited 0 V=0.5*(1 + tanh((v(clock_late) - {vdd/2})/0.03))
+Bcount 0 count I=1e-12*max(ddt(v(clock_limited)), 0)*(v(enable) > {vdd/2} ? 1 : 0)
 Ccount count 0 1p
 * Held at zero until enable_at: a transient operating point would otherwise leave ddt's integral in it.
 Bclear count 0 I=v(count)*(v(enable) > {vdd/2} ? 1e-15 : 1e-3)

@@ -19,8 +19,8 @@ class SimulationError(Exception):
     pass
 
 
-def deck_text(header, netlist, vdd, code, supply=None, tstop=None, template=DECK):
-    """The bench deck with the corner's header and cells, the code and, if given, another supply line."""
+def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK):
+    """The bench deck with the corner's header and cells, the code and, if given, another supply line and RF level."""
     with open(template) as stream:
         lines = stream.read().split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
@@ -32,6 +32,8 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, template=DECK
     overrides = [f".param vdd={vdd}", f".param code={code}"]
     if tstop is not None:
         overrides.append(f".param tstop={tstop}")
+    if power_dbm is not None:
+        overrides.append(f".param prf_dbm={power_dbm}")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *body, *overrides, ".end", ""])
 
 

@@ -78,7 +78,7 @@ These cases were found by reading the plan and the specification, with nothing s
    * - S1
      - Thermal noise alone turns 0s into 1s. The tank holds sqrt(kT/C) of about 64 uV rms, and ngspice transients are noiseless, so no error row can show it.
      - blocker
-     - Not fixed. The sens bench estimates, from .noise with the tail held below its start-up current, the seed of a -60 dBm 1 over the rms noise seed in the same bandwidth. At tt it is about 15 dB, short of the 26 dB that a decision level with a factor of two on each side needs, so no choice of gain gives a window at -60 dBm. The fix needs more LNA gain into the tank or a narrower sensitivity window, and stays open.
+     - Not fixed. The sens bench estimates, from .noise with the tail held below its start-up current, the seed of a -60 dBm 1 over the rms noise seed in the same bandwidth. It reads 2.9 dB at tt and -13 to -16 dB at the other corners, where the tank sits 130 to 150 MHz off the carrier, with the tail held at a fixed 0.32 mA, against the 26 dB that a decision level with a factor of two on each side needs. The estimate moves with where the tail is held (15 dB at tt with the first cut's cells), so it is a guide, but it leaves no window at -60 dBm. The fix needs more LNA gain into the tank or a narrower sensitivity window, and stays open.
      - ``noise_window_estimate`` (sens at every corner, an estimate), listed in ``signoff/pending``
    * - S2
      - The plan's growth rate gives about 95 dB over the on-phase, not 65 dB, so a 0 seeded by 1 uV reaches 0.1 V.
@@ -114,7 +114,7 @@ Cases found in the circuits
      - The reference's resistor is a switched MIM clocked from the quench taps, so gm follows f C of a MIM and x and the growth rate hold over the cap and res corners. A res_high_po sets the start value while the taps are still. The pair was then widened to 34/0.35 at a tail ratio of 8, so its current density stays near the reference device's and its gm keeps up at ss_hot. sro_growth then spans 49.0 to 57.4 dB over the corners, against 21 to 83 dB with the resistor, and every corner decodes.
      - ``sro_gain_low``, ``sro_gain_high``, ``bias_startup``, ``rx_errors``
    * - D2
-     - The tank sits 130 MHz low at ss_hot and 150 MHz high at ff_cold, and with 1/sigma near 1.6 ns the oscillator's window is narrower than the detuning, so a 2.44 GHz 1 loses 7 to 9 dB there.
+     - The tank sits 130 MHz low at ss_hot and 150 MHz high at ff_cold, and with 1/sigma near 1.6 ns the oscillator's window is narrower than the detuning, so a 2.44 GHz 1 loses 7 to 9 dB there and sro_detune reads 14.4 dB (ss_hot) and 16.7 dB (ff_cold) over 2.30 to 2.58 GHz. The receiver still decodes at both corners.
      - major
      - Not fixed. The switched-MIM tank trim of the next mode is the fix.
      - ``sro_detune_loss``, ``rx_errors``, listed in ``signoff/pending``

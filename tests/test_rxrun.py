@@ -64,6 +64,14 @@ def test_deck_takes_the_code_and_the_supply(tmp_path):
     assert "Vsup sup 0 pwl(0 1.62)" in lines and "Vsup sup 0 {vdd}" not in lines
     assert lines.index(".param code=41") > lines.index(".param code=30")
     assert ".param vdd=1.62" in lines
+    assert not any("prf_dbm" in line for line in lines)
+
+
+def test_deck_takes_the_rf_level_after_the_bench_default(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\nVsup sup 0 {vdd}\n.param code=30 prf_dbm=-60\n.end\n")
+    lines = rxrun.deck_text("head.spice", "cells.spice", 1.8, 27, power_dbm=-57, template=str(template)).split("\n")
+    assert lines.index(".param prf_dbm=-57") > lines.index(".param code=30 prf_dbm=-60")
 
 
 def test_deck_without_its_supply_line_fails(tmp_path):

@@ -11,15 +11,44 @@ A receiver IP for a body-area-network sensor chip on SKY130. It takes 10 Mb/s OO
                      └── qclk (calibration logic, comparator clock, bit clock of the bench)
 ```
 
-The LNA is a cascode with inductive degeneration, with a dummy half biased on so that both tank nodes carry the same load. The oscillator is an NMOS cross-coupled pair on an LC tank whose tail current is pulsed by qbuf for one ring stage delay (about 10 ns) in each period. The peak tail current comes from a constant-gm reference, so the pair's gm follows a resistor rather than the threshold voltage. A source-follower max detector holds the envelope, and a StrongARM comparator, clocked as the on-phase ends, decides it against an exact replica of the detector. The decision level is (1 - r) vth with r = 0.95, a ratio of res_high_po.
+The LNA is a cascode with inductive degeneration, with a dummy half biased on so that both tank nodes carry the same load. The oscillator is an NMOS cross-coupled pair on an LC tank whose tail current is pulsed by qbuf for one ring stage delay (about 11 ns) in each period. The peak tail current comes from a constant-gm reference whose resistor is a MIM switched at the calibrated quench rate. The pair's gm then follows f C of a MIM, as the tank's loss does, so the regenerative gain holds over the res and cap corners (49 to 57 dB in sro_growth). A source-follower max detector holds the envelope, and a StrongARM comparator, clocked as the on-phase ends, decides it against an exact replica of the detector. The decision level is (1 - r) vth with r = 0.95, a ratio of res_high_po.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet) and name the run that made them. Limits are the specification's.
+Limits are the specification's, or the project's own where a row says so.
 
-RESULTS_TABLE
+Run A is `.ci/run` on a clean clone of commit 7aa71d2. Its `signoff run` was stopped by a stray SIGTERM after the block benches, the receiver at every corner and the ring's mismatch samples, so it printed no verdict, and it ran neither the receiver's mismatch samples nor the planted fault. Its rx_ripple runs failed on a fault of the bench's bit counter (supply ripple on qclk's high level was counted as edges), which was mended after it. Run B is `signoff sim` of the mended rx_ripple at every corner with 3 mismatch samples at tt, and of rx_typ with 5 mismatch samples, on the final commit. Every figure is from the schematic, because no block is drawn yet, although several rows name the extracted core.
 
-Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|---|
+| rx_typ_errors (code on pins) | 0 bits | 0 | | | | | A |
+| rx_power | 10 mW | 5.44 | | | | | A |
+| rx_errors (calibrated code) | 0 bits | 0 | 0 | 0 | 0 | 0 | A |
+| rx_margin | 10 dB min | 43.5 | 39.3 | 41.0 | 36.6 | 41.3 | A |
+| rx_leakage | -30 dBm | -72.2 | -72.1 | -71.0 | -72.2 | -69.1 | A |
+| rx_leakage_stretch (stretch) | -40 dBm | met | met | met | met | met | A |
+| rx_ones_level (project) | 92 mV min | 148.9 | 142.1 | 112.4 | **67.8** | 116.1 | A |
+| rx_zeros_level (project) | 23 mV | 0.42 | 1.54 | 0.17 | 0.45 | 0.79 | A |
+| ring_cal_error | 2 % | 1.69 | 1.25 | 0.98 | 1.76 | 1.22 | A |
+| ring_cal_mismatch (20 samples) | 2 % | 0.78 to 1.58 | | | | | A |
+| bias_startup | 10 us | 1.1 | 1.3 | 1.5 | 1.0 | 1.2 | A |
+| lna_s11 | -10 dB | -24.7 | -15.4 | -14.2 | -14.8 | -15.0 | A |
+| sro_gain_low, sro_gain_high (project) | 35 to 60 dB | 55.5 | 57.4 | 49.5 | 49.0 | 54.9 | A |
+| sro_detune_loss (project) | 5 dB | | | **14.4** | **16.7** | | A |
+| qbuf_off_ratio (project) | 0.1 | | | | 0.0041 | | A |
+| comp_offset_sigma (project, 20 samples) | 5 mV sigma | 3.65 | | | | | A |
+| det_grow_level (project) | 92 mV min | 142.6 | 151.9 | 130.4 | 148.9 | 130.3 | A |
+| sensitivity_estimate (stretch, estimate) | -75 dBm | -67.0 | -66.7 | -66.1 | -67.8 | -66.8 | A |
+| noise_window_estimate (project, estimate) | 26 dB min | **2.9** | **-13.4** | **-15.2** | **-15.9** | **-14.2** | A |
+RIPPLE_ROWS
+
+Figures in bold miss their limit and are listed in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. Other figures that the benches print (ring codes, k and largest step, LNA isolation of 61 to 66 dB, mu above 1 from 0.1 to 10 GHz, detector levels, CPU time) are in each run's log.
+
+One receiver run (rx_typ, 1.5 us at a 20 ps step, 206 MOSFET instances plus the kit inverter) takes about 4 minutes of CPU on an idle core, and a ring search with its eight-code table about 3 minutes. Run A took about 60 minutes on 8 cores while a second copy of it ran beside it, so we expect a whole CI run near 45 minutes on 8 cores and beyond the 120-minute limit on 2 cores.
+
+![Receiver at typical](doc/rx_typ_tt.png)
+
+The plot (made by `scripts/plot_rx.py` from run A's rx_typ waveform) shows the OOK source, the detector level against the replica and the decisions.
 
 ## Cells
 
