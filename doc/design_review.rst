@@ -89,12 +89,12 @@ These cases were found by reading the plan and the specification, with nothing s
      - The receiver was never simulated with mismatch, although a 0 depends on the balance of the pair, the LNA dummy and the followers.
      - major
      - A fixed-seed mismatch run of the whole receiver, with the code on pins (5 samples) and with the supply square wave and the calibrated code (3 samples), held to the same limits.
-     - ``rx_mismatch_errors``, ``rx_mismatch_margin``, ``ripple_mismatch_errors``
+     - ``rx_mismatch_errors``, ``rx_mismatch_margin`` (every sample decodes, margin 30.8 to 43.5 dB), ``ripple_mismatch_errors`` (sample 3 loses three 1s on its rising-edge ripple run, listed in ``signoff/pending``)
    * - S4
      - The ripple bench could pass without a supply edge reaching a silent bit's sensitive window, because the 24 MHz edges step 4.17 ns a bit and repeat every five bits.
      - major
      - rx_ripple first runs the receiver without ripple to find the start-up crossing of the pattern's first silent bit, then runs twice with the ripple timed so that a rising edge, and then a falling edge, meets that crossing. Errors and false 1s are counted over both runs.
-     - ``rx_ripple_errors``, ``ripple_false_ones``, ``ripple_zero_level``
+     - ``rx_ripple_errors``, ``ripple_false_ones``, ``ripple_zero_level``; at ss_hot the ripple run's edge count still fails, listed in ``signoff/pending``
 
 Cases found in the circuits
 ---------------------------

@@ -40,9 +40,12 @@ Run A is `.ci/run` on a clean clone of commit 7aa71d2. Its `signoff run` was sto
 | det_grow_level (project) | 92 mV min | 142.6 | 151.9 | 130.4 | 148.9 | 130.3 | A |
 | sensitivity_estimate (stretch, estimate) | -75 dBm | -67.0 | -66.7 | -66.1 | -67.8 | -66.8 | A |
 | noise_window_estimate (project, estimate) | 26 dB min | **2.9** | **-13.4** | **-15.2** | **-15.9** | **-14.2** | A |
-RIPPLE_ROWS
+| rx_mismatch_errors (project, 5 samples) | 0 bits | 0 in every sample | | | | | B |
+| rx_mismatch_margin (project, 5 samples) | 10 dB min | 30.8 to 43.5 | | | | | B |
+| rx_ripple_errors, rising-edge run | 0 bits | 0 | 0 | **no figure** | 0 | 0 | B |
+| ripple_mismatch_errors (project, 3 samples) | 0 bits | **3 in sample 3, rising-edge run** | | | | | B |
 
-Figures in bold miss their limit and are listed in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. Other figures that the benches print (ring codes, k and largest step, LNA isolation of 61 to 66 dB, mu above 1 from 0.1 to 10 GHz, detector levels, CPU time) are in each run's log.
+Figures in bold miss their limit and are listed in `signoff/pending`. At ss_hot the ripple run's own count of quench edges went wrong, so it gave no figure. The ripple rows' falling-edge runs, zero levels and false 1s had not finished when this table was written; CI prints them. The model, logic and flow rows are not built yet and are listed there too. Other figures that the benches print (ring codes, k and largest step, LNA isolation of 61 to 66 dB, mu above 1 from 0.1 to 10 GHz, detector levels, CPU time) are in each run's log.
 
 One receiver run (rx_typ, 1.5 us at a 20 ps step, 206 MOSFET instances plus the kit inverter) takes about 4 minutes of CPU on an idle core, and a ring search with its eight-code table about 3 minutes. Run A took about 60 minutes on 8 cores while a second copy of it ran beside it, so we expect a whole CI run near 45 minutes on 8 cores and beyond the 120-minute limit on 2 cores.
 
