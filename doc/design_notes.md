@@ -10,6 +10,7 @@ Each failure met while designing, with its cause and the fix. Figures are from `
 - Under mismatch the receiver's operating point failed even with KLU, and with the bench's XSPICE pattern register each event iteration reran the transient operating point, so a sample took over 25 minutes. The bench now counts quench edges in an analog node (a B-source integrating the positive slope of the delayed qclk) and picks the bit from the count, with no XSPICE, so the fallback runs once (about a minute).
 - The first analog count started from whatever the transient operating point left in it (about -48), and the bit table extrapolated past its last point, which sent a large carrier in the trailing 0s. The count is now held at zero until the pattern starts, and the table ends flat.
 - With the supply square wave on, the count also took the 100 mV ripple steps on qclk's high level as rising slope, about 0.06 of an edge each, and after seven bits the bench sent a 1 in a silent bit. The count now integrates qclk after a steep tanh limiter, so only the edge through VDD/2 counts.
+- At ss_hot with the square wave, the count still fell short at the sixth edge although qclk had one clean edge a period (open). The limiter's transition (0.03 V wide on a 100 ps edge) is far shorter than the 20 ps step, so the integral of its slope depends on where the steps fall. A wider limiter after a short RC, resolved by many steps, is the fix to try.
 - The ripple bench first timed the square wave from a quiet probe run, but the ripple source sat at VDD - 50 mV from t = 0, which moved the ring's start and shifted the crossings by 10 ns. The supply now stays at VDD until 150 ns and only then starts the square wave, and the crossings of the ripple runs then lie within 0.5 ns of the probe run's.
 
 ## LNA, detector, replica and comparator
