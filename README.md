@@ -17,7 +17,7 @@ The LNA is a cascode with inductive degeneration, with a dummy half biased on so
 
 Limits are the specification's, or the project's own where a row says so.
 
-Run A is `.ci/run` on a clean clone of commit 7aa71d2. Its `signoff run` was stopped by a stray SIGTERM after the block benches, the receiver at every corner and the ring's mismatch samples, so it printed no verdict, and it ran neither the receiver's mismatch samples nor the planted fault. Its rx_ripple runs failed on a fault of the bench's bit counter (supply ripple on qclk's high level was counted as edges), which was mended after it. Run B is `signoff sim` of the mended rx_ripple at every corner with 3 mismatch samples at tt, and of rx_typ with 5 mismatch samples, on the final commit. Every figure is from the schematic, because no block is drawn yet, although several rows name the extracted core.
+Run A is `.ci/run` on a clean clone of commit 7aa71d2. A second copy of the run, started by mistake in another folder, shared the machine with it for 45 minutes, and its `signoff run` was ended by a SIGTERM after 61 minutes, most likely from the clean-up of that copy. By then it had run the block benches, the receiver at every corner and the ring's mismatch samples, but it printed no verdict and ran neither the receiver's mismatch samples nor the planted fault. Its rx_ripple runs failed on a fault of the bench's bit counter (supply ripple on qclk's high level was counted as edges), which was mended after it. Run B is `signoff sim` of the mended rx_ripple at every corner with 3 mismatch samples at tt, and of rx_typ with 5 mismatch samples, with the benches of commit 0bb1bac (the later commits change only how rx_ripple passes its RF level, and the documents). Every figure is from the schematic, because no block is drawn yet, although several rows name the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Run A is `.ci/run` on a clean clone of commit 7aa71d2. Its `signoff run` was sto
 
 Figures in bold miss their limit and are listed in `signoff/pending`. At ss_hot the ripple run's own count of quench edges went wrong, so it gave no figure. The ripple rows' falling-edge runs, zero levels and false 1s had not finished when this table was written; CI prints them. The model, logic and flow rows are not built yet and are listed there too. Other figures that the benches print (ring codes, k and largest step, LNA isolation of 61 to 66 dB, mu above 1 from 0.1 to 10 GHz, detector levels, CPU time) are in each run's log.
 
-One receiver run (rx_typ, 1.5 us at a 20 ps step, 206 MOSFET instances plus the kit inverter) takes about 4 minutes of CPU on an idle core, and a ring search with its eight-code table about 3 minutes. Run A took about 60 minutes on 8 cores while a second copy of it ran beside it, so we expect a whole CI run near 45 minutes on 8 cores and beyond the 120-minute limit on 2 cores.
+One receiver run (rx_typ, 1.5 us at a 20 ps step, 206 MOSFET instances plus the kit inverter) takes about 4 minutes of CPU on an idle core, and a ring search with its eight-code table about 3 minutes. No whole run has finished yet. From run A's progress we expect a whole CI run near 45 minutes on 8 cores, and beyond the 120-minute limit on 2 cores.
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 
