@@ -17,7 +17,7 @@ The LNA is a cascode with inductive degeneration, with a dummy half biased on so
 
 Limits are the specification's, or the project's own where a row says so.
 
-Run A is `.ci/run` on a clean clone of commit 7aa71d2. A second copy of the run, started by mistake in another folder, shared the machine with it for 45 minutes, and its `signoff run` was ended by a SIGTERM after 61 minutes, most likely from the clean-up of that copy. By then it had run the block benches, the receiver at every corner and the ring's mismatch samples, but it printed no verdict and ran neither the receiver's mismatch samples nor the planted fault. Its rx_ripple runs failed on a fault of the bench's bit counter (supply ripple on qclk's high level was counted as edges), which was mended after it. Run B is `signoff sim` of the mended rx_ripple at every corner with 3 mismatch samples at tt, and of rx_typ with 5 mismatch samples, with the benches of commit 0bb1bac (the later commits change only how rx_ripple passes its RF level, and the documents). Every figure is from the schematic, because no block is drawn yet, although several rows name the extracted core.
+Run A is `.ci/run` on a clean clone of commit 7aa71d2. A second copy of the run, started by mistake in another folder, shared the machine with it for 45 minutes, and its `signoff run` was ended by a SIGTERM after 61 minutes, most likely from the clean-up of that copy. By then it had run the block benches, the receiver at every corner and the ring's mismatch samples, but it printed no verdict and ran neither the receiver's mismatch samples nor the planted fault. Its rx_ripple runs failed on a fault of the bench's bit counter (supply ripple on qclk's high level was counted as edges), which was mended after it. Run B is `signoff sim` of the mended rx_ripple at every corner with 3 mismatch samples at tt, and of rx_typ with 5 mismatch samples, with the benches of commit 7aa71d2 plus the mended bit counter. rx_ripple then still set its RF level by text substitution, which commit 0bb1bac replaced by a parameter with the same value. Every figure is from the schematic, because no block is drawn yet, although several rows name the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
