@@ -13,6 +13,11 @@ Each failure met while designing, with its cause and the fix. Figures are from `
 - At ss_hot with the square wave, the count still fell short at the sixth edge although qclk had one clean edge a period (open). The limiter's transition (0.03 V wide on a 100 ps edge) is far shorter than the 20 ps step, so the integral of its slope depends on where the steps fall. A wider limiter after a short RC, resolved by many steps, is the fix to try.
 - The ripple bench first timed the square wave from a quiet probe run, but the ripple source sat at VDD - 50 mV from t = 0, which moved the ring's start and shifted the crossings by 10 ns. The supply now stays at VDD until 150 ns and only then starts the square wave, and the crossings of the ripple runs then lie within 0.5 ns of the probe run's.
 
+### Open points
+
+- `.option klu` in the receiver benches works round the ring's hard operating point at the bench level. The cause is in the ring cell, whose high-gain ramp detectors leave direct Newton without a usable start, and a ring that converges on its own is the fix at the right depth.
+- `benches/ring_cal.py` and `benches/rxmeasure.py` each read ngspice `wrdata` files and find threshold crossings, and `rxrun.simulate` and the ring search each run ngspice in batch. One module should serve both, with the tests of both kept.
+
 ## LNA, detector, replica and comparator
 
 ### LNA
