@@ -16,8 +16,7 @@ Xls src 0 coil_degen
 Xlna rfin src out dummy ibias vdd 0 lna
 
 * TANK STAND-IN
-Xtankp out vdd coil_tank
-Xtankn dummy vdd coil_tank
+Xtank out dummy vdd coil_tank
 XCp out 0 sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8
 XCn dummy 0 sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8
 

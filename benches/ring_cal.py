@@ -8,6 +8,7 @@ from pathlib import Path
 
 REFERENCE_HZ = 10e6
 WINDOW_CYCLES = 128
+TOO_FAST_COUNT = 129  # the count can be one above the floor, so 128 still passes
 WINDOW_S = WINDOW_CYCLES / REFERENCE_HZ
 F0_MHZ = 7.3
 DF_MHZ = 0.09
@@ -102,7 +103,7 @@ def search(period_of, plus_one):
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        if logic_count(period_of(trial), plus_one) < WINDOW_CYCLES:
+        if logic_count(period_of(trial), plus_one) < TOO_FAST_COUNT:
             code = trial
     return code
 
@@ -289,6 +290,15 @@ def ring_table(ring):
     return {code: 1e-6 / ring.periods[code] for code in TABLE_CODES}
 
 
+def mismatch_on(header):
+    """Whether the corner header switches on the kit's mismatch, as in a sample."""
+    for line in Path(header).read_text().splitlines():
+        words = line.lower().replace("=", " ").split()
+        if words[:2] == [".param", "mc_mm_switch"] and len(words) == 3:
+            return float(words[2]) != 0
+    raise MeasurementError("the corner header does not set MC_MM_SWITCH")
+
+
 def cpu_seconds(before, after):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
@@ -304,26 +314,31 @@ def main():
         return 2
     try:
         ring = RingSimulator(header, netlist, workdir, vdd)
+        sample = mismatch_on(header)
         start = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = search_both(ring)
         middle = resource.getrusage(resource.RUSAGE_CHILDREN)
-        table = ring_table(ring)
+        # The table feeds no row, so mismatch samples skip it.
+        table = None if sample else ring_table(ring)
         end = resource.getrusage(resource.RUSAGE_CHILDREN)
     except (MeasurementError, OSError) as problem:
         print(f"ring_cal: {problem}", file=sys.stderr)
         return 1
 
-    for code in TABLE_CODES:
-        print(f"f{code}_mhz = {table[code]:.4f}")
+    if table is not None:
+        for code in TABLE_CODES:
+            print(f"f{code}_mhz = {table[code]:.4f}")
     print(f"code_floor = {result.floor_code}")
     print(f"code_plus_one = {result.plus_one_code}")
     print(f"code = {result.code}")
     print(f"f_mhz = {result.f_hz / 1e6:.4f}")
     print(f"error_pct = {result.error_pct:.3f}")
-    print(f"k = {fit_k(table):.4f}")
-    print(f"max_step_pct = {max_step_pct(table):.3f}")
+    if table is not None:
+        print(f"k = {fit_k(table):.4f}")
+        print(f"max_step_pct = {max_step_pct(table):.3f}")
+        print(f"table_cpu_s = {cpu_seconds(middle, end):.1f}")
     print(f"search_cpu_s = {cpu_seconds(start, middle):.1f}")
-    print(f"table_cpu_s = {cpu_seconds(middle, end):.1f}")
+    print(f"cpu_s = {cpu_seconds(start, end):.1f}")
     return 0
 
 

@@ -19,8 +19,7 @@ Xls src 0 coil_degen
 Xlna rfin src tankp tankn ibias vdd 0 lna
 
 * TANK, OSCILLATOR AND DETECTOR LOAD
-Xltp tankp vdd coil_tank
-Xltn tankn vdd coil_tank
+Xtank tankp tankn vdd coil_tank
 Xsro tankp tankn tail 0 sro
 Xdet tankp tankn vth det_out vdd 0 det
 

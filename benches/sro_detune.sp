@@ -16,8 +16,7 @@ Xq tapa tapb tail vdd 0 qbuf
 Xs outp outn tail 0 sro
 
 * TANK COILS AND STAND-IN LOADS
-Xlp outp vdd coil_tank
-Xln outn vdd coil_tank
+Xtank outp outn vdd coil_tank
 Cload_p outp 0 60f
 Cload_n outn 0 60f
 

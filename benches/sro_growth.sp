@@ -18,8 +18,7 @@ Xs outp outn tail sro_vss sro
 Vtail sro_vss 0 0
 
 * TANK COILS AND STAND-IN LOADS
-Xlp outp vdd coil_tank
-Xln outn vdd coil_tank
+Xtank outp outn vdd coil_tank
 Cload_p outp 0 60f
 Cload_n outn 0 60f
 

@@ -8,8 +8,7 @@ Xls src vss coil_degen
 Xlna rfin src tankp tankn ibias vdd vss lna
 
 * TANK AND OSCILLATOR
-Xltp tankp vdd coil_tank
-Xltn tankn vdd coil_tank
+Xltank tankp tankn vdd coil_tank
 Xsro tankp tankn tail vss sro
 
 * QUENCH

@@ -7,77 +7,15 @@ XREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd
 XBASE ctl iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=26 mult=26 $ 26 fingers set f0
 
 * DAC UNITS
-* Each unit is its own instance so that it draws its own mismatch. At 0.84/20 the
-* unit current sigma is near 1%. At 0.42/20 the ss model stops with a negative pclm.
-* bit 0
-XU0_0 dac0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-* bit 1
-XU1_0 dac1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU1_1 dac1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-* bit 2
-XU2_0 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU2_1 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU2_2 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU2_3 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-* bit 3
-XU3_0 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU3_1 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU3_2 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU3_3 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU3_4 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU3_5 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU3_6 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU3_7 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-* bit 4
-XU4_0 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_1 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_2 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_3 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_4 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_5 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_6 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_7 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_8 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_9 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_10 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_11 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_12 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_13 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_14 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU4_15 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-* bit 5
-XU5_0 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_1 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_2 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_3 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_4 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_5 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_6 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_7 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_8 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_9 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_10 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_11 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_12 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_13 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_14 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_15 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_16 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_17 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_18 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_19 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_20 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_21 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_22 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_23 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_24 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_25 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_26 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_27 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_28 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_29 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_30 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
-XU5_31 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit
+* Each bit is one instance of 2^n units of 0.84/20 with m and an equal mult. The kit divides the
+* threshold mismatch by sqrt(l w mult), so each bit draws the mismatch of its whole group, as separate
+* units would, at one device evaluation a bit. At 0.42/20 the ss model stops with a negative pclm.
+XU0 dac0 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 mult=1 $ one unit
+XU1 dac1 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2 $ two units
+XU2 dac2 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4 $ four units
+XU3 dac3 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8 mult=8 $ eight units
+XU4 dac4 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16 mult=16 $ 16 units
+XU5 dac5 iref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32 mult=32 $ 32 units
 
 * BIT SWITCHES
 XS0 dac0 code0 ctl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit

@@ -65,27 +65,38 @@ def linear_table(k=1.0):
 
 
 def test_search_floor_count():
-    # 7.3 + 0.09 code crosses 10 MHz between codes 29 (9.91) and 30 (10.0).
-    # The floor count reads 128 at exactly 10 MHz, so code 30 is cleared.
+    # 7.3 + 0.09 code reaches 10 MHz at code 30 and 10.09 MHz at 31. Too fast
+    # means a count of 129 or more, so 30 (count 128) is kept and 31 cleared.
     ring = table_ring(linear_table())
-    assert ring_cal.search(ring, plus_one=False) == 29
+    assert ring_cal.search(ring, plus_one=False) == 30
 
 
 def test_search_plus_one_count():
-    # One more count clears every bit whose frequency is 12.8 us / 127 or more,
-    # that is 9.922 MHz, so code 29 (9.91 MHz) is still kept and 30 is not.
+    # One more count reads 129 at exactly 10 MHz, so code 30 is cleared and
+    # 29 (9.91 MHz, count 127) is kept.
     ring = table_ring(linear_table())
     assert ring_cal.search(ring, plus_one=True) == 29
 
 
 def test_search_counts_differ_near_threshold():
-    # At 9.95 MHz the floor count reads 127 and keeps code 29, while one more
-    # count reads 128 and clears it.
+    # At 10.05 MHz the floor count reads 128 and keeps code 30, while one more
+    # count reads 129 and clears it.
     table = linear_table()
-    table[29] = 9.95
+    table[30] = 10.05
     ring = table_ring(table)
-    assert ring_cal.search(ring, plus_one=False) == 29
-    assert ring_cal.search(ring, plus_one=True) == 28
+    assert ring_cal.search(ring, plus_one=False) == 30
+    assert ring_cal.search(ring, plus_one=True) == 29
+
+
+def test_search_keeps_a_code_just_under_the_plus_one_limit():
+    # f(16) = 9.80 and f(17) = 9.93 MHz, as at ff, -20 C and 1.94 V. With too
+    # fast at 128 the plus-one count (128 at code 17) ended at 16, 2.0% low.
+    # At 129 it keeps 17, 0.7% low, within one step.
+    table = {code: 9.80 + (code - 16) * 0.13 for code in range(64)}
+    ring = table_ring(table)
+    assert ring_cal.search(ring, plus_one=True) == 17
+    assert ring_cal.search(ring, plus_one=False) == 18
+    assert ring_cal.error_pct(ring(17)) == pytest.approx(0.7, abs=1e-6)
 
 
 def test_search_ends_at_code_63_for_a_slow_ring():
@@ -244,3 +255,20 @@ def test_deck_sets_each_code_on_the_pins():
     ]
     assert alters[11] == "alter @vcode5[pwl] = [ 0 0 1e-9 1.8 ]"
     assert not math.isnan(ring_cal.predicted_stop(0))
+
+
+# MISMATCH SWITCH
+
+@pytest.mark.parametrize("text, expected", [(".param MC_MM_SWITCH=1\n", True), (".param MC_MM_SWITCH=0\n", False),
+                                            ("* corner\n.param mc_mm_switch = 1\n", True)])
+def test_mismatch_switch_is_read_from_the_header(tmp_path, text, expected):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    assert ring_cal.mismatch_on(header) is expected
+
+
+def test_header_without_the_switch_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_PR_SWITCH=0\n")
+    with pytest.raises(ring_cal.MeasurementError):
+        ring_cal.mismatch_on(header)
