@@ -3,7 +3,7 @@ BENCH ?= rx_typ
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim decisions test signoff check
+.PHONY: sim decisions test signoff check layout
 
 # one bench at one corner
 sim:
@@ -21,3 +21,9 @@ signoff:
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# drawn cells
+layout: build/gds/sro.gds
+
+build/gds/sro.gds: layout/sro.py
+	$(PYTHON_EXE) layout/sro.py $@

@@ -14,9 +14,4 @@ XM3 src tail vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.
 XC1 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 ; 2.44 GHz at tt with the pair and 60 fF per side
 XC2 outn outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 ; 2.44 GHz at tt with the pair and 60 fF per side
 
-* WIRE LOADS
-Cwire_outp outp vss 15f ; wire load
-Cwire_outn outn vss 15f ; wire load
-Cwire_src src vss 5f ; wire load
-Cwire_tail tail vss 5f ; wire load
 .ends sro
