@@ -2,6 +2,7 @@ CONFIG := signoff/receiver.toml
 BENCH ?= rx_typ
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: sim decisions test signoff check layout
 
