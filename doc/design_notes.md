@@ -181,3 +181,39 @@ A wider pair flattens x further, but the saturated amplitude follows the tail cu
 
 - ss_hot decided 100000000000. The oscillator was still growing at the end of every on-phase, and later 1s reached only 264 to 307 mV on the tank (25 to 33 mV at the detector). The pair ran at 1.8 mA per side in 26 um, where its gm fell below that at tt. Fixed with a 34 um pair and a tail ratio of 8, which raised the ss_hot gain from 40.1 to 49.5 dB and the smallest 1 to 106 mV.
 - The first ss_hot 1 looked as if it came from a smaller tail current. It came from a larger one (4.06 mA against 3.6 mA), because the reference overshoots in its third quench period. Reading the tail drain current in the receiver run settled it.
+
+## Drawn oscillator core
+
+`layout/sro.py` draws the core with klayout.db (`make layout` writes `build/gds/sro.gds`). Each of XM1 and XM2 is eight fingers of 4.25/0.35 um in units of two that share a drain. The two pair rows read ABBA and BAAB, so both devices have their centroid at the middle of the cell, and every row ends in a dummy finger whose gate, source and drain sit on a substrate tap. The tail is two rows of twelve 5/0.3 um fingers on either side of a central vss tap, with its gates strapped in li under the source stripes. XC1 is placed above the pair and XC2 below it.
+
+The cell is drawn as one half and that half turned by 180 degrees about the centre, so the wiring of outn is that of outp turned. A true mirror that swaps the two nets cannot be drawn, because both nets would cross its axis at one point. Each tank node reaches its own drains and gates through two met2 buses and a 1 um met3 strap at the side of the cell, and the strap ends in the bottom plate of the far MIM and in a met4 tab from the top plate of the near one. The extraction gives the same figures for both nodes.
+
+![Drawn oscillator core](sro_layout.png)
+
+| Port | Layer | Connects |
+|---|---|---|
+| outp | met3, left strap | XM1 drains, XM2 gates, XC1 top, XC2 bottom |
+| outn | met3, right strap | XM2 drains, XM1 gates, XC2 top, XC1 bottom |
+| tail | met2, both sides | XM3 gates |
+| vss | met1, centre bus | XM3 sources, substrate taps, dummies |
+
+The wire-load capacitors have left `cells/sro.spice`. `signoff/sro.toml` judges the core alone with `benches/sro_alone.sp`, in which the extracted core runs free with the lumped tank coils, 60 fF per side and a 1.6 mA tail from a one-eighth mirror. `signoff run signoff/sro.toml` gives:
+
+| Check | Result |
+|---|---|
+| KLayout and Magic DRC | no violation |
+| LVS | 5 devices and 4 ports match, the 4 dummies dropped |
+| Wiring capacitance | 121 fF, of which 43.8 fF between outp and outn and 14.1 fF from each node to vss |
+| Free-running frequency | 2.418 GHz at tt, 2.292 GHz at ss_cold, 2.558 GHz at ff_hot (row 2.2 to 2.7 GHz) |
+| Saturated amplitude | 0.68 V at tt, 0.56 V at ss_cold, 0.80 V at ff_hot |
+| Planted fault | `tests/faults/sro_cross_gate.patch` caught by lvs |
+
+### Failures met on the way
+
+- KLayout found nsdm.1 at both ends of each pair row. The dummies had implant boxes of their own, 0.05 um from the row's, against a 0.38 um spacing. One nsdm box now covers each row with its dummies.
+- Magic found capm.11 at the top of each met3 strap. The strap ended 1.0 um below the MIM, and met3 of another net must stay 1.34 um from capm. The MIMs moved out by 0.5 um and the straps now end 1.5 um from capm.
+- The schematic without wire loads runs at 2.488 GHz at tt in the same bench, and the extracted core at 2.418 GHz. Most of the difference is the 43.8 fF of fringe between the MIM plates, which the old 15 fF per side to ground did not model.
+
+### Open items
+
+- `signoff/receiver.toml` has no `layout` key for sro yet, so the receiver benches still simulate the schematic, which now has no wire loads. The tank there runs about 50 MHz higher than with the extracted core until that key is added.
