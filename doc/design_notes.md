@@ -212,8 +212,8 @@ The wire-load capacitors have left `cells/sro.spice`. `signoff/sro.toml` judges 
 
 - KLayout found nsdm.1 at both ends of each pair row. The dummies had implant boxes of their own, 0.05 um from the row's, against a 0.38 um spacing. One nsdm box now covers each row with its dummies.
 - Magic found capm.11 at the top of each met3 strap. The strap ended 1.0 um below the MIM, and met3 of another net must stay 1.34 um from capm. The MIMs moved out by 0.5 um and the straps now end 1.5 um from capm.
-- The schematic without wire loads runs at 2.488 GHz at tt in the same bench, and the extracted core at 2.418 GHz. Most of the difference is the 43.8 fF of fringe between the MIM plates, which the old 15 fF per side to ground did not model.
+- The extracted core runs at 2.418 GHz at tt in sro_alone, where the schematic gave 2.479 GHz with its old wire loads and 2.488 GHz without them. Most of the difference is the fringe between the MIM plates (38.9 fF of the 43.8 fF between outp and outn, in an extraction of the MIM layers alone), which the old 15 fF per side to ground did not model.
 
 ### Open items
 
-- `signoff/receiver.toml` has no `layout` key for sro yet, so the receiver benches still simulate the schematic, which now has no wire loads. The tank there runs about 50 MHz higher than with the extracted core until that key is added.
+- `signoff/receiver.toml` has no `layout` key for sro yet, so the receiver benches still simulate the schematic, which now has no wire loads. With the key, the tank will sit about 60 MHz lower than in the runs so far, and the MIMs will need retuning.
