@@ -3,10 +3,6 @@ import sys
 
 import klayout.db as db
 
-# The upper half holds one pair row, half the tail and XC1. The lower half is the upper one turned
-# by 180 degrees about the origin, so outn's wiring is outp's turned. An exact mirror that swaps the
-# two nets cannot exist, because both nets would have to cross its axis at the same place.
-
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
@@ -15,7 +11,7 @@ LAYERS = {
 }
 GRID = 0.005
 
-# CUTS: size, spacing, enclosure by the layer below and above
+# CUTS: size and spacing
 CUT = {
     "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17),
     "via2": (0.2, 0.2), "via3": (0.2, 0.2),
@@ -63,13 +59,9 @@ class Half:
                 x, y = left + column * step, bottom + row * step
                 self.box(layer, x, y, x + size, y + size)
 
-    def via(self, layer, x, y, below=None, above=None):
-        """One cut centred at x, y, with landing pads on the layers it joins."""
+    def via(self, layer, x, y):
         size = CUT[layer][0]
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        for pad, (grow_x, grow_y) in ((below, (0.055, 0.085)), (above, (0.055, 0.085))):
-            if pad:
-                self.box(pad, x - size / 2 - grow_x, y - size / 2 - grow_y, x + size / 2 + grow_x, y + size / 2 + grow_y)
 
     # DEVICE PARTS
 
@@ -81,7 +73,7 @@ class Half:
         self.box("met1", x - 0.13, metal_from, x + 0.13, metal_to)
 
     def poly_contact(self, x, y):
-        """licon on poly centred at x, y, with npc, li and met1 pads."""
+        """licon on poly centred at x, y, with its npc and li pad."""
         self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
@@ -150,7 +142,6 @@ def pair_row(half):
         outside = inside + side * (2 * STRIPE + PAIR_L)
         left, right = min(inside, outside), max(inside, outside)
         half.box("diff", left, PAIR_Y, right, top)
-        half.box("nsdm", left - 0.125, PAIR_Y - 0.125, right + 0.125, top + 0.125)
         gate = left + STRIPE
         half.box("poly", gate, PAIR_Y - 0.15, gate + PAIR_L, top + 0.65)
         half.poly_contact(gate + PAIR_L / 2, contact_y)
@@ -229,6 +220,8 @@ def build(path):
     middle.cuts("mcon", -4.8, -0.2, 4.8, 0.2)
     middle.box("met1", -5.0, -0.35, 5.0, 0.35)
 
+    # The lower half is the upper one turned by 180 degrees, so outn is wired exactly as outp. A mirror
+    # that swaps the two nets cannot be drawn, because both nets would cross its axis at one point.
     turn = db.Trans(db.Trans.R180)
     for name, (number, datatype) in LAYERS.items():
         region = upper.shapes[name] + upper.shapes[name].transformed(turn) + middle.shapes[name]
