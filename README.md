@@ -77,5 +77,6 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make test` | runs the tests of the benches' measurement code |
 | `make sim BENCH=lna CORNER=ss_hot` | one bench at one corner |
 | `make check` | the tests, then `signoff run signoff/receiver.toml` whole; CI runs this |
+| `make layout` | draws the oscillator core into `build/gds/sro.gds`, which `signoff run signoff/sro.toml` judges alone |
 
 Benches are plain ngspice decks in `benches/`, except `rx`, `rx_ripple` and `ring_cal`. Those run the calibration search on the ring alone first (six steps MSB first, with the logic's count taken both as floor and floor plus one, keeping the worse error) and then simulate the receiver at the code found. Design failures met on the way are kept in `doc/design_notes.md`, and the review of the plan in `doc/design_review.rst`.
