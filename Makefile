@@ -2,8 +2,9 @@ CONFIG := signoff/receiver.toml
 BENCH ?= rx_typ
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: sim decisions test signoff check
+.PHONY: sim decisions test signoff check layout
 
 # one bench at one corner
 sim:
@@ -21,3 +22,9 @@ signoff:
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# drawn cells
+layout: build/gds/sro.gds
+
+build/gds/sro.gds: layout/sro.py
+	$(PYTHON_EXE) layout/sro.py $@
