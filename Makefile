@@ -4,7 +4,8 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim decisions test signoff check layout
+.PHONY: sim decisions test signoff check layout ripple-mismatch
+.SECONDARY:
 
 # one bench at one corner
 sim:
@@ -18,13 +19,30 @@ decisions:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	for config in $(DRAWN:%=signoff/%.toml); do signoff run $$config || exit 1; done
 
 check: test signoff
 
-# drawn cells
-layout: build/gds/sro.gds
+# DRAWN CELLS
+# The receiver simulates Magic's extraction with each group of parallel fingers merged into one
+# instance, which keeps a receiver run near the schematic's CPU time.
+DRAWN := sro
 
-build/gds/sro.gds: layout/sro.py
-	$(PYTHON_EXE) layout/sro.py $@
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/merged/%.spice)
+
+build/gds/%.gds: layout/%.py
+	$(PYTHON_EXE) layout/$*.py $@
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
+# LONG RECORDS
+# Too long for CI. Each appends its printed rows, failures included, to doc/records/.
+ripple-mismatch:
+	scripts/record.sh ripple_mismatch signoff sim $(CONFIG) rx_ripple --corner tt --samples 3

@@ -5,34 +5,52 @@ Switched-capacitor tail reference start-up after a supply ramp and settling from
 Vsup vsup 0 pwl(0 {vdd*(1-ramp)} 0.1u {vdd*(1-ramp)} 1.1u {vdd})
 Rsup vsup vdd 0.5
 
-* RING TAPS
-Va tapa_src 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-Ra tapa_src tapa 100
-Vb tapb_src 0 pulse(0 {vdd} 30n 1n 1n 49n 100n)
-Rb tapb_src tapb 100
+* QUENCH RING AT THE CALIBRATED CODE
+.include benches/ring_at_code.spice
 
 * QUENCH BUFFER WITH ITS SRO LOAD
 Xq tapa tapb tail vdd 0 qbuf
 Xs vdd vdd tail sro_vss sro
 Vtail sro_vss 0 0
 
+* KLU: the ring's operating point needs it, as in the receiver benches.
+.option klu
+.csparam vhalf={vdd/2}
+
 .control
-save vtail#branch
-let nper = 30
+save vtail#branch tapa
+let nper = 22
 
 * START-UP AFTER THE RAMP
-* Peak tail current of each quench period, against the mean of the last five
-tran 0.2n 3u 0 0.2n
+* Peak tail current of each quench period, between rising tapa edges, against the mean of the last five.
+* The peaks scatter by about 3% from period to period, so the drift test compares means of five.
+tran 0.2n 3.2u 0 0.2n
 linearize
 let it = i(vtail)
-let tres = time[1] - time[0]
-let span = floor(100e-9/tres)
+let ta = v(tapa)
+let npts = length(it)
+let bounds = vector(nper + 2)*0
+let nb = 0
+let i = 1
+while i < npts
+  if ta[i-1] < vhalf
+    if ta[i] >= vhalf
+      if nb < nper + 2
+        let bounds[nb] = i
+        let nb = nb + 1
+      end
+    end
+  end
+  let i = i + 1
+end
 let ipk = vector(nper)*0
+let tpk = vector(nper)*0
 let k = 0
 while k < nper
-  let ia = k*span
-  let ib = ia + span - 1
+  let ia = bounds[k]
+  let ib = bounds[k+1] - 1
   let ipk[k] = vecmax(it[ia,ib])
+  let tpk[k] = time[ia]
   let k = k + 1
 end
 let ifinal = mean(ipk[nper-5,nper-1])
@@ -44,13 +62,15 @@ while k < nper
   end
   let k = k + 1
 end
-let start_us = (klast + 1)*0.1 - 0.1
+let start_us = tpk[klast+1]*1e6 - 0.1
 let ramp_final_ma = ifinal*1e3
-let drift = abs(ipk[nper-1] - ipk[nper-6])/ifinal
+let drift = abs(ifinal - mean(ipk[nper-10,nper-6]))/ifinal
 let ok_ramp = 0
-if ifinal > 1e-4
-  if drift < 0.01
-    let ok_ramp = 1
+if nb = nper + 2
+  if ifinal > 1e-4
+    if drift < 0.03
+      let ok_ramp = 1
+    end
   end
 end
 set ok_ramp = $&ok_ramp
@@ -64,20 +84,37 @@ while k < 12
 end
 
 * SETTLING FROM THE OPERATING POINT
-* The taps run from t = 0 on a steady supply. Every peak from the reported time on is within 5% of the final one.
+* The ring runs from t = 0 on a steady supply. The mean tail current of every period from the reported
+* time on is within 5% of the final one. The mean is used because the sampled peaks scatter by 3 to 5%.
 alterparam ramp=0
 reset
-tran 0.2n 3u 0 0.2n
+tran 0.2n 2.6u 0 0.2n
 linearize
 let it = i(vtail)
-let tres = time[1] - time[0]
-let span = floor(100e-9/tres)
+let ta = v(tapa)
+let npts = length(it)
+let bounds2 = vector(nper + 2)*0
+let nb2 = 0
+let i = 1
+while i < npts
+  if ta[i-1] < vhalf
+    if ta[i] >= vhalf
+      if nb2 < nper + 2
+        let bounds2[nb2] = i
+        let nb2 = nb2 + 1
+      end
+    end
+  end
+  let i = i + 1
+end
 let ipk2 = vector(nper)*0
+let tpk2 = vector(nper)*0
 let k = 0
 while k < nper
-  let ia = k*span
-  let ib = ia + span - 1
-  let ipk2[k] = vecmax(it[ia,ib])
+  let ia = bounds2[k]
+  let ib = bounds2[k+1] - 1
+  let ipk2[k] = mean(it[ia,ib])
+  let tpk2[k] = time[ib]
   let k = k + 1
 end
 let ifinal2 = mean(ipk2[nper-5,nper-1])
@@ -89,28 +126,34 @@ while k < nper
   end
   let k = k + 1
 end
-let settle_ns = (klast2 + 1)*100
+* Settled from the end of the last period outside 5%, or from t = 0 if none is
+let settle_ns = 0
+if klast2 >= 0
+  let settle_ns = tpk2[klast2]*1e9
+end
 let first_ratio = ipk2[0]/ifinal2
 let third_ratio = ipk2[2]/ifinal2
-let itail_final_ma = ifinal2*1e3
-let drift2 = abs(ipk2[nper-1] - ipk2[nper-6])/ifinal2
+let itail_mean_ma = ifinal2*1e3
+let drift2 = abs(ifinal2 - mean(ipk2[nper-10,nper-6]))/ifinal2
 
 let k = 0
 while k < 12
   let v2 = ipk2[k]*1e3
-  echo "steady period $&k: $&v2 mA"
+  echo "steady period $&k: mean $&v2 mA"
   let k = k + 1
 end
 if $ok_ramp = 1
   echo "start_us = $start_us"
   echo "ramp_final_ma = $ramp_final_ma"
 end
-if ifinal2 > 1e-4
-  if drift2 < 0.01
-    echo "itail_final_ma = $&itail_final_ma"
-    echo "settle_ns = $&settle_ns"
-    echo "first_ratio = $&first_ratio"
-    echo "third_ratio = $&third_ratio"
+if nb2 = nper + 2
+  if ifinal2 > 1e-4
+    if drift2 < 0.03
+      echo "itail_mean_ma = $&itail_mean_ma"
+      echo "settle_ns = $&settle_ns"
+      echo "first_ratio = $&first_ratio"
+      echo "third_ratio = $&third_ratio"
+    end
   end
 end
 .endc

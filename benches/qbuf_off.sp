@@ -5,11 +5,8 @@ Quench buffer off-phase tail current against the SRO start-up current
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 
-* RING TAPS
-Va tapa_src 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-Ra tapa_src tapa 100
-Vb tapb_src 0 pulse(0 {vdd} 30n 1n 1n 49n 100n)
-Rb tapb_src tapb 100
+* QUENCH RING AT THE CALIBRATED CODE
+.include benches/ring_at_code.spice
 
 * QUENCH BUFFER AND SRO
 Xq tapa tapb tail vdd 0 qbuf
@@ -22,18 +19,48 @@ Cload_p outp 0 60f
 Cload_n outn 0 60f
 
 * SEED
-* A short burst that has died away before the tail starts, so the envelope minimum marks the start-up crossing.
-* It falls in the eighth quench period, after the switched-capacitor reference has settled.
-.param tq=700n
-.param iseed=2u tseed={tq+16n}
-Iseed outn outp sin(0 {iseed} 2.44g {tseed} 2e9)
+* A 1 ns burst of carrier at the start of every on-phase, timed by tapa itself. The tank has
+* decayed by the start-up crossing, so the envelope minimum marks it.
+Etap tap_copy 0 tapa 0 1
+Rtap tap_copy tap_late 1k
+Ctap tap_late 0 1p
+Bwindow window 0 V=0.25*(1 + tanh((v(tapa) - {vdd/2})/0.05))*(1 + tanh(({vdd/2} - v(tap_late))/0.05))
+Bseed outn outp I=2u*v(window)*sin(6.283185307179586*2.44e9*time)
 Rseed outp outn 1meg
 
+* KLU: the ring's operating point needs it, as in the receiver benches.
+.option klu
+.csparam vhalf={vdd/2}
+
 .control
-save outp outn vtail#branch
-tran 5p 820n 600n 5p
+* The on-phase read is the last that starts before 695 ns, found from tapa.
+save outp outn tapa vtail#branch
+tran 5p 790n 570n 5p
 linearize
-let tq = 700e-9
+let ta = v(tapa)
+let nall = length(ta)
+let ton_start = 0
+let i = 1
+while i < nall
+  if ta[i-1] < vhalf
+    if ta[i] >= vhalf
+      if time[i] < 695e-9
+        let ton_start = time[i]
+      end
+    end
+  end
+  let i = i + 1
+end
+echo "on-phase start at $&ton_start s"
+let tq = ton_start - 20e-9
+let wa_from = ton_start + 13e-9
+let wa_to = ton_start + 90e-9
+let wc_from = ton_start - 15e-9
+let wc_to = ton_start - 1e-9
+set wa_from_value = $&wa_from
+set wa_to_value = $&wa_to
+set wc_from_value = $&wc_from
+set wc_to_value = $&wc_to
 let vd = v(outp) - v(outn)
 let avd = abs(vd)
 let it = i(vtail)
@@ -43,7 +70,7 @@ let half = floor(0.21e-9/dt)
 
 * ENVELOPE
 * Peak of |vd| over one carrier period around each grid point
-let tstart = tq + 17e-9
+let tstart = tq + 21e-9
 let tgrid = 0.05e-9
 let npts = 300
 let env = vector(npts)
@@ -70,26 +97,28 @@ let ic = floor((tmin - t0)/dt)
 let istart = mean(it[ic-half,ic+half])
 
 * OFF-PHASE TAIL CURRENT
-* Both stretches where the taps agree, and the time before the on-phase
-meas tran ioff_a max it from=733n to=769n
-meas tran ioff_b max it from=772n to=819n
-meas tran ioff_c max it from=705n to=719n
+* The whole off-phase after the on-phase, and the time before it
+meas tran ioff_a max it from=$wa_from_value to=$wa_to_value
+meas tran ioff_c max it from=$wc_from_value to=$wc_to_value
 let ioff = ioff_a
-if ioff_b > ioff
-  let ioff = ioff_b
-end
 if ioff_c > ioff
   let ioff = ioff_c
 end
 let off_ratio = ioff/istart
 let istart_ma = istart*1e3
 let ioff_na = ioff*1e9
+let ok = 0
 if kmin > 0
-  if env[kmin] < env[kmin+20]
-    echo "istart_ma = $&istart_ma"
-    echo "ioff_na = $&ioff_na"
-    echo "off_ratio = $&off_ratio"
+  if ton_start > 0
+    if env[kmin] < env[kmin+20]
+      let ok = 1
+    end
   end
+end
+if ok = 1
+  echo "istart_ma = $&istart_ma"
+  echo "ioff_na = $&ioff_na"
+  echo "off_ratio = $&off_ratio"
 end
 .endc
 .end

@@ -20,18 +20,21 @@ Vvth vthsrc 0 {vth_level}
 Rvth vthsrc vth 1k
 
 * DAC CODE ON PINS
-Vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Rc0 c0 code0 1k
-Rc1 c1 code1 1k
-Rc2 c2 code2 1k
-Rc3 c3 code3 1k
-Rc4 c4 code4 1k
-Rc5 c5 code5 1k
+* Each pin is pulled to the supply or to ground through 1 kohm, as the calibration logic on the
+* same rail drives it. Grounded code sources made the transient stop with 'timestep too small'
+* on their branch currents at a 2.48 GHz carrier.
+Rc0_high vdd code0 {(floor(code/1)-2*floor(code/2)) > 0.5 ? 1k : 1e12}
+Rc0_low code0 0 {(floor(code/1)-2*floor(code/2)) > 0.5 ? 1e12 : 1k}
+Rc1_high vdd code1 {(floor(code/2)-2*floor(code/4)) > 0.5 ? 1k : 1e12}
+Rc1_low code1 0 {(floor(code/2)-2*floor(code/4)) > 0.5 ? 1e12 : 1k}
+Rc2_high vdd code2 {(floor(code/4)-2*floor(code/8)) > 0.5 ? 1k : 1e12}
+Rc2_low code2 0 {(floor(code/4)-2*floor(code/8)) > 0.5 ? 1e12 : 1k}
+Rc3_high vdd code3 {(floor(code/8)-2*floor(code/16)) > 0.5 ? 1k : 1e12}
+Rc3_low code3 0 {(floor(code/8)-2*floor(code/16)) > 0.5 ? 1e12 : 1k}
+Rc4_high vdd code4 {(floor(code/16)-2*floor(code/32)) > 0.5 ? 1k : 1e12}
+Rc4_low code4 0 {(floor(code/16)-2*floor(code/32)) > 0.5 ? 1e12 : 1k}
+Rc5_high vdd code5 {(floor(code/32)-2*floor(code/64)) > 0.5 ? 1k : 1e12}
+Rc5_low code5 0 {(floor(code/32)-2*floor(code/64)) > 0.5 ? 1e12 : 1k}
 
 * RECEIVER AND ITS LOAD
 Xrx ant vth iref ibias code0 code1 code2 code3 code4 code5 data qclk vdd 0 receiver

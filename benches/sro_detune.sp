@@ -5,11 +5,8 @@ SRO regenerative gain against carrier frequency
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 
-* RING TAPS
-Va tapa_src 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-Ra tapa_src tapa 100
-Vb tapb_src 0 pulse(0 {vdd} 30n 1n 1n 49n 100n)
-Rb tapb_src tapb 100
+* QUENCH RING AT THE CALIBRATED CODE
+.include benches/ring_at_code.spice
 
 * QUENCH BUFFER AND SRO
 Xq tapa tapb tail vdd 0 qbuf
@@ -28,8 +25,13 @@ Cload_n outn 0 60f
 Icw outn outp sin(0 3n {fc} 0 0)
 Rcw outp outn 1meg
 
+* KLU: the ring's operating point needs it, as in the receiver benches.
+.option klu
+.csparam vhalf={vdd/2}
+
 .control
-save outp outn
+* The level is read in the last on-phase starting before 395 ns, found in each run from tapa.
+save outp outn tapa
 compose freqs values 2.30e9 2.34e9 2.38e9 2.42e9 2.44e9 2.46e9 2.50e9 2.54e9 2.58e9
 let npoints = length(freqs)
 let level = vector(npoints)*0
@@ -38,11 +40,33 @@ while k < npoints
   let f = freqs[k]
   alterparam fc = $&f
   reset
-  tran 5p 336n 290n 5p
+  tran 5p 415n 280n 5p
+  linearize
+  let ta = v(tapa)
+  let nall = length(ta)
+  let ton_start = 0
+  let i = 1
+  while i < nall
+    if ta[i-1] < vhalf
+      if ta[i] >= vhalf
+        if time[i] < 395e-9
+          let ton_start = time[i]
+        end
+      end
+    end
+    let i = i + 1
+  end
+  let tread = ton_start + 4e-9
+  let tend = ton_start + 16e-9
+  set tread_value = $&tread
+  set tend_value = $&tend
   let vd = v(outp) - v(outn)
   let avd = abs(vd)
   let peak = -1
-  meas tran peak max avd from=324n to=336n
+  meas tran peak max avd from=$tread_value to=$tend_value
+  if ton_start = 0
+    let peak = -1
+  end
   let level[k] = peak
   let k = k + 1
 end

@@ -5,11 +5,8 @@ SRO growth rate, regenerative gain and saturated amplitude
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 
-* RING TAPS
-Va tapa_src 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-Ra tapa_src tapa 100
-Vb tapb_src 0 pulse(0 {vdd} 30n 1n 1n 49n 100n)
-Rb tapb_src tapb 100
+* QUENCH RING AT THE CALIBRATED CODE
+.include benches/ring_at_code.spice
 
 * QUENCH BUFFER AND SRO
 Xq tapa tapb tail vdd_q 0 qbuf
@@ -23,19 +20,50 @@ Cload_p outp 0 60f
 Cload_n outn 0 60f
 
 * SEED
-* The burst has died away before the tail starts, so the envelope minimum marks the start-up crossing.
-* The second run repeats it with a large burst late enough to saturate the tank. Both fall in the
-* eighth quench period, after the switched-capacitor reference has settled.
-.param tq=700n
-.param iseed=2u tseed={tq+16n}
-Iseed outn outp sin(0 {iseed} 2.44g {tseed} 2e9)
+* A 1 ns burst of carrier at the start of every on-phase, timed by tapa itself, so no run needs the
+* ring's phase in advance. The tank has decayed by the start-up crossing, so the envelope minimum
+* marks it. Bursts are small until 705 ns and large after, so the last on-phase before 695 ns gives
+* the growth and the first after 715 ns the saturated amplitude, both after the reference has settled.
+.param iseed=2u isat=1m tswitch=705n
+Etap tap_copy 0 tapa 0 1
+Rtap tap_copy tap_late 1k
+Ctap tap_late 0 1p
+Bwindow window 0 V=0.25*(1 + tanh((v(tapa) - {vdd/2})/0.05))*(1 + tanh(({vdd/2} - v(tap_late))/0.05))
+Bseed outn outp I=(time < {tswitch} ? {iseed} : {isat})*v(window)*sin(6.283185307179586*2.44e9*time)
 Rseed outp outn 1meg
 
+* KLU: the ring's operating point needs it, as in the receiver benches.
+.option klu
+.csparam vhalf={vdd/2}
+
 .control
-save outp outn vtail#branch vqbuf#branch
-tran 5p 820n 600n 5p
+save outp outn tapa vtail#branch vqbuf#branch
+tran 10p 835n 550n 10p
 linearize
-let tq = 700e-9
+
+* ON-PHASES
+let ta = v(tapa)
+let nall = length(ta)
+let ton_start = 0
+let ton_next = 0
+let i = 1
+while i < nall
+  if ta[i-1] < vhalf
+    if ta[i] >= vhalf
+      if time[i] < 695e-9
+        let ton_start = time[i]
+      end
+      if ton_next = 0
+        if time[i] > 715e-9
+          let ton_next = time[i]
+        end
+      end
+    end
+  end
+  let i = i + 1
+end
+echo "on-phase starts at $&ton_start and $&ton_next s"
+let tq = ton_start - 20e-9
 let vd = v(outp) - v(outn)
 let avd = abs(vd)
 let it = i(vtail)
@@ -45,7 +73,7 @@ let half = floor(0.21e-9/dt)
 
 * ENVELOPE
 * Peak of |vd| over one carrier period around each grid point
-let tstart = tq + 17e-9
+let tstart = tq + 21e-9
 let tgrid = 0.05e-9
 let npts = 560
 let env = vector(npts)
@@ -169,10 +197,39 @@ let isro_avg_ma = mean(it[ia,ib])*1e3
 let iq = i(vqbuf)
 let iqbuf_avg_ma = mean(iq[ia,ib])*1e3
 
+* ON-PHASE
+* Width of the tail current above half its peak, in this quench period
+let ihalf = 0.5*vecmax(it)
+let i = floor((tq + 15e-9 - t0)/dt)
+let ilast = floor((tq + 45e-9 - t0)/dt)
+let ton_a = 0
+let ton_b = 0
+while i < ilast
+  if ton_a = 0
+    if it[i] >= ihalf
+      let ton_a = time[i]
+    end
+  else
+    if ton_b = 0
+      if it[i] < ihalf
+        let ton_b = time[i]
+      end
+    end
+  end
+  let i = i + 1
+end
+let ton_ns = (ton_b - ton_a)*1e9
+if ton_b = 0
+  let ok = 0
+end
+
 let gain_db = 20*log10(env[kmax]/env[kmin])
 let istart_ma = istart*1e3
 let x_peak = 1 + sigma/decay
 if kmin = 0
+  let ok = 0
+end
+if ton_start = 0
   let ok = 0
 end
 if tmax - tmin < 5e-9
@@ -189,6 +246,7 @@ if ok = 1
   echo "f_ghz = $&f_ghz"
   echo "istart_ma = $&istart_ma"
   echo "quench_edge_ns = $&quench_edge_ns"
+  echo "ton_ns = $&ton_ns"
   echo "itail_peak_ma = $&itail_peak_ma"
   echo "isro_avg_ma = $&isro_avg_ma"
   echo "iqbuf_avg_ma = $&iqbuf_avg_ma"
@@ -197,16 +255,16 @@ else
 end
 
 * SATURATED AMPLITUDE
-alterparam iseed=1m
-alterparam tseed=720n
-reset
-tran 5p 740n 700n 5p
-let vd = v(outp) - v(outn)
-meas tran amp_hi max vd from=720n to=735n
-meas tran amp_lo min vd from=720n to=735n
+let tsat_end = ton_next + 15e-9
+set tsat_from_value = $&ton_next
+set tsat_end_value = $&tsat_end
+meas tran amp_hi max vd from=$tsat_from_value to=$tsat_end_value
+meas tran amp_lo min vd from=$tsat_from_value to=$tsat_end_value
 let amp_v = (amp_hi - amp_lo)/2
-if amp_v > 0.05
-  echo "amp_v = $&amp_v"
+if ton_next > 0
+  if amp_v > 0.05
+    echo "amp_v = $&amp_v"
+  end
 end
 .endc
 .end

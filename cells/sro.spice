@@ -11,7 +11,7 @@ XM3 src tail vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.
 * TANK CAPACITORS
 * Tuning size, to be retuned when the stand-in loads are replaced by the real ones. The two halves
 * are drawn in opposite orientation so that each tank node sees one top and one bottom plate.
-XC1 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 ; 2.44 GHz at tt with the pair and 60 fF per side
-XC2 outn outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 ; 2.44 GHz at tt with the pair and 60 fF per side
+XC1 outp outn sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 ; 2.44 GHz at tt with the extracted wiring and 60 fF per side
+XC2 outn outp sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 ; 2.44 GHz at tt with the extracted wiring and 60 fF per side
 
 .ends sro

@@ -31,7 +31,7 @@ STRAP_X = 7.25                  # met3 cross straps, 1 um wide
 TAIL_X, SRC_X = 5.4, 6.6        # met2 verticals joining the halves
 
 # TANK MIM
-MIM = 14.5
+MIM = 14.2
 MIM_Y = 18.6
 
 

@@ -1,0 +1,89 @@
+"""Block deck at the corner's calibrated code: ring search first, then the deck with the code on the ring's pins."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ring_cal  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal.*)$")
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def deck_text(template, header, netlist, vdd, code, root):
+    """The template with the corner's header and cells, the code, and its own includes made absolute."""
+    lines = Path(template).read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            continue
+        found = re.match(r"(?i)^(\s*\.include\s+)(\S+)\s*$", line)
+        if found and not os.path.isabs(found.group(2)):
+            line = found.group(1) + str(Path(root, found.group(2)).resolve())
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", f".param code={code}",
+                      *body, ".end", ""])
+
+
+def figures(log_text):
+    """The 'name = number' lines of an ngspice log, in order."""
+    found = []
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    return found
+
+
+def run(text, folder, name):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    log_text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise DeckError(f"ngspice exited with {done.returncode} on {deck.name}")
+    bad = FAILURE.search(log_text)
+    if bad:
+        raise DeckError(f"ngspice on {deck.name}: {bad.group(1).strip()}")
+    return log_text
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: at_code.py DECK", file=sys.stderr)
+        return 2
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        print(f"at_code: environment incomplete: {problem}", file=sys.stderr)
+        return 2
+    template = Path(argv[1])
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        calibration = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd)
+        text = deck_text(template, header, netlist, vdd, calibration.code, os.getcwd())
+        log_text = run(text, folder, template.stem)
+    except (ring_cal.MeasurementError, DeckError, OSError) as problem:
+        print(f"at_code: {problem}", file=sys.stderr)
+        return 1
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"code = {calibration.code}")
+    for name, value in figures(log_text):
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {ring_cal.cpu_seconds(start, end):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
