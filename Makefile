@@ -3,7 +3,7 @@ BENCH ?= rx_typ
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: sim decisions test signoff check
+.PHONY: sim decisions test signoff check layout-ring
 
 # one bench at one corner
 sim:
@@ -21,3 +21,11 @@ signoff:
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# drawn quench ring
+PYTHON_EXE ?= python3
+
+layout-ring: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.py
+	$(PYTHON_EXE) layout/ring.py $@

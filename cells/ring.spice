@@ -171,22 +171,4 @@ XNQ2 clk2 clk1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd
 XPQ3 qclk clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice minimum for the 20 fF clock load
 XNQ3 qclk clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum for the 20 fF clock load
 
-* WIRE LOADS
-Cwire_iref iref vss 20f $ wire load, gate line across the unit array
-Cwire_ctl ctl vss 10f $ wire load
-Cwire_nctl nctl vss 5f $ wire load
-Cwire_ramp1 ramp1 vss 2f $ wire load
-Cwire_ramp2 ramp2 vss 2f $ wire load
-Cwire_ramp3 ramp3 vss 2f $ wire load
-Cwire_ramp4 ramp4 vss 2f $ wire load
-Cwire_ramp5 ramp5 vss 2f $ wire load
-Cwire_gate1 gate1 vss 2f $ wire load, closes the ring
-Cwire_gate2 gate2 vss 1f $ wire load
-Cwire_gate3 gate3 vss 1f $ wire load
-Cwire_gate4 gate4 vss 1f $ wire load
-Cwire_gate5 gate5 vss 1f $ wire load
-Cwire_tapa tapa vss 2f $ wire load
-Cwire_tapb tapb vss 2f $ wire load
-Cwire_qclk qclk vss 3f $ wire load
-
 .ends ring
