@@ -28,7 +28,12 @@ top = layout.create_cell("ring")
 index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 
+drawing = [True]
+
+
 def rect(layer, x1, y1, x2, y2):
+    if not drawing[0]:
+        return
     top.shapes(index[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -94,42 +99,82 @@ def tap_island(x0, y0, width, net):
 
 # ROWS
 
+def length(element):
+    _, _, terminals, gates = element
+    if terminals is None:
+        return 410
+    return SD * len(terminals) + sum(l for _, l in gates)
+
+
+def pack(spans):
+    """Left-edge packing of (net, lo, hi) onto as few tracks as possible."""
+    ends, slot = [], {}
+    for net, lo, hi in sorted(spans, key=lambda s: (s[1], s[0])):
+        for t, end in enumerate(ends):
+            if end + 400 <= lo:
+                ends[t], slot[net] = hi, t
+                break
+        else:
+            slot[net] = len(ends)
+            ends.append(hi)
+    return slot, len(ends)
+
+
 class Row:
     """Devices side by side, gates wired below and sources and drains above.
 
-    An element is (x, width, terminals, gates) for a strip or (x, width, None, None)
-    for a tap island; x None packs it after the previous element."""
+    An element is (x, width, terminals, gates) for a strip, or (x, width, None, None)
+    for a tap island."""
 
     def __init__(self, kind, elements):
         self.kind, self.elements = kind, elements
         self.rail = "vdd" if kind == "p" else "vss"
         self.wmax = max(e[1] for e in elements)
-        gates, sd = [], []
-        for _, _, terminals, gate_list in elements:
-            if terminals is None:
-                sd.append(self.rail)
-            else:
-                sd += terminals
-                gates += [g[0] for g in gate_list]
-        self.gate_nets = order(gates)
-        self.sd_nets = [n for n in order(sd) if n != self.rail] + [self.rail]
-        self.depth = 800 + (len(self.gate_nets) - 1) * TRACK + 450
-        self.height = self.wmax + 600 + (len(self.sd_nets) - 1) * TRACK + 450
 
-    def place(self, x0, y0):
+    def nets(self):
+        found = []
+        for _, _, terminals, gates in self.elements:
+            found += [self.rail] if terminals is None else terminals + [g[0] for g in gates]
+        return order(found)
+
+    def plan(self, trunk_x):
+        """Tracks for both channels, from a dry placement."""
+        drawing[0] = False
+        self.place(0)
+        drawing[0] = True
+        self.track = {}
+        for side in ("gate", "sd"):
+            reach = {}
+            for net, x, _, pin_side in self.pins:
+                if pin_side == side:
+                    reach.setdefault(net, []).append(x)
+            spans = []
+            for net, xs in reach.items():
+                if net in trunk_x:
+                    xs = xs + [trunk_x[net]]
+                if side == "sd" and net == self.rail:
+                    continue
+                spans.append((net, min(xs) - 250, max(xs) + 250))
+            slot, count = pack(spans)
+            if side == "sd":
+                slot[self.rail] = count
+                count += 1
+            self.track[side] = slot
+            self.count = getattr(self, "count", {})
+            self.count[side] = count
+        self.depth = 800 + (self.count["gate"] - 1) * TRACK + 450
+        self.height = self.wmax + 600 + (self.count["sd"] - 1) * TRACK + 450
+
+    def place(self, y0):
         self.y0 = y0
         self.pins, self.spans = [], []
-        x = x0
-        for at, width, terminals, gate_list in self.elements:
-            if at is not None:
-                x = at
+        for x, width, terminals, gate_list in self.elements:
             if terminals is None:
-                length, pins = tap_island(x, y0, width, self.rail)
+                size, pins = tap_island(x, y0, width, self.rail)
             else:
-                length, pins = strip(x, y0, width, terminals, gate_list, self.kind)
-            self.spans.append((x, x + length, terminals is None))
+                size, pins = strip(x, y0, width, terminals, gate_list, self.kind)
+            self.spans.append((x, x + size, terminals is None))
             self.pins += pins
-            x += length + GAP
         self.x0, self.x1 = self.spans[0][0], self.spans[-1][1]
         self.implants()
 
@@ -145,19 +190,17 @@ class Row:
         if self.kind == "p":
             rect("nwell", self.x0 - 400, self.y0 - 400, self.x1 + 400, self.y0 + self.wmax + 400)
 
-    def gate_track(self, i):
-        return self.y0 - 800 - i * TRACK
-
-    def sd_track(self, i):
-        return self.y0 + self.wmax + 600 + i * TRACK
+    def track_y(self, side, net):
+        if side == "gate":
+            return self.y0 - 800 - self.track["gate"][net] * TRACK
+        return self.y0 + self.wmax + 600 + self.track["sd"][net] * TRACK
 
     def wire(self, tracks):
         for net, x, y, side in self.pins:
+            ty = self.track_y(side, net)
             if side == "gate":
-                ty = self.gate_track(self.gate_nets.index(net))
                 rect("met1", x - 130, ty - 175, x + 130, y)
             else:
-                ty = self.sd_track(self.sd_nets.index(net))
                 rect("met1", x - 130, y - 100, x + 130, ty + 175)
             rect("via", x - 75, ty - 75, x + 75, ty + 75)
             tracks.setdefault((net, ty), []).append(x)
@@ -237,164 +280,171 @@ def array_rows(x0):
     for r in range(ROWS):
         elements = []
         for c in range(COLUMNS):
-            inner = (c - 1, r - 1)
-            name, mirrored = slots.get(inner, ("dummy", False))
+            name, mirrored = slots.get((c - 1, r - 1), ("dummy", False))
             terminals, gates = slot_device(name, mirrored)
-            length = SD * len(terminals) + sum(l for _, l in gates)
-            at = x0 + c * SLOT + (SLOT - length) // 2 // 5 * 5
-            elements.append((at, 840, terminals, gates))
+            element = (0, 840, terminals, gates)
+            at = x0 + c * SLOT + (SLOT - length(element)) // 2 // 5 * 5
+            elements.append((at,) + element[1:])
         rows.append(Row("n", elements))
     return rows
 
 
 # STAGE ROWS
+# PMOS above NMOS, each PMOS in the same column as its NMOS partner so that the
+# nets between them stay short.
 
 def mos(width, drain, gate_net, source, l, fingers=1):
-    if fingers == 1:
-        return (None, width, [source, drain], [(gate_net, l)])
-    return (None, width, [source, drain, source], [(gate_net, l), (gate_net, l)])
+    terminals = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+    return (0, width, terminals, [(gate_net, l)] * fingers)
 
 
 def tap(width):
-    return (None, width, None, None)
+    return (0, width, None, None)
 
 
-def nmos_row():
-    e = [tap(840),
-         mos(3200, "nctl", "nctl", "vss", 1000)]
+def stage(k):
+    following = "gate%d" % (k % 5 + 1)
+    if k == 2:
+        sense = mos(840, "sense2", "ramp2", "vdd", 500)
+    else:
+        sense = mos(3000, "sense%d" % k, "ctl", "vdd", 1000)
+    return [(mos(4000, "high%d" % k, "gate%d" % k, "vdd", 150),
+             mos(2000, "low%d" % k, "gate%d" % k, "vss", 150)),
+            (mos(2500, "ramp%d" % k, "ctl", "high%d" % k, 1000, fingers=4),
+             mos(1600, "ramp%d" % k, "nctl", "low%d" % k, 1000, fingers=2)),
+            (sense, mos(420, "sense%d" % k, "ramp%d" % k, "vss", 500)),
+            (mos(840, following, "sense%d" % k, "vdd", 150),
+             mos(420, following, "sense%d" % k, "vss", 150)),
+            (tap(2000), tap(840))]
+
+
+def stage_columns():
+    # The stages are interleaved (1 5 2 4 3) so that every ring net spans at most
+    # two stages, and the tap and clock inverters sit between stages 2 and 4.
+    columns = [(tap(2000), tap(840)),
+               (mos(2500, "ctl", "ctl", "vdd", 1000, fingers=8),
+                mos(1600, "nctl", "nctl", "vss", 1000, fingers=2)),
+               (mos(2500, "nctl", "ctl", "vdd", 1000, fingers=4), None)]
     for b, w in enumerate([420, 420, 420, 420, 840, 1680]):
-        e.append(mos(w, "dac%d" % b, "code%d" % b, "ctl", 150))
-    e.append(tap(840))
-    for k in range(1, 6):
-        e += [mos(2000, "low%d" % k, "gate%d" % k, "vss", 150),
-              mos(3200, "ramp%d" % k, "nctl", "low%d" % k, 1000),
-              mos(420, "sense%d" % k, "ramp%d" % k, "vss", 500),
-              mos(420, "gate%d" % (k % 5 + 1), "sense%d" % k, "vss", 150),
-              tap(840)]
-    e += [mos(420, "tapa1", "gate2", "vss", 150),
-          mos(420, "tapa", "tapa1", "vss", 150),
-          mos(420, "tapb", "gate3", "vss", 150),
-          mos(420, "clk1", "gate3", "vss", 150),
-          mos(420, "clk2", "clk1", "vss", 2000),
-          mos(840, "qclk", "clk2", "vss", 150),
-          tap(840)]
-    return Row("n", e)
+        columns.append((None, mos(w, "dac%d" % b, "code%d" % b, "ctl", 150)))
+    columns.append((tap(2000), tap(840)))
+    columns += stage(1) + stage(5) + stage(2)
+    columns += [(mos(840, "tapa1", "gate2", "vdd", 150), mos(420, "tapa1", "gate2", "vss", 150)),
+                (mos(840, "tapa", "tapa1", "vdd", 150), mos(420, "tapa", "tapa1", "vss", 150)),
+                (mos(840, "tapb", "gate3", "vdd", 150), mos(420, "tapb", "gate3", "vss", 150)),
+                (mos(840, "clk1", "gate3", "vdd", 150), mos(420, "clk1", "gate3", "vss", 150)),
+                (mos(840, "clk2", "clk1", "vdd", 2000), mos(420, "clk2", "clk1", "vss", 2000)),
+                (mos(1680, "qclk", "clk2", "vdd", 150), mos(840, "qclk", "clk2", "vss", 150)),
+                (tap(2000), tap(840))]
+    columns += stage(4) + stage(3)
+    return columns
 
 
-def pmos_row():
-    e = [tap(2000),
-         mos(10000, "ctl", "ctl", "vdd", 1000, fingers=2),
-         mos(10000, "nctl", "ctl", "vdd", 1000),
-         tap(2000)]
-    for k in range(1, 6):
-        if k == 2:
-            sense = mos(840, "sense2", "ramp2", "vdd", 500)
-        else:
-            sense = mos(3000, "sense%d" % k, "ctl", "vdd", 1000)
-        e += [mos(4000, "high%d" % k, "gate%d" % k, "vdd", 150),
-              mos(10000, "ramp%d" % k, "ctl", "high%d" % k, 1000),
-              sense,
-              mos(840, "gate%d" % (k % 5 + 1), "sense%d" % k, "vdd", 150),
-              tap(2000)]
-    e += [mos(840, "tapa1", "gate2", "vdd", 150),
-          mos(840, "tapa", "tapa1", "vdd", 150),
-          mos(840, "tapb", "gate3", "vdd", 150),
-          mos(840, "clk1", "gate3", "vdd", 150),
-          mos(840, "clk2", "clk1", "vdd", 2000),
-          mos(1680, "qclk", "clk2", "vdd", 150),
-          tap(2000)]
-    return Row("p", e)
+def stage_rows(x0):
+    p_elements, n_elements = [], []
+    x = x0
+    for p, n in stage_columns():
+        for element, target in ((p, p_elements), (n, n_elements)):
+            if element is not None:
+                target.append((x,) + element[1:])
+        x += max(length(e) for e in (p, n) if e is not None) + GAP
+    return Row("n", n_elements), Row("p", p_elements)
 
 
 # MIM CAPACITORS
+# One row above the PMOS, each capacitor over its own ramp trunk. The bottom
+# plates share one met3 sheet, which runs left to the vss trunk.
 
 MIM = 7000
-MIM_GAP = 1500
+TRUNK_VSS = 500
+TRUNK_FIRST = TRUNK_VSS + TRUNK
 
 
-def mims(y0, count):
-    """Bottom plates share one met3 sheet that also carries the vss trunk."""
-    pitch = MIM + MIM_GAP
-    rect("met3", -300, y0 - 300, TRUNK_VSS + 200, y0 + count * pitch - MIM_GAP + 300)
-    tops = []
-    for k in range(count):
-        y = y0 + k * pitch
-        rect("capm", 0, y, MIM, y + MIM)
-        rect("met4", 0, y, MIM, y + MIM)
-        cut_stack("via3", 0, MIM, y, y + MIM, 200, 800, 500)
-        tops.append(y + MIM // 2)
-    return tops
+def mims(y0, centres):
+    left = min(centres) - MIM // 2
+    right = max(centres) + MIM // 2
+    rect("met3", TRUNK_VSS - 200, y0 - 300, right + 300, y0 + MIM + 300)
+    for a, b in zip(centres, centres[1:]):
+        if b - a < MIM + 1000:
+            sys.exit("capacitors closer than 1 um")
+    for x in centres:
+        rect("capm", x - MIM // 2, y0, x + MIM // 2, y0 + MIM)
+        rect("met4", x - MIM // 2, y0, x + MIM // 2, y0 + MIM)
+        cut_stack("via3", x - MIM // 2, x + MIM // 2, y0, y0 + MIM, 200, 800, 500)
+    return left
 
 
 # ASSEMBLY
 
-TRUNK_VSS = MIM + 500
-TRUNK_FIRST = MIM + 2000
-
-
 def build():
-    array = array_rows(0)
-    nrow, prow = nmos_row(), pmos_row()
-    rows = array + [nrow, prow]
-
-    channels = {}
-    for row in rows:
-        for net in row.gate_nets + row.sd_nets:
-            channels[net] = channels.get(net, 0) + 1
-    mim_nets = ["ramp%d" % k for k in range(1, 6)]
-    array_nets = order(sum([r.gate_nets + r.sd_nets for r in array], []))
-    stage_nets = order(nrow.gate_nets + nrow.sd_nets + prow.gate_nets + prow.sd_nets)
-    left = ["vss"] + [n for n in array_nets if n != "vss" and (channels[n] > 1 or n in PORTS)]
-    local = [n for n in stage_nets if n not in array_nets
-             and (channels[n] > 1 or n in PORTS or n in mim_nets)]
+    # Array nets meet on trunks left of the array. Nets of the stage rows get
+    # trunks among their own pins, which keeps their tracks short: long parallel
+    # tracks coupled sense to ramp and gate by about 20 fF and slowed the ring.
+    probe_array = array_rows(0)
+    probe_n, probe_p = stage_rows(0)
+    array_nets = order(sum([r.nets() for r in probe_array], []))
+    left = ["vss"] + [n for n in array_nets if n != "vss"]
+    x_devices = TRUNK_FIRST + len(left) * TRUNK + 1000
     trunk_x = {n: TRUNK_FIRST + i * TRUNK for i, n in enumerate(left[1:])}
     trunk_x["vss"] = TRUNK_VSS
-    x_devices = TRUNK_FIRST + len(left) * TRUNK + 1000
 
-    for row in array:
-        for k, element in enumerate(row.elements):
-            row.elements[k] = (element[0] + x_devices,) + element[1:]
+    array = array_rows(x_devices)
+    nrow, prow = stage_rows(x_devices)
+    mim_nets = ["ramp%d" % k for k in range(1, 6)]
+    reach = {}
+    for row in (nrow, prow):
+        drawing[0] = False
+        row.place(0)
+        drawing[0] = True
+        for net, x, _, _ in row.pins:
+            reach.setdefault((net, row.kind), []).append(x)
+    stage_nets = order(probe_n.nets() + probe_p.nets())
+    local = []
+    for net in stage_nets:
+        if net in trunk_x:
+            continue
+        kinds = [k for k in "np" if (net, k) in reach]
+        sides = set(p[3] for row in (nrow, prow) for p in row.pins if p[0] == net)
+        if len(kinds) > 1 or len(sides) > 1 or net in PORTS or net in mim_nets:
+            local.append(net)
+    last = -10 * TRUNK
+    median = {}
+    for net in local:
+        xs = sorted(sum([reach.get((net, k), []) for k in "np"], []))
+        median[net] = xs[len(xs) // 2]
+    for net in sorted(local, key=lambda n: median[n]):
+        trunk_x[net] = last = max(median[net] // 5 * 5, last + TRUNK)
 
     tracks = {}
     y = 0
-    for r, row in enumerate(array):
+    for row in array:
+        row.plan(trunk_x)
         y0 = y + row.depth
-        row.place(x_devices, y0)
+        row.place(y0)
         row.wire(tracks)
         strip_y = y0 + row.height
-        rail_y = row.sd_track(len(row.sd_nets) - 1)
+        rail_y = row.track_y("sd", "vss")
         drops = [p[1] for p in row.pins if p[0] == "vss" and p[3] == "sd"][::3]
         tap_strip(row.x0, row.x1, strip_y, "vss", drops, rail_y, tracks)
         y = strip_y + 410 + 300
-    y_mim = y
     for row in (nrow, prow):
+        row.plan(trunk_x)
         y0 = y + row.depth
-        row.place(x_devices, y0)
+        row.place(y0)
         row.wire(tracks)
         y = y0 + row.height
 
-    # Nets of the stage rows get their trunks among their own pins, which keeps
-    # their tracks short. Long parallel tracks coupled sense to ramp and gate by
-    # about 20 fF and stopped the ring.
-    reach = {}
-    for (net, _), xs in tracks.items():
-        reach.setdefault(net, []).extend(xs)
-    last = -10 * TRUNK
-    for net in sorted(local, key=lambda n: sorted(reach[n])[len(reach[n]) // 2]):
-        xs = sorted(reach[net])
-        x = max(xs[len(xs) // 2] // 5 * 5, last + TRUNK)
-        trunk_x[net] = last = x
+    # Ramp trunks end 1.8 um below the capacitors (met3 to capm 1.34 um).
+    y_cap = y + 2000
+    ramps = ["ramp%d" % k for k in range(1, 6)]
+    mims(y_cap, sorted(trunk_x[n] for n in ramps))
+    spans = {"vss": (y_cap, y_cap)}
+    for net in ramps:
+        xt, yv = trunk_x[net], y - 100
+        rect("met4", xt - 250, yv - 250, xt + 250, y_cap + 500)
+        rect("via3", xt - 100, yv - 100, xt + 100, yv + 100)
+        spans[net] = (yv, yv)
 
-    tops = mims(y_mim, 5)
-    vias3 = {}
-    for k, ym in enumerate(tops):
-        net = "ramp%d" % (k + 1)
-        xt = trunk_x[net]
-        rect("met4", MIM - 100, ym - 250, xt + 250, ym + 250)
-        rect("via3", xt - 100, ym - 100, xt + 100, ym + 100)
-        vias3[net] = ym
-
-    spans = {}
     for (net, ty), xs in tracks.items():
         if net in trunk_x:
             xt = trunk_x[net]
@@ -406,9 +456,6 @@ def build():
             if len(xs) < 2:
                 sys.exit("net %s has one pin in its channel" % net)
             rect("met2", min(xs) - 250, ty - 150, max(xs) + 250, ty + 150)
-    for net, ym in vias3.items():
-        lo, hi = spans[net]
-        spans[net] = (min(lo, ym), max(hi, ym))
     for net, (lo, hi) in spans.items():
         xt = trunk_x[net]
         rect("met3", xt - 200, lo - 300, xt + 200, hi + 300)
