@@ -244,17 +244,28 @@ def slot_map():
             if r * INNER_C + c < centre[1] * INNER_C + centre[0]]
     half.sort(key=lambda s: ((s[0] - centre[0]) * 2.1) ** 2 + (s[1] - centre[1]) ** 2)
     total = sum(n for _, n in SHARES)
-    spare = half[total:]
     given = {name: 0 for name, _ in SHARES}
+
+    # The 27th reference finger takes the slot beside the centre, with a dummy
+    # finger beside it and a dummy slot opposite.
     slots = {centre: ("u0", False)}
-    for i, (c, r) in enumerate(half[:total]):
+    c, r = half[0]
+    slots[(c, r)] = ("rd", False)
+    slots[(INNER_C - 1 - c, INNER_R - 1 - r)] = ("ds", True)
+    for i, (c, r) in enumerate(half[1:total + 1]):
         name = max(SHARES, key=lambda s: s[1] * (i + 1) / total - given[s[0]])[0]
         given[name] += 1
         slots[(c, r)] = (name, False)
         slots[(INNER_C - 1 - c, INNER_R - 1 - r)] = (name, True)
-    for k, (c, r) in enumerate(spare):
-        slots[(c, r)] = ("rd" if k == 0 else "ds", False)
+    for c, r in half[total + 1:]:
+        slots[(c, r)] = ("ds", False)
         slots[(INNER_C - 1 - c, INNER_R - 1 - r)] = ("ds", True)
+
+    for name in ["u0"] + [n for n, _ in SHARES]:
+        places = [s for s, v in slots.items() if v[0] == name]
+        if (sum(p[0] for p in places) * 2 != centre[0] * 2 * len(places)
+                or sum(p[1] for p in places) * 2 != centre[1] * 2 * len(places)):
+            sys.exit("group %s is off the centre" % name)
     return slots
 
 
