@@ -126,8 +126,9 @@ class Row:
     An element is (x, width, terminals, gates) for a strip, or (x, width, None, None)
     for a tap island."""
 
-    def __init__(self, kind, elements):
+    def __init__(self, kind, elements, joins=(), keep="sd"):
         self.kind, self.elements = kind, elements
+        self.joins, self.keep = set(joins), keep
         self.rail = "vdd" if kind == "p" else "vss"
         self.wmax = max(e[1] for e in elements)
 
@@ -167,16 +168,38 @@ class Row:
 
     def place(self, y0):
         self.y0 = y0
-        self.pins, self.spans = [], []
+        self.spans, groups = [], []
         for x, width, terminals, gate_list in self.elements:
             if terminals is None:
                 size, pins = tap_island(x, y0, width, self.rail)
             else:
                 size, pins = strip(x, y0, width, terminals, gate_list, self.kind)
             self.spans.append((x, x + size, terminals is None))
-            self.pins += pins
+            groups.append(pins)
         self.x0, self.x1 = self.spans[0][0], self.spans[-1][1]
         self.implants()
+
+        # A drain that feeds the first gate of the next device is joined to it in
+        # li below the diffusion, and only one of the two pins goes to a track.
+        dropped, self.patches = set(), []
+        for a, b in zip(range(len(groups)), range(1, len(groups))):
+            if self.elements[a][2] is None or self.elements[b][2] is None:
+                continue
+            drain, gate_pin = groups[a][-1], groups[b][1]
+            if drain[0] != gate_pin[0] or drain[0] not in self.joins:
+                continue
+            if self.elements[a][3][-1][1] < 400:
+                sys.exit("join after a gate shorter than 0.4 um")
+            left = drain[1] - 145 + 100
+            rect("li", left, y0 - 540, left + 170, y0 + 300)
+            rect("li", left, y0 - 540, gate_pin[1] + 165, y0 - 210)
+            if self.keep == "sd":
+                dropped.add((b, 1))
+                self.patches.append(gate_pin)
+            else:
+                dropped.add((a, len(groups[a]) - 1))
+        self.pins = [pin for k, group in enumerate(groups) for i, pin in enumerate(group)
+                     if (k, i) not in dropped]
 
     def implants(self):
         main, other = ("psdm", "nsdm") if self.kind == "p" else ("nsdm", "psdm")
@@ -196,6 +219,8 @@ class Row:
         return self.y0 + self.wmax + 600 + self.track["sd"][net] * TRACK
 
     def wire(self, tracks):
+        for _, x, y, _ in self.patches:
+            rect("met1", x - 130, y - 310, x + 130, y + 20)
         for net, x, y, side in self.pins:
             ty = self.track_y(side, net)
             if side == "gate":
@@ -304,8 +329,9 @@ def array_rows(x0):
 # PMOS above NMOS, each PMOS in the same column as its NMOS partner so that the
 # nets between them stay short.
 
-def mos(width, drain, gate_net, source, l, fingers=1):
-    terminals = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+def mos(width, drain, gate_net, source, l, fingers=1, drains_out=False):
+    outer, inner = (drain, source) if drains_out else (source, drain)
+    terminals = [outer if k % 2 == 0 else inner for k in range(fingers + 1)]
     return (0, width, terminals, [(gate_net, l)] * fingers)
 
 
@@ -322,7 +348,7 @@ def stage(k):
     return [(mos(4000, "high%d" % k, "gate%d" % k, "vdd", 150),
              mos(2000, "low%d" % k, "gate%d" % k, "vss", 150)),
             (mos(2500, "ramp%d" % k, "ctl", "high%d" % k, 1000, fingers=4),
-             mos(1600, "ramp%d" % k, "nctl", "low%d" % k, 1000, fingers=2)),
+             mos(1600, "ramp%d" % k, "nctl", "low%d" % k, 1000, fingers=2, drains_out=True)),
             (sense, mos(420, "sense%d" % k, "ramp%d" % k, "vss", 500)),
             (mos(840, following, "sense%d" % k, "vdd", 150),
              mos(420, following, "sense%d" % k, "vss", 150)),
@@ -336,9 +362,6 @@ def stage_columns():
                (mos(2500, "ctl", "ctl", "vdd", 1000, fingers=8),
                 mos(1600, "nctl", "nctl", "vss", 1000, fingers=2)),
                (mos(2500, "nctl", "ctl", "vdd", 1000, fingers=4), None)]
-    for b, w in enumerate([420, 420, 420, 420, 840, 1680]):
-        columns.append((None, mos(w, "dac%d" % b, "code%d" % b, "ctl", 150)))
-    columns.append((tap(2000), tap(840)))
     columns += stage(1) + stage(5) + stage(2)
     columns += [(mos(840, "tapa1", "gate2", "vdd", 150), mos(420, "tapa1", "gate2", "vss", 150)),
                 (mos(840, "tapa", "tapa1", "vdd", 150), mos(420, "tapa", "tapa1", "vss", 150)),
@@ -351,6 +374,18 @@ def stage_columns():
     return columns
 
 
+def switch_row(x0):
+    elements = [tap(840)]
+    for b, w in enumerate([420, 420, 420, 420, 840, 1680]):
+        elements.append(mos(w, "dac%d" % b, "code%d" % b, "ctl", 150))
+    elements.append(tap(840))
+    placed, x = [], x0
+    for element in elements:
+        placed.append((x,) + element[1:])
+        x += length(element) + GAP
+    return Row("n", placed)
+
+
 def stage_rows(x0):
     p_elements, n_elements = [], []
     x = x0
@@ -359,7 +394,10 @@ def stage_rows(x0):
             if element is not None:
                 target.append((x,) + element[1:])
         x += max(length(e) for e in (p, n) if e is not None) + GAP
-    return Row("n", n_elements), Row("p", p_elements)
+    ramps = ["ramp%d" % k for k in range(1, 6)]
+    senses = ["sense%d" % k for k in range(1, 6)]
+    return (Row("n", n_elements, joins=ramps + senses, keep="sd"),
+            Row("p", p_elements, joins=senses, keep="gate"))
 
 
 # MIM CAPACITORS
@@ -400,30 +438,22 @@ def build():
     trunk_x["vss"] = TRUNK_VSS
 
     array = array_rows(x_devices)
+    switches = switch_row(x_devices)
     nrow, prow = stage_rows(x_devices)
     mim_nets = ["ramp%d" % k for k in range(1, 6)]
-    reach = {}
-    for row in (nrow, prow):
+    reach, groups = {}, {}
+    for number, row in enumerate((switches, nrow, prow)):
         drawing[0] = False
         row.place(0)
         drawing[0] = True
-        for net, x, _, _ in row.pins:
-            reach.setdefault((net, row.kind), []).append(x)
-    stage_nets = order(probe_n.nets() + probe_p.nets())
-    local = []
-    for net in stage_nets:
-        if net in trunk_x:
-            continue
-        kinds = [k for k in "np" if (net, k) in reach]
-        sides = set(p[3] for row in (nrow, prow) for p in row.pins if p[0] == net)
-        if len(kinds) > 1 or len(sides) > 1 or net in PORTS or net in mim_nets:
-            local.append(net)
+        for net, x, _, side in row.pins:
+            reach.setdefault(net, []).append(x)
+            groups.setdefault(net, set()).add((number, side))
+    local = [net for net in reach if net not in trunk_x
+             and (len(groups[net]) > 1 or net in PORTS or net in mim_nets)]
     last = -10 * TRUNK
-    median = {}
-    for net in local:
-        xs = sorted(sum([reach.get((net, k), []) for k in "np"], []))
-        median[net] = xs[len(xs) // 2]
-    for net in sorted(local, key=lambda n: median[n]):
+    median = {net: sorted(reach[net])[len(reach[net]) // 2] for net in local}
+    for net in sorted(local, key=lambda n: (median[n], n)):
         trunk_x[net] = last = max(median[net] // 5 * 5, last + TRUNK)
 
     tracks = {}
@@ -438,7 +468,7 @@ def build():
         drops = [p[1] for p in row.pins if p[0] == "vss" and p[3] == "sd"][::3]
         tap_strip(row.x0, row.x1, strip_y, "vss", drops, rail_y, tracks)
         y = strip_y + 410 + 300
-    for row in (nrow, prow):
+    for row in (switches, nrow, prow):
         row.plan(trunk_x)
         y0 = y + row.depth
         row.place(y0)
