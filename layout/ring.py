@@ -31,9 +31,14 @@ index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 drawing = [True]
 
 
+mirror = [None]     # a flipped row is drawn upright and reflected in y = M / 2
+
+
 def rect(layer, x1, y1, x2, y2):
     if not drawing[0]:
         return
+    if mirror[0] is not None:
+        y1, y2 = mirror[0] - y1, mirror[0] - y2
     top.shapes(index[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -228,6 +233,8 @@ class Row:
             else:
                 rect("met1", x - 130, y - 100, x + 130, ty + 175)
             rect("via", x - 75, ty - 75, x + 75, ty + 75)
+            if mirror[0] is not None:
+                ty = mirror[0] - ty
             tracks.setdefault((net, ty), []).append(x)
 
 
@@ -326,8 +333,9 @@ def array_rows(x0):
 
 
 # STAGE ROWS
-# PMOS above NMOS, each PMOS in the same column as its NMOS partner so that the
-# nets between them stay short.
+# PMOS above NMOS, each PMOS in the same column as its NMOS partner. The NMOS row
+# is flipped, so both gate channels meet between the rows and the sense nodes,
+# joined in li to the buffer gates, never cross a row.
 
 def mos(width, drain, gate_net, source, l, fingers=1, drains_out=False):
     outer, inner = (drain, source) if drains_out else (source, drain)
@@ -348,7 +356,7 @@ def stage(k):
     return [(mos(4000, "high%d" % k, "gate%d" % k, "vdd", 150),
              mos(2000, "low%d" % k, "gate%d" % k, "vss", 150)),
             (mos(2500, "ramp%d" % k, "ctl", "high%d" % k, 1000, fingers=4),
-             mos(1600, "ramp%d" % k, "nctl", "low%d" % k, 1000, fingers=2, drains_out=True)),
+             mos(3200, "ramp%d" % k, "nctl", "low%d" % k, 1000)),
             (sense, mos(420, "sense%d" % k, "ramp%d" % k, "vss", 500)),
             (mos(840, following, "sense%d" % k, "vdd", 150),
              mos(420, following, "sense%d" % k, "vss", 150)),
@@ -396,7 +404,7 @@ def stage_rows(x0):
         x += max(length(e) for e in (p, n) if e is not None) + GAP
     ramps = ["ramp%d" % k for k in range(1, 6)]
     senses = ["sense%d" % k for k in range(1, 6)]
-    return (Row("n", n_elements, joins=ramps + senses, keep="sd"),
+    return (Row("n", n_elements, joins=ramps + senses, keep="gate"),
             Row("p", p_elements, joins=senses, keep="gate"))
 
 
@@ -470,10 +478,17 @@ def build():
         y = strip_y + 410 + 300
     for row in (switches, nrow, prow):
         row.plan(trunk_x)
-        y0 = y + row.depth
-        row.place(y0)
-        row.wire(tracks)
-        y = y0 + row.height
+        if row is nrow:
+            mirror[0] = y + row.height
+            row.place(0)
+            row.wire(tracks)
+            y = mirror[0] + row.depth
+            mirror[0] = None
+        else:
+            y0 = y + row.depth
+            row.place(y0)
+            row.wire(tracks)
+            y = y0 + row.height
 
     # Ramp trunks end 1.8 um below the capacitors (met3 to capm 1.34 um).
     y_cap = y + 2000
