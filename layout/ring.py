@@ -134,6 +134,7 @@ class Row:
     def __init__(self, kind, elements, joins=(), keep="sd"):
         self.kind, self.elements = kind, elements
         self.joins, self.keep = set(joins), keep
+        self.linked = set()
         self.rail = "vdd" if kind == "p" else "vss"
         self.wmax = max(e[1] for e in elements)
 
@@ -205,6 +206,12 @@ class Row:
                 dropped.add((a, len(groups[a]) - 1))
         self.pins = [pin for k, group in enumerate(groups) for i, pin in enumerate(group)
                      if (k, i) not in dropped]
+        self.link_pins = {}
+        for pin in self.pins:
+            if pin[3] == "gate" and pin[0] in self.linked:
+                centre = y0 - 375
+                self.link_pins[pin[0]] = (pin[1], centre if mirror[0] is None else mirror[0] - centre)
+        self.pins = [p for p in self.pins if not (p[3] == "gate" and p[0] in self.linked)]
 
     def implants(self):
         main, other = ("psdm", "nsdm") if self.kind == "p" else ("nsdm", "psdm")
@@ -449,6 +456,25 @@ def build():
     switches = switch_row(x_devices)
     nrow, prow = stage_rows(x_devices)
     mim_nets = ["ramp%d" % k for k in range(1, 6)]
+
+    # A gate net with one NMOS and one PMOS gate in the same column is linked by a
+    # straight met1 across both gate channels. Only the PMOS gate then needs a
+    # track, and none at all if the net has no other pin.
+    gates = {}
+    for row in (switches, nrow, prow):
+        drawing[0] = False
+        row.place(0)
+        drawing[0] = True
+        for net, x, _, side in row.pins:
+            gates.setdefault(net, []).append((row.kind if row is not switches else "s", side, x))
+    for net, pins in gates.items():
+        n_pins = [p for p in pins if p[:2] == ("n", "gate")]
+        p_pins = [p for p in pins if p[:2] == ("p", "gate")]
+        if len(n_pins) == 1 and len(p_pins) == 1 and n_pins[0][2] == p_pins[0][2]:
+            nrow.linked.add(net)
+            if len(pins) == 2:
+                prow.linked.add(net)
+
     reach, groups = {}, {}
     for number, row in enumerate((switches, nrow, prow)):
         drawing[0] = False
@@ -489,6 +515,12 @@ def build():
             row.place(y0)
             row.wire(tracks)
             y = y0 + row.height
+
+    for net, (x, y_n) in nrow.link_pins.items():
+        y_p = prow.link_pins[net][1] if net in prow.link_pins else None
+        if y_p is None:
+            y_p = [p[2] for p in prow.pins if p[0] == net and p[3] == "gate"][0] - 230 + 85
+        rect("met1", x - 130, y_n - 145, x + 130, y_p + 145)
 
     # Ramp trunks end 1.8 um below the capacitors (met3 to capm 1.34 um).
     y_cap = y + 2000
