@@ -17,7 +17,7 @@ PORTS = ["iref", "code0", "code1", "code2", "code3", "code4", "code5",
          "tapa", "tapb", "qclk", "vdd", "vss"]
 
 SD = 290            # source or drain region, licon 60 from gate and from diff end
-TRACK = 600         # met2 track pitch
+TRACK = 600         # met2 track pitch in a channel
 TRUNK = 800         # met3 trunk pitch
 GAP = 600           # diff to diff between elements of a row
 SLOT = 21500        # array slot pitch
@@ -26,11 +26,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("ring")
 index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-
-drawing = [True]
-
-
+drawing = [True]    # off for the dry placements that plan the tracks
 mirror = [None]     # a flipped row is drawn upright and reflected in y = M / 2
 
 
@@ -59,7 +55,7 @@ def cut_stack(layer, x1, x2, y1, y2, size, pitch, margin):
 
 # DEVICES
 
-def strip(x0, y0, width, terminals, gates, kind):
+def strip(x0, y0, width, terminals, gates):
     """Diffusion strip with gates across it. Returns pins (net, x, y, side)."""
     length = SD * len(terminals) + sum(l for _, l in gates)
     rect("diff", x0, y0, x0 + length, y0 + width)
@@ -89,7 +85,7 @@ def gate(x, y0, width, l, net, pins):
     rect("npc", cx - 185, ly - 100, cx + 185, ly + 270)
     rect("li", cx - 165, ly - 80, cx + 165, ly + 250)
     rect("mcon", cx - 85, ly, cx + 85, ly + 170)
-    pins.append((net, cx, ly + 230, "gate"))
+    pins.append((net, cx, ly + 85, "gate"))
 
 
 def tap_island(x0, y0, width, net):
@@ -131,9 +127,9 @@ class Row:
     An element is (x, width, terminals, gates) for a strip, or (x, width, None, None)
     for a tap island."""
 
-    def __init__(self, kind, elements, joins=(), keep="sd"):
+    def __init__(self, kind, elements, joins=()):
         self.kind, self.elements = kind, elements
-        self.joins, self.keep = set(joins), keep
+        self.joins = set(joins)
         self.linked = set()
         self.rail = "vdd" if kind == "p" else "vss"
         self.wmax = max(e[1] for e in elements)
@@ -149,7 +145,7 @@ class Row:
         drawing[0] = False
         self.place(0)
         drawing[0] = True
-        self.track = {}
+        self.track, self.count = {}, {}
         for side in ("gate", "sd"):
             reach = {}
             for net, x, _, pin_side in self.pins:
@@ -166,9 +162,7 @@ class Row:
             if side == "sd":
                 slot[self.rail] = count
                 count += 1
-            self.track[side] = slot
-            self.count = getattr(self, "count", {})
-            self.count[side] = count
+            self.track[side], self.count[side] = slot, count
         self.depth = 800 + (self.count["gate"] - 1) * TRACK + 450
         self.height = self.wmax + 600 + (self.count["sd"] - 1) * TRACK + 450
 
@@ -179,15 +173,15 @@ class Row:
             if terminals is None:
                 size, pins = tap_island(x, y0, width, self.rail)
             else:
-                size, pins = strip(x, y0, width, terminals, gate_list, self.kind)
+                size, pins = strip(x, y0, width, terminals, gate_list)
             self.spans.append((x, x + size, terminals is None))
             groups.append(pins)
         self.x0, self.x1 = self.spans[0][0], self.spans[-1][1]
         self.implants()
 
         # A drain that feeds the first gate of the next device is joined to it in
-        # li below the diffusion, and only one of the two pins goes to a track.
-        dropped, self.patches = set(), []
+        # li on the gate side, and only the gate goes on to a track.
+        dropped = set()
         for a, b in zip(range(len(groups)), range(1, len(groups))):
             if self.elements[a][2] is None or self.elements[b][2] is None:
                 continue
@@ -199,18 +193,14 @@ class Row:
             left = drain[1] - 145 + 100
             rect("li", left, y0 - 540, left + 170, y0 + 300)
             rect("li", left, y0 - 540, gate_pin[1] + 165, y0 - 210)
-            if self.keep == "sd":
-                dropped.add((b, 1))
-                self.patches.append(gate_pin)
-            else:
-                dropped.add((a, len(groups[a]) - 1))
+            dropped.add((a, len(groups[a]) - 1))
         self.pins = [pin for k, group in enumerate(groups) for i, pin in enumerate(group)
                      if (k, i) not in dropped]
         self.link_pins = {}
         for pin in self.pins:
             if pin[3] == "gate" and pin[0] in self.linked:
-                centre = y0 - 375
-                self.link_pins[pin[0]] = (pin[1], centre if mirror[0] is None else mirror[0] - centre)
+                centre = pin[2] if mirror[0] is None else mirror[0] - pin[2]
+                self.link_pins[pin[0]] = (pin[1], centre)
         self.pins = [p for p in self.pins if not (p[3] == "gate" and p[0] in self.linked)]
 
     def implants(self):
@@ -231,12 +221,10 @@ class Row:
         return self.y0 + self.wmax + 600 + self.track["sd"][net] * TRACK
 
     def wire(self, tracks):
-        for _, x, y, _ in self.patches:
-            rect("met1", x - 130, y - 310, x + 130, y + 20)
         for net, x, y, side in self.pins:
             ty = self.track_y(side, net)
             if side == "gate":
-                rect("met1", x - 130, ty - 175, x + 130, y)
+                rect("met1", x - 130, ty - 175, x + 130, y + 145)
             else:
                 rect("met1", x - 130, y - 100, x + 130, ty + 175)
             rect("via", x - 75, ty - 75, x + 75, ty + 75)
@@ -344,9 +332,8 @@ def array_rows(x0):
 # is flipped, so both gate channels meet between the rows and the sense nodes,
 # joined in li to the buffer gates, never cross a row.
 
-def mos(width, drain, gate_net, source, l, fingers=1, drains_out=False):
-    outer, inner = (drain, source) if drains_out else (source, drain)
-    terminals = [outer if k % 2 == 0 else inner for k in range(fingers + 1)]
+def mos(width, drain, gate_net, source, l, fingers=1):
+    terminals = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
     return (0, width, terminals, [(gate_net, l)] * fingers)
 
 
@@ -411,8 +398,7 @@ def stage_rows(x0):
         x += max(length(e) for e in (p, n) if e is not None) + GAP
     ramps = ["ramp%d" % k for k in range(1, 6)]
     senses = ["sense%d" % k for k in range(1, 6)]
-    return (Row("n", n_elements, joins=ramps + senses, keep="gate"),
-            Row("p", p_elements, joins=senses, keep="gate"))
+    return Row("n", n_elements, joins=ramps + senses), Row("p", p_elements, joins=senses)
 
 
 # MIM CAPACITORS
@@ -425,7 +411,6 @@ TRUNK_FIRST = TRUNK_VSS + TRUNK
 
 
 def mims(y0, centres):
-    left = min(centres) - MIM // 2
     right = max(centres) + MIM // 2
     rect("met3", TRUNK_VSS - 200, y0 - 300, right + 300, y0 + MIM + 300)
     for a, b in zip(centres, centres[1:]):
@@ -435,7 +420,6 @@ def mims(y0, centres):
         rect("capm", x - MIM // 2, y0, x + MIM // 2, y0 + MIM)
         rect("met4", x - MIM // 2, y0, x + MIM // 2, y0 + MIM)
         cut_stack("via3", x - MIM // 2, x + MIM // 2, y0, y0 + MIM, 200, 800, 500)
-    return left
 
 
 # ASSEMBLY
@@ -460,14 +444,14 @@ def build():
     # A gate net with one NMOS and one PMOS gate in the same column is linked by a
     # straight met1 across both gate channels. Only the PMOS gate then needs a
     # track, and none at all if the net has no other pin.
-    gates = {}
-    for row in (switches, nrow, prow):
+    by_net = {}
+    for row, name in ((switches, "s"), (nrow, "n"), (prow, "p")):
         drawing[0] = False
         row.place(0)
         drawing[0] = True
         for net, x, _, side in row.pins:
-            gates.setdefault(net, []).append((row.kind if row is not switches else "s", side, x))
-    for net, pins in gates.items():
+            by_net.setdefault(net, []).append((name, side, x))
+    for net, pins in by_net.items():
         n_pins = [p for p in pins if p[:2] == ("n", "gate")]
         p_pins = [p for p in pins if p[:2] == ("p", "gate")]
         if len(n_pins) == 1 and len(p_pins) == 1 and n_pins[0][2] == p_pins[0][2]:
@@ -517,9 +501,10 @@ def build():
             y = y0 + row.height
 
     for net, (x, y_n) in nrow.link_pins.items():
-        y_p = prow.link_pins[net][1] if net in prow.link_pins else None
-        if y_p is None:
-            y_p = [p[2] for p in prow.pins if p[0] == net and p[3] == "gate"][0] - 230 + 85
+        if net in prow.link_pins:
+            y_p = prow.link_pins[net][1]
+        else:
+            y_p = [p[2] for p in prow.pins if p[0] == net and p[3] == "gate"][0]
         rect("met1", x - 130, y_n - 145, x + 130, y_p + 145)
 
     # Ramp trunks end 1.8 um below the capacitors (met3 to capm 1.34 um).

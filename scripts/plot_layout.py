@@ -35,7 +35,9 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 900)
+    box = view.cellview(0).layout().top_cell().bbox()
+    width = 1000
+    view.save_image(png, width, max(200, int(width * box.height() / box.width())))
 
 
 if __name__ == "__main__":
