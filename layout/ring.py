@@ -198,10 +198,9 @@ class Row:
                      if (k, i) not in dropped]
         self.link_pins = {}
         for pin in self.pins:
-            if pin[3] == "gate" and pin[0] in self.linked:
-                centre = pin[2] if mirror[0] is None else mirror[0] - pin[2]
-                self.link_pins[pin[0]] = (pin[1], centre)
-        self.pins = [p for p in self.pins if not (p[3] == "gate" and p[0] in self.linked)]
+            if pin[3] == "gate" and (pin[0], pin[1]) in self.linked:
+                self.link_pins[(pin[0], pin[1])] = pin[2] if mirror[0] is None else mirror[0] - pin[2]
+        self.pins = [p for p in self.pins if not (p[3] == "gate" and (p[0], p[1]) in self.linked)]
 
     def implants(self):
         main, other = ("psdm", "nsdm") if self.kind == "p" else ("nsdm", "psdm")
@@ -441,7 +440,7 @@ def build():
     nrow, prow = stage_rows(x_devices)
     mim_nets = ["ramp%d" % k for k in range(1, 6)]
 
-    # A gate net with one NMOS and one PMOS gate in the same column is linked by a
+    # An NMOS and a PMOS gate of one net in the same column are linked by a
     # straight met1 across both gate channels. Only the PMOS gate then needs a
     # track, and none at all if the net has no other pin.
     by_net = {}
@@ -452,12 +451,13 @@ def build():
         for net, x, _, side in row.pins:
             by_net.setdefault(net, []).append((name, side, x))
     for net, pins in by_net.items():
-        n_pins = [p for p in pins if p[:2] == ("n", "gate")]
-        p_pins = [p for p in pins if p[:2] == ("p", "gate")]
-        if len(n_pins) == 1 and len(p_pins) == 1 and n_pins[0][2] == p_pins[0][2]:
-            nrow.linked.add(net)
-            if len(pins) == 2:
-                prow.linked.add(net)
+        n_gates = [p[2] for p in pins if p[:2] == ("n", "gate")]
+        p_gates = [p[2] for p in pins if p[:2] == ("p", "gate")]
+        for x in n_gates:
+            if x in p_gates:
+                nrow.linked.add((net, x))
+                if len(pins) == 2:
+                    prow.linked.add((net, x))
 
     reach, groups = {}, {}
     for number, row in enumerate((switches, nrow, prow)):
@@ -500,11 +500,11 @@ def build():
             row.wire(tracks)
             y = y0 + row.height
 
-    for net, (x, y_n) in nrow.link_pins.items():
-        if net in prow.link_pins:
-            y_p = prow.link_pins[net][1]
+    for (net, x), y_n in nrow.link_pins.items():
+        if (net, x) in prow.link_pins:
+            y_p = prow.link_pins[(net, x)]
         else:
-            y_p = [p[2] for p in prow.pins if p[0] == net and p[3] == "gate"][0]
+            y_p = [p[2] for p in prow.pins if p[:2] == (net, x) and p[3] == "gate"][0]
         rect("met1", x - 130, y_n - 145, x + 130, y_p + 145)
 
     # Ramp trunks end 1.8 um below the capacitors (met3 to capm 1.34 um).

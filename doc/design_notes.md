@@ -207,29 +207,29 @@ Run with `signoff run -j 2 signoff/ring.toml`, which passes.
 | Magic DRC, full rules | no errors |
 | KLayout DRC (sky130A_mr.drc) | no markers |
 | netgen LVS | circuits match uniquely |
-| Cell area | 30792 um² (245.6 x 125.4 um) |
+| Cell area | 30645 um² (245.6 x 124.8 um) |
 
 The qclk frequency at code 32 (the ring_alone row holds 7 to 14 MHz):
 
 | Corner | Drawn, extracted | Schematic, no wire loads |
 |---|---|---|
-| tt | 9.21 MHz | 10.44 MHz |
-| ss_cold | 8.50 MHz | 9.42 MHz |
-| ff_hot | 9.70 MHz | 11.34 MHz |
+| tt | 9.22 MHz | 10.44 MHz |
+| ss_cold | 8.48 MHz | 9.42 MHz |
+| ff_hot | 9.71 MHz | 11.34 MHz |
 
-A copy of the bench with the code changed gave 6.54 MHz at code 0 and 11.59 MHz at code 63 at tt (7.42 and 13.16 MHz on the schematic), and 10.61 MHz (ss_cold) and 10.54 MHz (ss_hot) at code 63.
+A copy of the bench with the code changed gave 6.54 MHz at code 0 and 11.62 MHz at code 63 at tt (7.42 and 13.16 MHz on the schematic), and 10.63 MHz (ss_cold) and 10.57 MHz (ss_hot) at code 63.
 
 ### Failures met
 
 - **Implant gaps in the array.** KLayout reported 64 nsdm.1 markers. The implant of each slot reached 0.3 um past its diffusion, which left 0.32 um between two 0.84/20 units at the 21.5 um pitch, under the 0.38 um spacing. The implants of a row now meet at the middle of every gap. Magic's rules passed it.
 - **Bench too short for the drawn ring.** The first bench measured three periods after 600 ns in a 900 ns run and found only one rising edge on the extracted netlist. It now runs 1.1 us and measures two periods.
 - **All trunks at the left edge.** With every net on a trunk left of the array, the stage nets ran on tracks 40 to 80 um long beside each other. The extracted sense nodes carried 13 to 20 fF and the gate nets 18 to 35 fF, and the ring ran at 6.1 MHz (ss_cold) to 7.2 MHz (ff_hot), out of the row at ss_cold and tt. The stage nets now have trunks among their own pins, the tracks are packed left edge first, the stages are interleaved, the PMOS are drawn as 2.5 um fingers so the row is 4 um tall, and the MIMs sit over their ramp trunks. That gave 7.56 to 9.09 MHz.
-- **The sense node is the weak spot.** Its PMOS load gives a few uA, so each femtofarad there costs about 2% of frequency. With 5 to 7 fF left on it, removing its extracted capacitance alone raised tt from 8.40 to 9.35 MHz. The bit switches moved to their own row, which took six dac tracks out of the channel that every stage net crossed. The sense and ramp drains are joined in li to the next gate, the NMOS row is flipped, and the gates of one column are linked in met1. Sense now carries 1.8 to 2.4 fF.
+- **The sense node is the weak spot.** Its PMOS load gives a few uA, so each femtofarad there costs about 2% of frequency. With 5 to 7 fF left on it, removing its extracted capacitance alone raised tt from 8.40 to 9.35 MHz. The bit switches moved to their own row, which took six dac tracks out of the channel that every stage net crossed. The sense and ramp drains are joined in li to the next gate, the NMOS row is flipped, and the gates of one column are linked in met1. Sense now carries 1.6 to 2.2 fF.
 - **Wider tracks did not help.** A 1 um track pitch in the stage rows lengthened the trunks and raised sense from 5.3 to 6.6 fF to 5.8 to 7.9 fF. The pitch stays at 0.6 um.
 - **Magic adds capacitance around each MIM.** A lone 7 x 7 capacitor extracts 4.8 fF from plate to plate and 2.0 fF from the top plate to substrate beyond the device, whose model has an area term only. A met4 top plate 0.4 um inside capm took off 0.45 fF of it, so it was not changed. Each ramp carries about 12 fF in all, against the 2 fF that the schematic allowed.
 - **Extraction warnings.** Magic warns "device missing 1 terminal" 63 times, once for each dummy gate, because their source and drain are the same vss node. It ties them to vss, as drawn, and netgen drops them as shorted dummies.
 
 ### Open points
 
-- The drawn ring runs 10 to 14% slower than the schematic at code 32. At ss_cold and code 63 (10.61 MHz) removing the extracted capacitance of one group at a time gave 11.40 MHz for the ramps, 11.09 MHz for sense, 10.94 MHz for the gate nets, and 12.13 MHz for all wiring. The calibration will settle on higher codes, and code 63 leaves 5% above 10 MHz at the slow corners.
+- The drawn ring runs 10 to 14% slower than the schematic at code 32. At ss_cold and code 63 (10.63 MHz) removing the extracted capacitance of one group at a time gave 11.40 MHz for the ramps, 11.09 MHz for sense, 10.95 MHz for the gate nets, and 12.13 MHz for all wiring. The calibration will settle on higher codes, and code 63 leaves 5% above 10 MHz at the slow corners.
 - signoff/receiver.toml has no layout key for ring yet, so the receiver benches and ring_cal still simulate the schematic, which now lacks its wire loads. With the key they take the extracted netlist.
