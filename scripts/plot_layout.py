@@ -36,8 +36,8 @@ def main(gds, png):
     view.max_hier()
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().bbox()
-    width = 1000
-    view.save_image(png, width, max(200, int(width * box.height() / box.width())))
+    scale = 1000 / max(box.width(), box.height())
+    view.save_image(png, max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))
 
 
 if __name__ == "__main__":
