@@ -28,7 +28,7 @@ check: test signoff
 # DRAWN CELLS
 # The receiver simulates Magic's extraction with each group of parallel fingers merged into one
 # instance, which keeps a receiver run near the schematic's CPU time.
-DRAWN := sro
+DRAWN := sro ring
 
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/merged/%.spice)
 
