@@ -147,7 +147,7 @@ if $ok_ramp = 1
   echo "ramp_final_ma = $ramp_final_ma"
 end
 if nb2 = nper + 2
-  if ifinal2 > 1e-4
+  if ifinal2 > 1e-5
     if drift2 < 0.03
       echo "itail_mean_ma = $&itail_mean_ma"
       echo "settle_ns = $&settle_ns"

@@ -20,16 +20,17 @@ Cload_p outp 0 60f
 Cload_n outn 0 60f
 
 * SEED
-* A 1 ns burst of carrier at the start of every on-phase, timed by tapa itself, so no run needs the
-* ring's phase in advance. The tank has decayed by the start-up crossing, so the envelope minimum
-* marks it. Bursts are small until 705 ns and large after, so the last on-phase before 695 ns gives
-* the growth and the first after 715 ns the saturated amplitude, both after the reference has settled.
-.param iseed=2u isat=1m tswitch=705n
-Etap tap_copy 0 tapa 0 1
-Rtap tap_copy tap_late 1k
-Ctap tap_late 0 1p
-Bwindow window 0 V=0.25*(1 + tanh((v(tapa) - {vdd/2})/0.05))*(1 + tanh(({vdd/2} - v(tap_late))/0.05))
-Bseed outn outp I=(time < {tswitch} ? {iseed} : {isat})*v(window)*sin(6.283185307179586*2.44e9*time)
+* A burst of carrier of about 1 ns as stage 5 falls, one stage delay before every on-phase, timed by
+* the ring itself, so no run needs the ring's phase in advance. The tank has decayed by the start-up
+* crossing, so the envelope minimum marks it. From 705 ns a steady carrier replaces the bursts, so the
+* last on-phase before 695 ns gives the growth and the first after 715 ns the saturated amplitude,
+* both after the reference has settled.
+.param iseed=2u isat=20u tswitch=705n
+Egate gate_copy 0 xring.gate1 0 1
+Rgate gate_copy gate_late 1k
+Cgate gate_late 0 1p
+Bwindow window 0 V=0.25*(1 + tanh(({vdd/2} - v(xring.gate1))/0.05))*(1 + tanh((v(gate_late) - {vdd/2})/0.05))
+Bseed outn outp I=(time < {tswitch} ? {iseed}*v(window) : {isat})*sin(6.283185307179586*2.44e9*time)
 Rseed outp outn 1meg
 
 * KLU: the ring's operating point needs it, as in the receiver benches.
@@ -73,7 +74,7 @@ let half = floor(0.21e-9/dt)
 
 * ENVELOPE
 * Peak of |vd| over one carrier period around each grid point
-let tstart = tq + 21e-9
+let tstart = tq + 17e-9
 let tgrid = 0.05e-9
 let npts = 560
 let env = vector(npts)

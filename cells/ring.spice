@@ -39,7 +39,7 @@ XP1W high1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XP1S ramp1 ctl high1 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
 XN1S ramp1 nctl low1 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
 XN1W low1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
-XC1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XC1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ about 85 fF, with about 15 fF of drawn wiring sets the stage delay
 XP1T sense1 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load of a few uA from ctl
 XN1T sense1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near Vtn, little gate load on the ramp
 XP1B gate2 sense1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -50,7 +50,7 @@ XP2W high2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XP2S ramp2 ctl high2 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
 XN2S ramp2 nctl low2 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
 XN2W low2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
-XC2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XC2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ about 85 fF, with about 15 fF of drawn wiring sets the stage delay
 XP2T sense2 ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ threshold near 0.42 VDD, long L limits crowbar current
 XN2T sense2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near 0.42 VDD, long L limits crowbar current
 XP2B gate3 sense2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -61,7 +61,7 @@ XP3W high3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XP3S ramp3 ctl high3 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
 XN3S ramp3 nctl low3 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
 XN3W low3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
-XC3 ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XC3 ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ about 85 fF, with about 15 fF of drawn wiring sets the stage delay
 XP3T sense3 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load of a few uA from ctl
 XN3T sense3 ramp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near Vtn, little gate load on the ramp
 XP3B gate4 sense3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -72,7 +72,7 @@ XP4W high4 gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XP4S ramp4 ctl high4 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
 XN4S ramp4 nctl low4 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
 XN4W low4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
-XC4 ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XC4 ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ about 85 fF, with about 15 fF of drawn wiring sets the stage delay
 XP4T sense4 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load of a few uA from ctl
 XN4T sense4 ramp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near Vtn, little gate load on the ramp
 XP4B gate5 sense4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -83,7 +83,7 @@ XP5W high5 gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XP5S ramp5 ctl high5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source, low overdrive keeps ctl high enough for the units at 1.62 V
 XN5S ramp5 nctl low5 vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ sink, same as the NMOS diode
 XN5W low5 gate5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rail-side switch, wide for a small drop
-XC5 ramp5 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF sets the stage delay
+XC5 ramp5 vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ about 85 fF, with about 15 fF of drawn wiring sets the stage delay
 XP5T sense5 ctl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ load of a few uA from ctl
 XN5T sense5 ramp5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near Vtn, little gate load on the ramp
 XP5B gate1 sense5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum

@@ -404,7 +404,7 @@ def stage_rows(x0):
 # One row above the PMOS, each capacitor over its own ramp trunk. The bottom
 # plates share one met3 sheet, which runs left to the vss trunk.
 
-MIM = 7000
+MIM = 6300
 TRUNK_VSS = 500
 TRUNK_FIRST = TRUNK_VSS + TRUNK
 
