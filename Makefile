@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim decisions test signoff check layout ripple-mismatch
+.PHONY: sim decisions test signoff check layout ripple-mismatch crossings
 .SECONDARY:
 
 # one bench at one corner
@@ -46,3 +46,7 @@ build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
 # Too long for CI. Each appends its printed rows, failures included, to doc/records/.
 ripple-mismatch:
 	scripts/record.sh ripple_mismatch signoff sim $(CONFIG) rx_ripple --corner tt --samples 3
+
+# lna, ring, qbuf, sro, det, rep and comp at the crossings of the ranges
+crossings: layout
+	scripts/record.sh crossings scripts/crossings.sh

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ring_cal  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+(?:at|from|to|targ|trig)\s*=.*)?\s*$")
 FAILURE = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal.*)$")
 
 
@@ -29,7 +29,8 @@ def deck_text(template, header, netlist, vdd, code, root):
         if found and not os.path.isabs(found.group(2)):
             line = found.group(1) + str(Path(root, found.group(2)).resolve())
         body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", f".param code={code}",
+    code_line = [] if code is None else [f".param code={code}"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *code_line,
                       *body, ".end", ""])
 
 
@@ -58,9 +59,9 @@ def run(text, folder, name):
     return log_text
 
 
-def main(argv):
+def main(argv, search=True):
     if len(argv) != 2:
-        print("usage: at_code.py DECK", file=sys.stderr)
+        print(f"usage: {os.path.basename(argv[0])} DECK", file=sys.stderr)
         return 2
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -71,14 +72,15 @@ def main(argv):
     template = Path(argv[1])
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        calibration = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd)
-        text = deck_text(template, header, netlist, vdd, calibration.code, os.getcwd())
+        code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code if search else None
+        text = deck_text(template, header, netlist, vdd, code, os.getcwd())
         log_text = run(text, folder, template.stem)
     except (ring_cal.MeasurementError, DeckError, OSError) as problem:
         print(f"at_code: {problem}", file=sys.stderr)
         return 1
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"code = {calibration.code}")
+    if code is not None:
+        print(f"code = {code}")
     for name, value in figures(log_text):
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {ring_cal.cpu_seconds(start, end):.1f}")

@@ -225,6 +225,8 @@ if ton_b = 0
 end
 
 let gain_db = 20*log10(env[kmax]/env[kmin])
+let crossing_ns = (tmin - ton_start)*1e9
+let peak_ns = (tmax - ton_start)*1e9
 let istart_ma = istart*1e3
 let x_peak = 1 + sigma/decay
 if kmin = 0
@@ -248,6 +250,8 @@ if ok = 1
   echo "istart_ma = $&istart_ma"
   echo "quench_edge_ns = $&quench_edge_ns"
   echo "ton_ns = $&ton_ns"
+  echo "crossing_ns = $&crossing_ns"
+  echo "peak_ns = $&peak_ns"
   echo "itail_peak_ma = $&itail_peak_ma"
   echo "isro_avg_ma = $&isro_avg_ma"
   echo "iqbuf_avg_ma = $&iqbuf_avg_ma"
