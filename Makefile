@@ -14,7 +14,7 @@ sim:
 # receiver at typical, code on pins
 decisions:
 	signoff sim $(CONFIG) rx_typ --corner tt --samples 0
-	@cat build/signoff/receiver.sim.rx_typ/spec/rx_typ/tt/post.log
+	@grep -E "^(sent|decisions):" build/signoff/receiver.sim.rx_typ/spec/rx_typ/tt/command.log
 
 test:
 	$(PYTHON) -m pytest -q tests

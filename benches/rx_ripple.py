@@ -9,7 +9,7 @@ import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 POWER_DBM = -57
-PROBE_STOP = 700e-9
+PROBE_STOP = 480e-9  # past the clock edge of the first silent bit at every corner
 RIPPLE_START = 150e-9
 RUN_STOP = 1.5e-6
 SILENT_BIT = rxmeasure.PATTERN.index("0")

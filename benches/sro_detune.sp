@@ -19,7 +19,7 @@ Cload_n outn 0 60f
 
 * CARRIER
 * Constant current amplitude at every frequency, small enough to stay linear at the highest gain.
-* The quench period read is the fourth. Every run starts from the same operating point, so the
+* The quench period read is the third. Every run starts from the same operating point, so the
 * reference is in the same state at every frequency even where it has not fully settled.
 .param fc=2.44g
 Icw outn outp sin(0 3n {fc} 0 0)
@@ -30,7 +30,7 @@ Rcw outp outn 1meg
 .csparam vhalf={vdd/2}
 
 .control
-* The level is read in the last on-phase starting before 395 ns, found in each run from tapa.
+* The level is read in the last on-phase starting before 295 ns, found in each run from tapa.
 save outp outn tapa
 compose freqs values 2.30e9 2.34e9 2.38e9 2.42e9 2.44e9 2.46e9 2.50e9 2.54e9 2.58e9
 let npoints = length(freqs)
@@ -40,7 +40,7 @@ while k < npoints
   let f = freqs[k]
   alterparam fc = $&f
   reset
-  tran 5p 415n 280n 5p
+  tran 10p 315n 180n 10p
   linearize
   let ta = v(tapa)
   let nall = length(ta)
@@ -49,7 +49,7 @@ while k < npoints
   while i < nall
     if ta[i-1] < vhalf
       if ta[i] >= vhalf
-        if time[i] < 395e-9
+        if time[i] < 295e-9
           let ton_start = time[i]
         end
       end

@@ -23,7 +23,7 @@ Cload_n outn 0 60f
 * A burst of carrier of about 1 ns as stage 5 falls, one stage delay before every on-phase, timed by
 * the ring itself, so no run needs the ring's phase in advance. The tank has decayed by the start-up
 * crossing, so the envelope minimum marks it. From 705 ns a steady carrier replaces the bursts, so the
-* last on-phase before 695 ns gives the growth and the first after 715 ns the saturated amplitude,
+* last on-phase starting before 675 ns gives the growth and the first after 715 ns the saturated amplitude,
 * both after the reference has settled.
 .param iseed=2u isat=20u tswitch=705n
 Egate gate_copy 0 xring.gate1 0 1
@@ -51,7 +51,7 @@ let i = 1
 while i < nall
   if ta[i-1] < vhalf
     if ta[i] >= vhalf
-      if time[i] < 695e-9
+      if time[i] < 675e-9
         let ton_start = time[i]
       end
       if ton_next = 0

@@ -124,12 +124,57 @@ Cases found in the circuits
      - The receiver benches use ngspice's KLU solver, which converges directly.
      - every receiver bench, CPU time in the README's results
    * - D4
-     - The reference and base mirrors of the ring are groups of fingers written as one instance with m and an equal mult. Their mismatch is one draw for the group, which is right for the group as a whole, while each DAC unit is its own instance.
+     - The reference and base mirrors of the ring are groups of fingers written as one instance with m and an equal mult. Their mismatch is one draw for the group, which is right for the group as a whole.
      - minor
-     - Kept, because the group's mismatch is what sets f0. The DAC units, whose mismatch moves single steps, are separate instances.
+     - Kept. Each DAC bit is now written the same way (one instance of 2^n units with m and an equal mult), because the kit divides the threshold mismatch by sqrt(l w mult), so a bit draws the mismatch of its whole group. The drawn array keeps one unit per slot, and LVS merges them.
      - ``ring_cal_mismatch``
    * - D5
      - At the ff corners k is near 1.1 and the ring's largest step is estimated at 1.32 to 1.34% of 10 MHz, above the plan's 1.15% budget, because the stage detectors add a nearly fixed delay and f is concave in the DAC current.
      - minor
      - No change yet. The calibrated error still meets 2% at every corner (worst 1.76%), with the search's worse count.
      - ``ring_cal_error``, the ``max_step_pct`` figure of ring_cal
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification and the plan, and its cases were run on scratch copies. These are the cases and what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - sro_growth drove qbuf from ideal taps 10 ns apart, while the receiver's on-phase is the ring's stage-2 ramp. With the ring's timing the gain read 62.1 dB at tt and 69.6 dB at ss_cold, above the 60 dB bound.
+     - major
+     - sro_growth, sro_detune, qbuf_off and bias run the calibration search and drive qbuf from the ring cell at the found code, and sro_growth prints the on-phase (ton_ns) beside the gain. On the extracted core the tail ratio had to rise from 8 to 9.4 so that ss_hot still decodes, and the gain then spans 53.4 to 64.1 dB, above 60 dB at ss_cold and tt. The gain window is not met (see ``signoff/pending``).
+     - ``sro_gain_low``, ``sro_gain_high``, ``rx_errors``
+   * - F2
+     - A seeded noisy transient at tt decided a 1 in 18 of 59 silent bits. Every noiseless row passes.
+     - blocker in silicon
+     - A seeded noisy receiver bench whose noise generator puts no breakpoint at every sample, checked against sqrt(kT/C) and .noise, as a short CI row at tt and a recorded make target at three corners. The false-1 and miss estimates at -60 dBm are not yet at 1e-3.
+     - ``noise_false_ones_estimate``, the ``noise`` make target, listed in ``signoff/pending``
+   * - F3
+     - With too fast at a count of 128 and the plus-one count, the search at ff, -20 C and 1.94 V ended at f(16) = 9.80 MHz, 2.003% low.
+     - major
+     - Too fast at a count of 129 in the benches' search, so the error is at most one step or one count. The logic takes the same rule.
+     - ``ring_cal_low_supply_step`` (ring_cal at ff_cold and 1.94 V), ``ring_cal_error``, ``ring_cal_mismatch``
+   * - F4
+     - The landed CI took about 388 CPU-minutes on a loaded machine, over the 120-minute limit on 2 cores.
+     - major
+     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, one run of the growth bench at a 10 ps step, and the ripple mismatch samples and the crossings as recorded make targets. Every bench prints its CPU time.
+     - ``cpu_s`` of every bench, in the README's results
+   * - F5
+     - A receiver run at tt with a 2.48 GHz carrier stopped with 'timestep too small' at a code source, and under ``method=gear`` the bench's bit counter sent a wrong pattern.
+     - major
+     - The code pins are pulled to the supply or to ground through 1 kohm, with no grounded code sources, and the 2.48 GHz run decodes. The bit count is a two-phase count of delayed qclk edges that adds exactly one a period, and the gear run sends and decides the pattern.
+     - scratch runs at 2.40 and 2.48 GHz, at -50 dBm and under gear (``doc/design_notes.md``); ``rx_typ_errors``, ``rx_ripple_errors``
+   * - F6
+     - The tail reference settled within 5% only after 320 to 420 ns, so the first bit fell in an overshooting period.
+     - minor
+     - The start switch XRS is wider, so the start value reaches nr at ss_cold too, and the bias bench prints the settling time on the ring's own timing. ff_cold still overshoots and settles late.
+     - ``bias_settle``, listed in ``signoff/pending`` where missed

@@ -269,3 +269,39 @@ A copy of the bench with the code changed gave 6.54 MHz at code 0 and 11.62 MHz 
 
 - The drawn ring runs 10 to 14% slower than the schematic at code 32. At ss_cold and code 63 (10.63 MHz) removing the extracted capacitance of one group at a time gave 11.40 MHz for the ramps, 11.09 MHz for sense, 10.95 MHz for the gate nets, and 12.13 MHz for all wiring. The calibration will settle on higher codes, and code 63 leaves 5% above 10 MHz at the slow corners.
 - signoff/receiver.toml has no layout key for ring yet, so the receiver benches and ring_cal still simulate the schematic, which now lacks its wire loads. With the key they take the extracted netlist.
+
+## Review repairs and the extracted core
+
+Figures in this section are from `signoff sim` runs of this change (schematic of the LNA, qbuf, detector, replica and comparator, extracted oscillator core and ring where a note says so) and from scratch runs of plain ngspice on copies of the benches, named as such.
+
+### Bench timing and robust transients
+
+- The analog edge count that picked each bit integrated the slope of the limited, delayed qclk, so its value depended on where the time steps fell. Under `method=gear` it sent 1101111000110, and at ss_hot with the supply square wave it fell short at the sixth edge. It is now a two-phase count: a master loads the rounded count plus one while the delayed clock is low, and the count copies the master while it is high, so each period adds exactly one. A scratch run of rx_typ at tt under `method=gear` then sent and decided 101110001100 (smallest 1 of 110.6 mV against 148.5 mV under the trapezoidal rule, because gear damps the tank).
+- A scratch run at tt with the carrier at 2.48 GHz stopped with 'timestep too small' at 441 ns, on the branch current of the code source of bit 3, and with `.option rshunt=1e12` at 568 ns on that of bit 4. Without KLU the operating point had not finished after 10 minutes and the run was ended. The code pins are now pulled to the supply or to ground through 1 kohm, as the calibration logic on the same rail drives them, so the bench has no grounded code sources. The 2.48 GHz run then decoded every bit (smallest 1 of 145 mV). Runs at 2.40 GHz and at -50 dBm with the old pins went through (142.9 and 162.3 mV). KLU stays, because without it the ring's operating point is not found.
+- The first coupled tank coil wound its second half the wrong way. With both inductors dotted at their outer ends a differential current sees L - M, so the differential inductance fell to 1.43 nH and the oscillator stayed at 28 mV in sro_growth. The second half now runs from the centre tap to n, and sro_growth read 55.5 dB and 2.44 GHz at tt on the schematic.
+
+### Block benches on the ring's own on-phase
+
+- sro_growth, sro_detune, qbuf_off and bias now run the calibration search and drive qbuf from the ring cell at the found code. With the ring's on-phase the schematic's gain at tt read 63.1 dB (on-phase 10.2 ns at half the peak tail current) against 55.5 dB on ideal 10 ns taps.
+- The first ring-driven growth bench found the on-phase in a coarse run and timed the seed of a second run onto it. At ss_cold the growth was then not found, and a separate run of the same deck put the seventh on-phase at 645 ns against 571 ns in the bench, so the ring's phase cannot be carried from one run to another. The seed is now a burst of about 1 ns gated by the falling edge of gate1, one stage delay before each on-phase, and every bench finds its on-phase in its own record of tapa.
+- A burst window built from a transmission-line delay stopped the tt growth run with 'timestep too small' on the tail ammeter at 188 ns. An RC delay replaced it.
+- A burst gated by tapa's own rise overlapped the start-up crossing, so the envelope minimum no longer marked it. It was replaced by the gate1 timing above before any figure was kept.
+- The growth bench with the ring took 405 s of CPU at a 5 ps step with three runs. It now runs once at a 10 ps step, with small bursts until 705 ns for the growth and a steady carrier after it for the saturated amplitude.
+
+### Reference settling
+
+- With the ring at the calibrated code the tail reference started at 0.37 of its final current at ss_cold and settled within 5% only after 445 ns. The start resistor XRP reaches nr through XRS, whose gate is idle at 1.62 V, and a 1/0.15 device there was not small against XRP at -20 C. XRS is now 4/0.15, and the first period at ss_cold is at 1.06 of the final current, settled after 167 ns (tt 192 ns).
+- The bias bench first judged settling on the peak tail current of each period, which scatters by 3 to 5% from period to period at a 0.2 ns step, so ff_hot read 673 ns from a single high period. It now uses the mean tail current of each period.
+- ff_cold still overshoots by about 20% in its third period and settles after about 450 ns (open).
+
+### Drawn core in the receiver
+
+- The drawn ring ran 10 to 14% slow, because extraction adds about 12 fF to each ramp and more on the sense nodes. The stage MIMs went from 7 x 7 to 6.3 x 6.3 um. ring_cal on the extracted ring then read k from 0.94 to 1.13, f(63) of at least 12.06 MHz and errors of 0.43 to 0.77% over the corners.
+- The extracted core adds about 44 fF between the tank nodes, most of it fringe between the MIM plates. The tank MIMs went from 14.5 to 14.2 um, and sro_growth put the extracted tank at 2.427 GHz at tt.
+- Magic's extraction writes every finger as its own device (44 in the oscillator core, 271 in the ring), which would have added about 270 device evaluations to every receiver time step. scripts/merge_fingers.py merges parallel fingers into one instance with m and mult, which the receiver configuration then simulates as the extracted netlist (74 devices in the ring).
+- With the tail ratio of 8 the extracted core's gain fell to 47.2 to 56.0 dB, and at ss_hot every 1 was lost (smallest 1 of 39.7 mV against the 46 mV decision level, 6 errors). The qbuf diode went from 15 to 12.8 um (tail ratio 9.4). ss_hot then decoded with a smallest 1 of 103.8 mV, ff_cold rose from 49.1 to 82.9 mV, and the gain read 53.4 (ss_hot) to 64.1 dB (ss_cold).
+
+### CPU time
+
+- The 63 DAC units were separate instances so that each drew its own mismatch. The kit divides the threshold mismatch by sqrt(l w mult), so one instance per bit with m and an equal mult draws the mismatch of the whole bit. A ring search at tt then took 29 s of CPU instead of 72 s, and a receiver run 3.4 minutes instead of 5.5.
+- Plain decks printed no CPU time. Every bench is now a command that runs ngspice as its child and prints cpu_s.
