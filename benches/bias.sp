@@ -88,8 +88,9 @@ end
 * time on is within 5% of the final one. The mean is used because the sampled peaks scatter by 3 to 5%.
 alterparam ramp=0
 reset
-tran 0.2n 2.6u 0 0.2n
+tran 0.2n 2u 0 0.2n
 linearize
+let nper = 16
 let it = i(vtail)
 let ta = v(tapa)
 let npts = length(it)

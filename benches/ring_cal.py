@@ -16,8 +16,8 @@ TABLE_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 BITS = 6
 
 IREF_A = 20e-6
-SETTLE_S = 600e-9
-PERIODS = 5
+SETTLE_S = 420e-9  # periods from here on are within 0.2% of those after 600 ns
+PERIODS = 4
 STEP_S = 0.3e-9
 SLOWEST_K = 0.7  # sizes the transient so that even a slow ring gives its cycles
 

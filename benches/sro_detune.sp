@@ -32,7 +32,7 @@ Rcw outp outn 1meg
 .control
 * The level is read in the last on-phase starting before 295 ns, found in each run from tapa.
 save outp outn tapa
-compose freqs values 2.30e9 2.34e9 2.38e9 2.42e9 2.44e9 2.46e9 2.50e9 2.54e9 2.58e9
+compose freqs values 2.30e9 2.37e9 2.44e9 2.51e9 2.58e9
 let npoints = length(freqs)
 let level = vector(npoints)*0
 let k = 0

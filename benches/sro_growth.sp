@@ -1,4 +1,4 @@
-SRO growth rate, regenerative gain and saturated amplitude
+SRO growth rate, regenerative gain, saturated amplitude and off-phase tail current
 .include cells/coils.spice
 
 * SUPPLY
@@ -22,10 +22,10 @@ Cload_n outn 0 60f
 * SEED
 * A burst of carrier of about 1 ns as stage 5 falls, one stage delay before every on-phase, timed by
 * the ring itself, so no run needs the ring's phase in advance. The tank has decayed by the start-up
-* crossing, so the envelope minimum marks it. From 705 ns a steady carrier replaces the bursts, so the
-* last on-phase starting before 675 ns gives the growth and the first after 715 ns the saturated amplitude,
-* both after the reference has settled.
-.param iseed=2u isat=20u tswitch=705n
+* crossing, so the envelope minimum marks it. From 605 ns a steady carrier replaces the bursts, so the
+* last on-phase starting before 575 ns gives the growth and the first after 615 ns the saturated
+* amplitude, both after the reference has settled.
+.param iseed=2u isat=20u tswitch=605n
 Egate gate_copy 0 xring.gate1 0 1
 Rgate gate_copy gate_late 1k
 Cgate gate_late 0 1p
@@ -39,7 +39,7 @@ Rseed outp outn 1meg
 
 .control
 save outp outn tapa vtail#branch vqbuf#branch
-tran 10p 835n 550n 10p
+tran 10p 735n 450n 10p
 linearize
 
 * ON-PHASES
@@ -51,11 +51,11 @@ let i = 1
 while i < nall
   if ta[i-1] < vhalf
     if ta[i] >= vhalf
-      if time[i] < 675e-9
+      if time[i] < 575e-9
         let ton_start = time[i]
       end
       if ton_next = 0
-        if time[i] > 715e-9
+        if time[i] > 615e-9
           let ton_next = time[i]
         end
       end
@@ -198,6 +198,18 @@ let isro_avg_ma = mean(it[ia,ib])*1e3
 let iq = i(vqbuf)
 let iqbuf_avg_ma = mean(iq[ia,ib])*1e3
 
+* OFF-PHASE TAIL CURRENT
+* The whole off-phase after the on-phase, and the time before it, against the start-up current
+let ioa = floor((ton_start + 13e-9 - t0)/dt)
+let iob = floor((ton_start + 85e-9 - t0)/dt)
+let ioc = floor((ton_start - 15e-9 - t0)/dt)
+let iod = floor((ton_start - 1e-9 - t0)/dt)
+let ioff = vecmax(it[ioa,iob])
+if vecmax(it[ioc,iod]) > ioff
+  let ioff = vecmax(it[ioc,iod])
+end
+let ioff_na = ioff*1e9
+
 * ON-PHASE
 * Width of the tail current above half its peak, in this quench period
 let ihalf = 0.5*vecmax(it)
@@ -255,6 +267,9 @@ if ok = 1
   echo "itail_peak_ma = $&itail_peak_ma"
   echo "isro_avg_ma = $&isro_avg_ma"
   echo "iqbuf_avg_ma = $&iqbuf_avg_ma"
+  let off_ratio = ioff/istart
+  echo "ioff_na = $&ioff_na"
+  echo "off_ratio = $&off_ratio"
 else
   echo "growth not found: kmin $&kmin, crossing $&tmin, peak $&tmax, zero crossings $&ncross"
 end

@@ -71,7 +71,7 @@ XMSW1 tail ga s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 XMSW2 vss gb s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XMSW1
 
 * TAIL MIRROR
-XMD tail tail vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.3 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; 1/9.4 of the sro tail, for 47 dB or more over the on-phase of the extracted core
+XMD tail tail vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.3 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; 1/9.4 of the sro tail, 53 dB or more at ss_hot so that a -60 dBm 1 saturates there
 XMPD tail onn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties the tail gate within 0.5 ns
 
 * WIRE LOADS
