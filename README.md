@@ -69,14 +69,18 @@ The plot (made by `scripts/plot_rx.py` from run A's rx_typ waveform) shows the O
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice, Magic, netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make check` | the tests, the layouts and their merged extraction, then `signoff run` on `signoff/receiver.toml`, `signoff/sro.toml` and `signoff/ring.toml`; CI runs this |
+| `make test` | runs the tests of the benches' measurement code and of the extraction merge |
+| `make layout` | draws the oscillator core and the ring into `build/gds/`, extracts them and merges parallel fingers into `build/merged/` |
 | `make decisions` | runs the receiver at typical with the DAC code on pins and prints its 12 decisions |
-| `make test` | runs the tests of the benches' measurement code |
 | `make sim BENCH=lna CORNER=ss_hot` | one bench at one corner |
-| `make check` | the tests, then `signoff run signoff/receiver.toml` whole; CI runs this |
-| `make layout` | draws the oscillator core into `build/gds/sro.gds`, which `signoff run signoff/sro.toml` judges alone |
+| `make ripple-mismatch` | rx_ripple with 3 mismatch samples at tt, recorded in `doc/records/` |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in `doc/records/` |
 
-Benches are plain ngspice decks in `benches/`, except `rx`, `rx_ripple` and `ring_cal`. Those run the calibration search on the ring alone first (six steps MSB first, with the logic's count taken both as floor and floor plus one, keeping the worse error) and then simulate the receiver at the code found. Design failures met on the way are kept in `doc/design_notes.md`, and the review of the plan in `doc/design_review.rst`.
+Every bench is a command in `benches/` that runs ngspice as its child on the corner's header and cells and prints its CPU time (cpu_s). The block decks are plain ngspice decks run by `benches/deck.py`. `benches/at_code.py` first runs the calibration search on the ring alone and then the deck with the found code on the ring's pins, which is how sro_growth, sro_detune and bias see the ring's own on-phase. rx and rx_ripple do the same for the whole receiver. The search is the logic's (six steps MSB first, too fast at a count of 129), run with the count taken both as floor and floor plus one, keeping the worse error.
+
+The receiver configuration simulates the drawn oscillator core and ring from Magic's extraction (capacitance only), with each group of parallel fingers merged into one instance by `scripts/merge_fingers.py`. The LNA, qbuf, detector, replica and comparator are schematics. Design failures met on the way are kept in `doc/design_notes.md`, and the reviews in `doc/design_review.rst`.
