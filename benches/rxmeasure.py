@@ -135,6 +135,68 @@ def margin_db(pattern, found):
     return 20 * math.log10(max(min(ones), ONE_FLOOR) / max(max(zeros), ZERO_FLOOR))
 
 
+def count_misses(pattern, decided):
+    return sum(1 for bit, decision in zip(pattern, decided) if bit == "1" and decision != "1")
+
+
+def split_levels(pattern, found, bit, after=None):
+    """Levels of the bits sent as bit, optionally only those whose previous bit was after."""
+    if len(found) != len(pattern):
+        raise MeasurementError(f"{len(found)} levels for a pattern of {len(pattern)} bits")
+    return [level for position, level in enumerate(found)
+            if pattern[position] == bit and (after is None or (position > 0 and pattern[position - 1] == after))]
+
+
+# NOISE STATISTICS
+
+def level_statistics(values):
+    """Mean, rms and largest of a set of levels."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("the statistics need at least one finite level")
+    return float(values.mean()), float(numpy.sqrt(numpy.mean(values ** 2))), float(values.max())
+
+
+def rayleigh_sigma(values):
+    """Maximum-likelihood Rayleigh sigma of noise-only levels, a negative level counting as zero."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("a Rayleigh fit needs at least two finite levels")
+    clipped = numpy.maximum(values, 0.0)
+    if not numpy.any(clipped > 0):
+        raise MeasurementError("a Rayleigh fit needs at least one positive level")
+    return float(numpy.sqrt(numpy.sum(clipped ** 2) / (2 * clipped.size)))
+
+
+def rayleigh_exceedance(sigma, level):
+    """Probability that a Rayleigh variable of this sigma exceeds level."""
+    if not sigma > 0:
+        raise MeasurementError(f"a Rayleigh sigma must be positive, not {sigma}")
+    return math.exp(-max(level, 0.0) ** 2 / (2 * sigma ** 2))
+
+
+def rayleigh_distance(values, sigma):
+    """Kolmogorov-Smirnov distance between the levels and the fitted Rayleigh distribution."""
+    ordered = numpy.sort(numpy.maximum(numpy.asarray(values, dtype=float), 0.0))
+    if ordered.size == 0:
+        raise MeasurementError("the distance needs at least one level")
+    model = 1 - numpy.exp(-ordered ** 2 / (2 * sigma ** 2))
+    above = numpy.arange(1, ordered.size + 1) / ordered.size
+    below = numpy.arange(0, ordered.size) / ordered.size
+    return float(max(numpy.max(above - model), numpy.max(model - below)))
+
+
+def gaussian_shortfall(values, level):
+    """Probability, from a Gaussian fit, that a level falls below the decision level."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("a Gaussian fit needs at least two finite levels")
+    spread = float(values.std(ddof=1))
+    if not spread > 0:
+        raise MeasurementError("the levels do not spread, so no Gaussian fits them")
+    return 0.5 * math.erfc((float(values.mean()) - level) / (spread * math.sqrt(2)))
+
+
 # PORT AND SUPPLY
 
 def leak_dbm(table, start, stop):
@@ -165,14 +227,14 @@ NEEDED = ["v(qclk)", "v(data)", "v(envelope)", "v(xrx.det_out)", "v(xrx.rep_out)
           "v(ant)", "v(emf)", "v(sup)", "i(vsup)", "v(vthsrc)", "i(vvth)"]
 
 
-def figures(path, vdd):
+def figures(path, vdd, pattern=PATTERN):
     table = read_table(path, NEEDED)
-    pattern, decided = decide(table, vdd)
-    edges = judged_edges(table, vdd)
+    pattern, decided = decide(table, vdd, pattern)
+    edges = judged_edges(table, vdd, pattern)
     result = {"errors": count_errors(pattern, decided), "false_ones": count_false_ones(pattern, decided),
               "decisions": "".join(bit or "x" for bit in decided), "sent": "".join(pattern)}
     if len(edges) == len(pattern):
-        found = levels(table, vdd)
+        found = levels(table, vdd, pattern)
         result["margin_db"] = margin_db(pattern, found)
         result["ones_min_mv"] = 1e3 * min(level for bit, level in zip(pattern, found) if bit == "1")
         result["zeros_max_mv"] = 1e3 * max(level for bit, level in zip(pattern, found) if bit == "0")

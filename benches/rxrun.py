@@ -19,22 +19,42 @@ class SimulationError(Exception):
     pass
 
 
-def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK):
-    """The bench deck with the corner's header and cells, the code and, if given, another supply line and RF level."""
+def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK, pattern=None, extra=()):
+    """The bench deck with the corner's header and cells, the code and, if given, another supply line, RF level,
+    bit pattern and extra lines (placed ahead of the analysis)."""
     with open(template) as stream:
         lines = stream.read().split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     if supply is not None:
-        found = [index for index, line in enumerate(body) if re.match(r"(?i)^vsup\s", line)]
-        if len(found) != 1:
-            raise SimulationError("the bench deck must hold exactly one Vsup line")
-        body[found[0]] = supply
+        body[single_line(body, "vsup")] = supply
+    if pattern is not None:
+        body[single_line(body, "bbit")] = pattern_line(pattern)
+    if extra:
+        body[single_line(body, ".option")] = "\n".join([*extra, body[single_line(body, ".option")]])
     overrides = [f".param vdd={vdd}", f".param code={code}"]
     if tstop is not None:
         overrides.append(f".param tstop={tstop}")
     if power_dbm is not None:
         overrides.append(f".param prf_dbm={power_dbm}")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *body, *overrides, ".end", ""])
+
+
+def single_line(body, name):
+    found = [index for index, line in enumerate(body) if re.match(rf"(?i)^{re.escape(name)}\s", line)]
+    if len(found) != 1:
+        raise SimulationError(f"the bench deck must hold exactly one {name} line")
+    return found[0]
+
+
+def pattern_line(pattern):
+    """The Bbit line that sends the pattern at counts 1 to N, with count 0 and every later count silent."""
+    if not pattern or set(pattern) - {"0", "1"}:
+        raise SimulationError(f"a pattern is a string of 0s and 1s, not {pattern!r}")
+    points = ["-1,0", "0.5,0"]
+    for count, bit in enumerate(pattern, start=1):
+        points += [f"{count - 0.49:g},{bit}", f"{count + 0.5:g},{bit}"]
+    points += [f"{len(pattern) + 0.51:g},0", f"{len(pattern) + 100},0"]
+    return f"Bbit bit 0 V=pwl(v(count), {', '.join(points)})"
 
 
 def ripple_supply(vdd, crossing, rising, start, stop):

@@ -227,3 +227,92 @@ def test_command_exits_non_zero_on_a_bad_file(tmp_path):
         assert rxmeasure.main() == 1
     finally:
         sys.argv = old
+
+
+# NOISE STATISTICS
+
+def rayleigh_quantiles(sigma, count):
+    """Levels at evenly spaced quantiles of a Rayleigh distribution."""
+    quantiles = (numpy.arange(count) + 0.5) / count
+    return sigma * numpy.sqrt(-2 * numpy.log(1 - quantiles))
+
+
+def test_long_pattern_decides_and_measures_every_bit():
+    pattern = "100" * 5
+    table = record(pattern, pattern=pattern, one_level=0.15, zero_level=0.03)
+    sent, decided = rxmeasure.decide(table, VDD, pattern)
+    found = rxmeasure.levels(table, VDD, pattern)
+    assert "".join(decided) == pattern
+    assert len(found) == 15
+    assert rxmeasure.split_levels(sent, found, "1") == pytest.approx([0.15] * 5, abs=1e-6)
+    assert rxmeasure.split_levels(sent, found, "0") == pytest.approx([0.03] * 10, abs=1e-6)
+
+
+def test_misses_count_lost_and_undecided_ones_only():
+    pattern = list("10110")
+    assert rxmeasure.count_misses(pattern, list("00110")) == 1
+    assert rxmeasure.count_misses(pattern, ["1", "0", None, "1", "1"]) == 1
+    assert rxmeasure.count_misses(pattern, list("11111")) == 0
+
+
+def test_split_levels_by_previous_bit():
+    pattern = list("1001")
+    found = [0.2, 0.01, 0.03, 0.18]
+    assert rxmeasure.split_levels(pattern, found, "0", after="1") == [0.01]
+    assert rxmeasure.split_levels(pattern, found, "0", after="0") == [0.03]
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.split_levels(pattern, found[:3], "0")
+
+
+def test_level_statistics_known_values_in_both_orders():
+    for values in ([0.01, -0.02, 0.04], [0.04, -0.02, 0.01]):
+        mean, rms, largest = rxmeasure.level_statistics(values)
+        assert mean == pytest.approx(0.01)
+        assert rms == pytest.approx(math.sqrt(0.0021 / 3))
+        assert largest == pytest.approx(0.04)
+
+
+def test_level_statistics_fail_on_nothing_or_nan():
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.level_statistics([])
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.level_statistics([0.01, float("nan")])
+
+
+def test_rayleigh_fit_recovers_sigma_and_its_tail():
+    values = rayleigh_quantiles(0.026, 2000)
+    sigma = rxmeasure.rayleigh_sigma(values)
+    assert sigma == pytest.approx(0.026, rel=0.01)
+    assert rxmeasure.rayleigh_exceedance(0.026, 0.046) == pytest.approx(math.exp(-0.046 ** 2 / (2 * 0.026 ** 2)))
+    assert rxmeasure.rayleigh_exceedance(0.026, 0.046) == pytest.approx(0.2091, abs=1e-3)
+    assert rxmeasure.rayleigh_exceedance(0.013, 0.046) == pytest.approx(1.911e-3, rel=1e-3)
+    assert rxmeasure.rayleigh_distance(values, sigma) < 0.01
+    assert rxmeasure.rayleigh_distance(values, 2 * sigma) > 0.3
+
+
+def test_rayleigh_fit_counts_negative_levels_as_zero():
+    assert rxmeasure.rayleigh_sigma([0.02, -0.02]) == pytest.approx(0.01)
+    assert rxmeasure.rayleigh_sigma([-0.02, 0.02]) == pytest.approx(0.01)
+
+
+def test_rayleigh_fit_fails_without_usable_levels():
+    for values in ([], [0.01], [-0.01, 0.0], [0.01, float("inf")]):
+        with pytest.raises(rxmeasure.MeasurementError):
+            rxmeasure.rayleigh_sigma(values)
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.rayleigh_exceedance(0.0, 0.046)
+
+
+def test_gaussian_shortfall_known_values():
+    ones = [0.14, 0.16]
+    spread = numpy.std(ones, ddof=1)
+    assert rxmeasure.gaussian_shortfall(ones, 0.15) == pytest.approx(0.5)
+    assert rxmeasure.gaussian_shortfall(ones, 0.15 - 2 * spread) == pytest.approx(0.02275, rel=1e-3)
+    assert rxmeasure.gaussian_shortfall([0.16, 0.14], 0.15 + 2 * spread) == pytest.approx(0.97725, rel=1e-4)
+
+
+def test_gaussian_shortfall_fails_on_flat_or_short_input():
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.gaussian_shortfall([0.15, 0.15], 0.046)
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.gaussian_shortfall([0.15], 0.046)

@@ -1,0 +1,102 @@
+"""Receiver at the corner's calibrated code with seeded thermal and channel noise: false 1s and misses at -60 dBm."""
+
+import argparse
+import os
+import sys
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import noisegen  # noqa: E402
+import ring_cal  # noqa: E402
+import rxmeasure  # noqa: E402
+import rxrun  # noqa: E402
+
+DECISION_LEVEL = 46e-3      # 60 mV at the detector gates times a follower gain of 0.78
+SHORT = (10, 4)             # silent bits and 1s of the CI run
+TEMPLATE_BITS = 12
+TEMPLATE_STOP = 1.5e-6
+SEED = 1
+
+
+def noise_pattern(zeros, ones):
+    """Each 1 followed by an even share of the silent bits, so half the 0s follow a 1 and half a 0."""
+    if ones < 1 or zeros < ones:
+        raise ValueError(f"the pattern needs at least one 1 and as many 0s as 1s, not {zeros} and {ones}")
+    share, extra = divmod(zeros, ones)
+    return "".join("1" + "0" * (share + (1 if index < extra else 0)) for index in range(ones))
+
+
+def lengths(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--zeros", type=int, default=int(os.environ.get("RX_NOISE_ZEROS", SHORT[0])))
+    parser.add_argument("--ones", type=int, default=int(os.environ.get("RX_NOISE_ONES", SHORT[1])))
+    options = parser.parse_args(argv)
+    return options.zeros, options.ones
+
+
+def statistics(pattern, decided, found):
+    """Counts, level statistics and the fitted probabilities of one noisy run."""
+    zeros = rxmeasure.split_levels(pattern, found, "0")
+    ones = rxmeasure.split_levels(pattern, found, "1")
+    sigma = rxmeasure.rayleigh_sigma(zeros)
+    zero_mean, zero_rms, zero_max = rxmeasure.level_statistics(zeros)
+    one_mean, _, _ = rxmeasure.level_statistics(ones)
+    return {
+        "false_ones": rxmeasure.count_false_ones(pattern, decided),
+        "misses": rxmeasure.count_misses(pattern, decided),
+        "zeros_judged": len(zeros),
+        "ones_judged": len(ones),
+        "zero_mean_mv_estimate": 1e3 * zero_mean,
+        "zero_rms_mv_estimate": 1e3 * zero_rms,
+        "zero_max_mv_estimate": 1e3 * zero_max,
+        "zero_after_one_max_mv_estimate": 1e3 * max(rxmeasure.split_levels(pattern, found, "0", after="1")),
+        "zero_after_zero_max_mv_estimate": 1e3 * max(rxmeasure.split_levels(pattern, found, "0", after="0")),
+        "rayleigh_sigma_mv_estimate": 1e3 * sigma,
+        "rayleigh_ks_distance_estimate": rxmeasure.rayleigh_distance(zeros, sigma),
+        "p_false_one_estimate": rxmeasure.rayleigh_exceedance(sigma, DECISION_LEVEL),
+        "one_mean_mv_estimate": 1e3 * one_mean,
+        "one_std_mv_estimate": 1e3 * float(numpy.std(ones, ddof=1)),
+        "one_min_mv_estimate": 1e3 * min(ones),
+        "p_miss_estimate": rxmeasure.gaussian_shortfall(ones, DECISION_LEVEL),
+    }
+
+
+def main(argv=None):
+    zeros, ones = lengths(argv)
+    pattern = noise_pattern(zeros, ones)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    begun = os.times()
+    try:
+        calibration = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd)
+        found = noisegen.characterise(header, netlist, os.path.join(folder, "devices"), vdd, kelvin)
+        stop = TEMPLATE_STOP + (len(pattern) - TEMPLATE_BITS) * 1.05 / calibration.f_hz
+        text = rxrun.deck_text(header, netlist, vdd, calibration.code, tstop=f"{stop:.4e}", pattern=pattern,
+                               extra=noisegen.include_lines(found, seed=SEED))
+        path, _ = rxrun.simulate(text, folder, "rx_noise")
+        table = rxmeasure.read_table(path, rxmeasure.NEEDED)
+        sent, decided = rxmeasure.decide(table, vdd, pattern)
+        if None in decided:
+            raise rxmeasure.MeasurementError(f"some bits were not decided: {''.join(bit or 'x' for bit in decided)}")
+        result = statistics(sent, decided, rxmeasure.levels(table, vdd, pattern))
+    except (ring_cal.MeasurementError, noisegen.NoiseError, OSError, rxrun.SimulationError,
+            rxmeasure.MeasurementError) as error:
+        print(f"rx_noise: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {calibration.code}")
+    print(f"sent: {pattern}")
+    print(f"decisions: {''.join(decided)}")
+    print(f"lna_input_gamma = {found['lna_input_gamma']:.4g}")
+    print("Figures below are estimates from one seeded noisy transient.")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"decision_level_mv = {1e3 * DECISION_LEVEL:.4g}")
+    ended = os.times()
+    print(f"cpu_s = {ended.children_user - begun.children_user + ended.children_system - begun.children_system:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
