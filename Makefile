@@ -23,10 +23,11 @@ NOISE_OUT = build/noise/$(subst $(comma),_,$(NOISE_CORNERS))
 comma := ,
 noise:
 	@mkdir -p build/noise
+	commit=$$($(PYTHON) scripts/noise_record.py --commit); \
 	RX_NOISE_ZEROS=$(NOISE_ZEROS) RX_NOISE_ONES=$(NOISE_ONES) signoff sim $(CONFIG) rx_noise --corner $(NOISE_CORNERS) \
 		--samples 0 -j 3 --out $(NOISE_OUT) > $(NOISE_OUT).log 2>&1; \
 	status=$$?; \
-	$(PYTHON) scripts/noise_record.py $(NOISE_OUT) $$status $(NOISE_ZEROS) $(NOISE_ONES) $(NOISE_CORNERS) >> doc/noise_runs.md; \
+	$(PYTHON) scripts/noise_record.py $(NOISE_OUT) $$status $(NOISE_ZEROS) $(NOISE_ONES) $(NOISE_CORNERS) "$$commit" >> doc/noise_runs.md; \
 	cat $(NOISE_OUT).log; exit $$status
 
 test:

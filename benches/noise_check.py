@@ -62,14 +62,21 @@ def generator_check(folder):
         frequency, found = noisegen.density(table["time"], table[f"v({name})"])
         ratios.append(noisegen.band_mean(frequency, found) / GENERATOR_DENSITY)
         samples.append(noisegen.uniform(table["time"], table[f"v({name})"], noisegen.SAMPLE_S)[1])
+    # The simulator's points sit at a fixed phase of the sample instants once its first steps are over, so the
+    # circuit sees the samples averaged over that phase, which costs up to 2.4% at the band's centre.
+    settled = table["time"][table["time"] > 1e-9]
+    phase = float(numpy.median(numpy.mod(settled, noisegen.SAMPLE_S) / noisegen.SAMPLE_S))
     inside = frequency[(frequency >= noisegen.BAND_HZ[0]) & (frequency <= noisegen.BAND_HZ[1])]
-    expected = float(numpy.mean([noisegen.joining_gain(f) / noisegen.joining_gain(noisegen.CENTRE_HZ) for f in inside]))
+    expected = float(numpy.mean([noisegen.joining_gain(f) / noisegen.joining_gain(noisegen.CENTRE_HZ)
+                                 * (1 - 2 * phase * (1 - phase) * (1 - math.cos(2 * math.pi * f * noisegen.SAMPLE_S)))
+                                 for f in inside]))
     ratio = float(numpy.mean(ratios))
     correlation = numpy.corrcoef(numpy.array(samples))
     values = numpy.concatenate(samples)
     return {
         "gen_band_ratio": ratio,
         "gen_band_ratio_spread": float(numpy.std(ratios, ddof=1) / math.sqrt(len(ratios))),
+        "gen_step_phase": phase,
         "gen_expected_ratio": expected,
         "gen_error_pct": 100 * abs(ratio / expected - 1),
         "gen_seed_correlation": float(numpy.max(numpy.abs(correlation - numpy.eye(len(names))))),

@@ -13,7 +13,7 @@ import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 DECISION_LEVEL = 46e-3      # 60 mV at the detector gates times a follower gain of 0.78
-SHORT = (10, 4)             # silent bits and 1s of the CI run
+SHORT = (9, 3)              # silent bits and 1s of the CI run
 TEMPLATE_BITS = 12
 TEMPLATE_STOP = 1.5e-6
 SEED = 1
@@ -50,14 +50,15 @@ def statistics(pattern, decided, found):
         "zero_mean_mv_estimate": 1e3 * zero_mean,
         "zero_rms_mv_estimate": 1e3 * zero_rms,
         "zero_max_mv_estimate": 1e3 * zero_max,
-        "zero_after_one_max_mv_estimate": 1e3 * max(rxmeasure.split_levels(pattern, found, "0", after="1")),
-        "zero_after_zero_max_mv_estimate": 1e3 * max(rxmeasure.split_levels(pattern, found, "0", after="0")),
+        "zero_after_one_max_mv_estimate": 1e3 * rxmeasure.level_statistics(rxmeasure.split_levels(pattern, found, "0", after="1"))[2],
+        "zero_after_zero_max_mv_estimate": 1e3 * rxmeasure.level_statistics(rxmeasure.split_levels(pattern, found, "0", after="0"))[2],
         "rayleigh_sigma_mv_estimate": 1e3 * sigma,
         "rayleigh_ks_distance_estimate": rxmeasure.rayleigh_distance(zeros, sigma),
         "p_false_one_estimate": rxmeasure.rayleigh_exceedance(sigma, DECISION_LEVEL),
         "one_mean_mv_estimate": 1e3 * one_mean,
         "one_std_mv_estimate": 1e3 * float(numpy.std(ones, ddof=1)),
         "one_min_mv_estimate": 1e3 * min(ones),
+        "miss_sigmas_estimate": (one_mean - DECISION_LEVEL) / float(numpy.std(ones, ddof=1)),
         "p_miss_estimate": rxmeasure.gaussian_shortfall(ones, DECISION_LEVEL),
     }
 

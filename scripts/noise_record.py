@@ -24,10 +24,15 @@ def corner_text(folder, corner):
 
 
 def main():
+    if sys.argv[1:] == ["--commit"]:
+        print(commit())
+        return 0
     folder, status, zeros, ones = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4]
     corners = sys.argv[5].split(",")
+    # The commit is taken when the run starts, because the tree can move during a long run.
+    started = sys.argv[6] if len(sys.argv) > 6 else commit()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = [f"## {stamp}, commit {commit()}", "",
+    lines = [f"## {stamp}, commit {started}", "",
              f"Long run of rx_noise with {zeros} silent bits and {ones} 1s at {', '.join(corners)}. "
              f"signoff sim exited with {status}.", ""]
     for corner in corners:

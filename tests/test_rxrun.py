@@ -2,6 +2,7 @@ import os
 import re
 import sys
 
+import numpy
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -79,3 +80,46 @@ def test_deck_without_its_supply_line_fails(tmp_path):
     template.write_text("* title\nVdd vdd 0 {vdd}\n.end\n")
     with pytest.raises(rxrun.SimulationError):
         rxrun.deck_text("head.spice", "cells.spice", 1.8, 27, supply="Vsup sup 0 1.8", template=str(template))
+
+
+# PATTERN AND EXTRA LINES
+
+def bit_at(line, count):
+    numbers = [float(word) for word in re.search(r"pwl\(v\(count\),(.*)\)", line).group(1).replace(",", " ").split()]
+    return float(numpy.interp(count, numbers[0::2], numbers[1::2]))
+
+
+def test_pattern_line_sends_each_bit_at_its_count():
+    line = rxrun.pattern_line("1001110")
+    assert [bit_at(line, count) for count in range(0, 10)] == [0, 1, 0, 0, 1, 1, 1, 0, 0, 0]
+    assert bit_at(line, 200) == 0
+
+
+def test_pattern_line_matches_the_bench_default():
+    with open(rxrun.DECK) as stream:
+        default = next(line for line in stream if line.startswith("Bbit"))
+    made = rxrun.pattern_line("101110001100")
+    for count in numpy.arange(0, 15, 0.25):
+        assert bit_at(made, count) == pytest.approx(bit_at(default, count), abs=0.02)
+
+
+def test_pattern_line_refuses_other_symbols():
+    for pattern in ("", "10x1", "1 0"):
+        with pytest.raises(rxrun.SimulationError):
+            rxrun.pattern_line(pattern)
+
+
+def test_deck_takes_a_pattern_and_extra_lines_ahead_of_the_options(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\nBbit bit 0 V=pwl(v(count), 0,0)\n.option klu\n.tran 20p 1u\n.end\n")
+    lines = rxrun.deck_text("head.spice", "cells.spice", 1.8, 27, template=str(template), pattern="110",
+                            extra=["Bnoise_a a 0 I=0", "Bnoise_b b 0 I=0"]).split("\n")
+    assert lines.count(rxrun.pattern_line("110")) == 1
+    assert lines.index("Bnoise_a a 0 I=0") < lines.index("Bnoise_b b 0 I=0") < lines.index(".option klu")
+
+
+def test_deck_without_its_bit_line_fails(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\n.option klu\n.end\n")
+    with pytest.raises(rxrun.SimulationError):
+        rxrun.deck_text("head.spice", "cells.spice", 1.8, 27, pattern="10", template=str(template))
