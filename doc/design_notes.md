@@ -217,3 +217,41 @@ The wire-load capacitors have left `cells/sro.spice`. `signoff/sro.toml` judges 
 ### Open items
 
 - `signoff/receiver.toml` has no `layout` key for sro yet, so the receiver benches still simulate the schematic, which now has no wire loads. With the key, the tank will sit about 60 MHz lower than in the runs so far, and the MIMs will need retuning.
+
+## Noisy receiver bench
+
+ngspice transients carry no device noise, so `benches/rx_noise.py` injects it. Each source is a B-source current `noise_white(time/20p, seed)` from `benches/noise.inc`, which hashes the sample index and a fixed seed into two uniforms, turns them into a Gaussian by Box-Muller and joins the samples linearly. A run repeats exactly and puts no breakpoint at the samples. The sample rms is set for the one-sided density at 2.44 GHz after the joining's sinc^4 roll-off (0.984 there, 0.981 to 0.987 over 2.2 to 2.7 GHz).
+
+The bench calibrates the ring, sizes the sources at the corner and runs the receiver on a pattern in which each 1 is followed by an even share of the silent bits. Channel densities are the kit's own: each LNA device is held at the terminal voltages of the front end's operating point and its drain current noise at 2.44 GHz is read from the `.noise` summary. The pair's density is tabulated against Vgs with gate and drain at VDD, and each pair source follows v(tank) - v(src) of its own device through that table, so it follows gm over the quench.
+
+| Source | Placed across | Density at tt |
+|---|---|---|
+| Antenna | Rsource, 50 ohm at 290 K | 3.20e-22 A^2/Hz |
+| Coils | each series resistance (12.42, 2.45, 3.30, 3.30 ohm) | 4kT/R at the corner's temperature |
+| LNA input and dummy input | drain to source, 1.17 and 1.22 mA | 3.70e-22 and 3.79e-22 A^2/Hz (gamma 1.70) |
+| LNA cascode and dummy cascode | drain to source | 3.15e-22 and 3.20e-22 A^2/Hz (gamma 1.92) |
+| Pair, each device | drain to src, from its Vgs | 2.2e-26 off, 1.69e-22 A^2/Hz at 0.68 mA (gamma 1.79 at 1 mA) |
+
+With the tail held at 40 uA, these sources give 99% of the `.noise` power at the tank over 2.2 to 2.7 GHz (503 uV rms). The dummy input device alone gives 31%, because its source is grounded and its gate sits on a MIM, so its whole channel noise reaches tank N. The antenna gives 19%, the LNA input 12% and each pair device 8%.
+
+`benches/noise_check.py` checks the injected noise at tt:
+
+| Check | Transient | Reference | Error in power |
+|---|---|---|---|
+| Generator alone, four seeds, 10 us | 0.970 of the target density in band | 0.981 from the joining and the step phase | 1.1% |
+| Tank with the tail off, coil noise only, 4 us | 67.4 uV rms | kT/C = 68.1 uV with C = 893 fF, `.noise` integrated 68.1 uV | 2.0% |
+| Front end with the tail at 40 uA, 8 us | 486 uV in band | `.noise` of the same sources integrated over 2.2 to 2.7 GHz, 501 uV | 5.7% |
+
+The short CI run at tt (nine silent bits and three 1s, seed 1, calibrated code 28) sent 100010001000 and decided 100110011010. The 0 levels had a mean of 34.6 mV and a largest of 72.0 mV, and a Rayleigh fit gave sigma = 29.8 mV (Kolmogorov-Smirnov distance 0.29 over nine levels) and an estimated false-1 probability of 0.30 at the 46 mV decision level. The 1s reached at least 150 mV (154 mV on average), 16 standard deviations above the decision level. The largest 0 after a 1 was 23 mV and after a 0 72 mV, so a 1 leaves nothing behind in the next bit, as its 38 nepers of decay predict. This agrees with the earlier scratch run at gamma = 1 (sigma near 26 mV), with a little more noise from the kit's higher channel noise.
+
+The run took 750 s of CPU on a machine loaded with about eight runs on eight cores, above the ten-minute target. Under the same load the first 400 ns of the deck took 229 s with the noise sources and 160 s without them.
+
+### Failures met on the way
+
+- The transient read 2 to 3% below the target density in every check. Once its first short steps are over, the simulator steps at a fixed phase of the sample instants (0.28 of a sample in the generator run), so the circuit sees each sample averaged with its neighbour, which costs up to 2.4% at 2.44 GHz. The generator check now predicts that loss from the phase it finds. Inside the receiver the steps are shorter than a sample, so the loss there is smaller.
+- The first front-end check read 10% under `.noise` on a 3 us record. Runs of each group of sources alone gave 0.96 to 1.02 of their `.noise` share, so the shortfall was the spread of a short record, and the check now runs 8 us.
+- The noisy receiver's operating point fell back to ngspice's transient operating point after gmin and source stepping failed. The same happened with B-sources of constant zero current on the same nodes, while a copy whose sources read pwl(...)*0 converged by dynamic gmin stepping, so it is the receiver's fragile operating point and not the noise. `noise_white` is now zero at time zero and ramps in over 1 ns, so the operating point never sees the noise.
+- The noise raises the number of time points by about 1.4 (59365 against 42326 in the first 400 ns), so the CI pattern was cut to nine silent bits and three 1s, the length of rx_typ's.
+- numpy and ngspice give different samples for the same index and seed, because the hash multiplies rounding differences in sin of a large argument. The generator is therefore checked by its statistics in an ngspice run (band density, seed correlation, kurtosis) and not sample by sample.
+- The `.noise` summary names a resistor's share onoise_r.xlg.r1 and a MOSFET's total onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8, with its parts (id, rd, rg, 1overf) one level further down. The check takes the totals by those forms and fails if any injected source is missing.
+- `ac lin 2` returned a single point, so the tank's high-frequency capacitance is taken from the ends of an 11-point sweep from 20 to 30 GHz.
