@@ -163,7 +163,7 @@ Itail vdd tail {tail}
 XMdiode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 """
 
-LNA_DEVICES = {  # instance: (drain, gate, source) in the front end
+LNA_DEVICES = {  # name: (instance, drain, gate, source) in the front end
     "lna_input": ("XM1", "xlna.mid1", "xlna.gate", "src"),
     "lna_cascode": ("XM2", "tankp", "ibias", "xlna.mid1"),
     "dummy_input": ("XM3", "xlna.mid2", "xlna.gdum", "0"),

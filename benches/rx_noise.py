@@ -20,7 +20,7 @@ SEED = 1
 
 
 def noise_pattern(zeros, ones):
-    """Each 1 followed by an even share of the silent bits, so half the 0s follow a 1 and half a 0."""
+    """Each 1 followed by an even share of the silent bits, so some 0s follow a 1 and the rest a 0."""
     if ones < 1 or zeros < ones:
         raise ValueError(f"the pattern needs at least one 1 and as many 0s as 1s, not {zeros} and {ones}")
     share, extra = divmod(zeros, ones)
