@@ -18,6 +18,10 @@ TEMPLATE_BITS = 12
 TEMPLATE_STOP = 1.5e-6
 SEED = 1
 
+# Only the vectors that the template writes are kept, because with every node kept the long run
+# held 5 GB at tt and three corners at once came close to the machine's memory.
+SAVED = [*rxmeasure.NEEDED, "v(xrx.tail)"]
+
 
 def noise_pattern(zeros, ones):
     """Each 1 followed by an even share of the silent bits, so some 0s follow a 1 and the rest a 0."""
@@ -75,7 +79,7 @@ def main(argv=None):
         found = noisegen.characterise(header, netlist, os.path.join(folder, "devices"), vdd, kelvin)
         stop = TEMPLATE_STOP + (len(pattern) - TEMPLATE_BITS) * 1.05 / calibration.f_hz
         text = rxrun.deck_text(header, netlist, vdd, calibration.code, tstop=f"{stop:.4e}", pattern=pattern,
-                               extra=noisegen.include_lines(found, seed=SEED))
+                               extra=[*noisegen.include_lines(found, seed=SEED), f".save {' '.join(SAVED)}"])
         path, _ = rxrun.simulate(text, folder, "rx_noise")
         table = rxmeasure.read_table(path, rxmeasure.NEEDED)
         sent, decided = rxmeasure.decide(table, vdd, pattern)
