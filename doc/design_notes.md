@@ -252,6 +252,7 @@ The run took 750 s of CPU on a machine loaded with about eight runs on eight cor
 - The first front-end check read 10% under `.noise` on a 3 us record. Runs of each group of sources alone gave 0.96 to 1.02 of their `.noise` share, so the shortfall was the spread of a short record, and the check now runs 8 us.
 - The noisy receiver's operating point fell back to ngspice's transient operating point after gmin and source stepping failed. The same happened with B-sources of constant zero current on the same nodes, while a copy whose sources read pwl(...)*0 converged by dynamic gmin stepping, so it is the receiver's fragile operating point and not the noise. `noise_white` is now zero at time zero and ramps in over 1 ns, so the operating point never sees the noise.
 - The noise raises the number of time points by about 1.4 (59365 against 42326 in the first 400 ns), so the CI pattern was cut to nine silent bits and three 1s, the length of rx_typ's.
+- The long runs kept every node of the receiver, so at tt the run held 5.1 GB after an hour and grew by about 43 MB a minute. Three corners at once would have run out of the machine's 23 GB, so the ff_cold run was stopped after 35 minutes (its record shows ngspice ended by signal 15). The bench now saves only the vectors that it writes.
 - numpy and ngspice give different samples for the same index and seed, because the hash multiplies rounding differences in sin of a large argument. The generator is therefore checked by its statistics in an ngspice run (band density, seed correlation, kurtosis) and not sample by sample.
 - The `.noise` summary names a resistor's share onoise_r.xlg.r1 and a MOSFET's total onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8, with its parts (id, rd, rg, 1overf) one level further down. The check takes the totals by those forms and fails if any injected source is missing.
 - `ac lin 2` returned a single point, so the tank's high-frequency capacitance is taken from the ends of an 11-point sweep from 20 to 30 GHz.
