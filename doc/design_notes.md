@@ -244,7 +244,23 @@ With the tail held at 40 uA, these sources give 99% of the `.noise` power at the
 
 The short CI run at tt (nine silent bits and three 1s, seed 1, calibrated code 28) sent 100010001000 and decided 100110011010. The 0 levels had a mean of 34.6 mV and a largest of 72.0 mV, and a Rayleigh fit gave sigma = 29.8 mV (Kolmogorov-Smirnov distance 0.29 over nine levels) and an estimated false-1 probability of 0.30 at the 46 mV decision level. The 1s reached at least 150 mV (154 mV on average), 16 standard deviations above the decision level. The largest 0 after a 1 was 23 mV and after a 0 72 mV, so a 1 leaves nothing behind in the next bit, as its 38 nepers of decay predict. This agrees with the earlier scratch run at gamma = 1 (sigma near 26 mV), with a little more noise from the kit's higher channel noise.
 
-The run took 750 s of CPU on a machine loaded with about eight runs on eight cores, above the ten-minute target. Under the same load the first 400 ns of the deck took 229 s with the noise sources and 160 s without them.
+The long run at tt (40 silent bits and 20 1s, `make noise`, recorded in `doc/noise_runs.md`) confirms it with a better fit:
+
+| Figure, estimate | Short run, tt | Long run, tt |
+|---|---|---|
+| False 1s | 3 of 9 | 13 of 40 |
+| Misses | 0 of 3 | 0 of 20 |
+| 0 level mean, rms, largest | 34.6, 42.2, 72.0 mV | 38.3, 44.7, 93.4 mV |
+| Largest 0 after a 1, after a 0 | 23.0, 72.0 mV | 73.8, 93.4 mV |
+| Rayleigh sigma, KS distance | 29.8 mV, 0.29 | 31.6 mV, 0.098 |
+| False-1 probability at 46 mV | 0.30 | 0.35 |
+| 1 level mean, spread, smallest | 154.1, 6.7, 150.0 mV | 150.2, 3.2, 146.6 mV |
+| Miss probability, Gaussian fit | 1.8e-59 | 2.5e-236 |
+| CPU | 750 s | 3809 s |
+
+A Kolmogorov-Smirnov distance of 0.098 over 40 levels is well inside the 0.21 at which a fully specified distribution is rejected at 5%, so the Rayleigh form holds for the noise-only level. The 0s after a 1 and after a 0 reach similar levels, so the 1s leave no memory. The false 1s follow from the noise alone, and the tails of the 1s are far from the decision level, so the receiver at -60 dBm is limited by its false 1s, which need the Rayleigh sigma at the detector below 12.4 mV (a factor of 2.5) to reach 1e-3.
+
+The short run took 750 s of CPU on a machine loaded with about eight runs on eight cores, above the ten-minute target. Under the same load the first 400 ns of the deck took 229 s with the noise sources and 160 s without them.
 
 ### Failures met on the way
 
