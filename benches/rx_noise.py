@@ -44,6 +44,9 @@ def statistics(pattern, decided, found):
     zeros = rxmeasure.split_levels(pattern, found, "0")
     ones = rxmeasure.split_levels(pattern, found, "1")
     sigma = rxmeasure.rayleigh_sigma(zeros)
+    tail_sigma, tail_offset = rxmeasure.tail_fit(zeros)
+    rayleigh = rxmeasure.rayleigh_exceedance(sigma, DECISION_LEVEL)
+    tail = rxmeasure.tail_exceedance(tail_sigma, tail_offset, DECISION_LEVEL)
     zero_mean, zero_rms, zero_max = rxmeasure.level_statistics(zeros)
     one_mean, _, _ = rxmeasure.level_statistics(ones)
     return {
@@ -58,7 +61,12 @@ def statistics(pattern, decided, found):
         "zero_after_zero_max_mv_estimate": 1e3 * rxmeasure.level_statistics(rxmeasure.split_levels(pattern, found, "0", after="0"))[2],
         "rayleigh_sigma_mv_estimate": 1e3 * sigma,
         "rayleigh_ks_distance_estimate": rxmeasure.rayleigh_distance(zeros, sigma),
-        "p_false_one_estimate": rxmeasure.rayleigh_exceedance(sigma, DECISION_LEVEL),
+        "p_false_one_rayleigh_estimate": rayleigh,
+        "tail_sigma_mv_estimate": 1e3 * tail_sigma,
+        "tail_offset_mv_estimate": 1e3 * tail_offset,
+        "p_false_one_tail_estimate": tail,
+        # The larger of the two, so that a poor Rayleigh fit cannot hide a heavy tail.
+        "p_false_one_estimate": max(rayleigh, tail),
         "one_mean_mv_estimate": 1e3 * one_mean,
         "one_std_mv_estimate": 1e3 * float(numpy.std(ones, ddof=1)),
         "one_min_mv_estimate": 1e3 * min(ones),

@@ -186,6 +186,33 @@ def rayleigh_distance(values, sigma):
     return float(max(numpy.max(above - model), numpy.max(model - below)))
 
 
+def tail_fit(values, share=0.5):
+    """Shifted Rayleigh, S(x) = exp(-((x - offset)/sigma)^2/2), fitted to the upper share of the levels.
+
+    The detector compresses small levels towards zero, which bends the lower part of the distribution
+    away from a Rayleigh, so only the upper part is fitted, by a straight line through sqrt(-2 ln S)
+    against the level at the plotting positions S = (n - i + 0.5)/n. Returns sigma and offset.
+    """
+    ordered = numpy.sort(numpy.asarray(values, dtype=float))
+    if ordered.size < 8 or not numpy.all(numpy.isfinite(ordered)):
+        raise MeasurementError("a tail fit needs at least eight finite levels")
+    rank = numpy.arange(1, ordered.size + 1)
+    survival = (ordered.size - rank + 0.5) / ordered.size
+    upper = rank > ordered.size * (1 - share)
+    if numpy.ptp(ordered[upper]) <= 0:
+        raise MeasurementError("the upper levels do not spread, so no tail fits them")
+    slope, intercept = numpy.polyfit(ordered[upper], numpy.sqrt(-2 * numpy.log(survival[upper])), 1)
+    if not slope > 0:
+        raise MeasurementError("the upper levels do not spread, so no tail fits them")
+    return float(1 / slope), float(-intercept / slope)
+
+
+def tail_exceedance(sigma, offset, level):
+    if not sigma > 0:
+        raise MeasurementError(f"a tail sigma must be positive, not {sigma}")
+    return math.exp(-((level - offset) / sigma) ** 2 / 2) if level > offset else 1.0
+
+
 def gaussian_shortfall(values, level):
     """Probability, from a Gaussian fit, that a level falls below the decision level."""
     values = numpy.asarray(values, dtype=float)

@@ -316,3 +316,37 @@ def test_gaussian_shortfall_fails_on_flat_or_short_input():
         rxmeasure.gaussian_shortfall([0.15, 0.15], 0.046)
     with pytest.raises(rxmeasure.MeasurementError):
         rxmeasure.gaussian_shortfall([0.15], 0.046)
+
+
+def test_tail_fit_recovers_a_shifted_rayleigh_in_either_order():
+    count = 40
+    quantiles = (numpy.arange(count) + 0.5) / count
+    values = 0.01 + 0.02 * numpy.sqrt(-2 * numpy.log(1 - quantiles))
+    for ordered in (values, values[::-1]):
+        sigma, offset = rxmeasure.tail_fit(ordered)
+        assert sigma == pytest.approx(0.02, rel=1e-6)
+        assert offset == pytest.approx(0.01, abs=1e-8)
+    assert rxmeasure.tail_exceedance(0.02, 0.01, 0.046) == pytest.approx(math.exp(-1.8 ** 2 / 2))
+    assert rxmeasure.tail_exceedance(0.02, 0.05, 0.046) == 1.0
+
+
+def test_tail_fit_ignores_a_compressed_lower_half():
+    count = 40
+    quantiles = (numpy.arange(count) + 0.5) / count
+    values = 0.03 * numpy.sqrt(-2 * numpy.log(1 - quantiles))
+    squashed = numpy.where(quantiles < 0.5, 0.001 * quantiles, values)
+    sigma, offset = rxmeasure.tail_fit(squashed)
+    assert sigma == pytest.approx(0.03, rel=1e-6)
+    assert offset == pytest.approx(0.0, abs=1e-8)
+    assert rxmeasure.rayleigh_sigma(squashed) < 0.95 * 0.03
+
+
+def test_tail_fit_fails_on_short_flat_or_garbled_input():
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.tail_fit([0.01, 0.02, 0.03])
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.tail_fit([0.02] * 10)
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.tail_fit([0.01] * 9 + [float("nan")])
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxmeasure.tail_exceedance(0.0, 0.0, 0.046)
