@@ -45,3 +45,35 @@ p_miss_estimate = 2.51966e-236
 decision_level_mv = 46
 cpu_s = 3809.2
 ```
+## 2026-12-21 01:10 UTC, commit fc963de
+
+Long run of rx_noise with 40 silent bits and 20 1s at ss_hot. signoff sim exited with 1.
+
+### ss_hot
+
+```
+code = 41
+sent: 100100100100100100100100100100100100100100100100100100100100
+decisions: 110100100110100101100100100100100100100100100100100100100100
+lna_input_gamma = 1.841
+Figures below are estimates from one seeded noisy transient.
+false_ones = 3
+misses = 0
+zeros_judged = 40
+ones_judged = 20
+zero_mean_mv_estimate = 16.9003
+zero_rms_mv_estimate = 22.7192
+zero_max_mv_estimate = 62.8924
+zero_after_one_max_mv_estimate = 62.8924
+zero_after_zero_max_mv_estimate = 52.8685
+rayleigh_sigma_mv_estimate = 16.0649
+rayleigh_ks_distance_estimate = 0.266961
+p_false_one_estimate = 0.0165812
+one_mean_mv_estimate = 145.647
+one_std_mv_estimate = 14.1345
+one_min_mv_estimate = 126.506
+miss_sigmas_estimate = 7.04989
+p_miss_estimate = 8.95318e-13
+decision_level_mv = 46
+cpu_s = 3820.2
+```
