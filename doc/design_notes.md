@@ -244,21 +244,25 @@ With the tail held at 40 uA, these sources give 99% of the `.noise` power at the
 
 The short CI run at tt (nine silent bits and three 1s, seed 1, calibrated code 28) sent 100010001000 and decided 100110011010. The 0 levels had a mean of 34.6 mV and a largest of 72.0 mV, and a Rayleigh fit gave sigma = 29.8 mV (Kolmogorov-Smirnov distance 0.29 over nine levels) and an estimated false-1 probability of 0.30 at the 46 mV decision level. The 1s reached at least 150 mV (154 mV on average), 16 standard deviations above the decision level. The largest 0 after a 1 was 23 mV and after a 0 72 mV, so a 1 leaves nothing behind in the next bit, as its 38 nepers of decay predict. This agrees with the earlier scratch run at gamma = 1 (sigma near 26 mV), with a little more noise from the kit's higher channel noise.
 
-The long run at tt (40 silent bits and 20 1s, `make noise`, recorded in `doc/noise_runs.md`) confirms it with a better fit:
+The long runs (40 silent bits and 20 1s, `make noise`, recorded in `doc/noise_runs.md`) give:
 
-| Figure, estimate | Short run, tt | Long run, tt |
-|---|---|---|
-| False 1s | 3 of 9 | 13 of 40 |
-| Misses | 0 of 3 | 0 of 20 |
-| 0 level mean, rms, largest | 34.6, 42.2, 72.0 mV | 38.3, 44.7, 93.4 mV |
-| Largest 0 after a 1, after a 0 | 23.0, 72.0 mV | 73.8, 93.4 mV |
-| Rayleigh sigma, KS distance | 29.8 mV, 0.29 | 31.6 mV, 0.098 |
-| False-1 probability at 46 mV | 0.30 | 0.35 |
-| 1 level mean, spread, smallest | 154.1, 6.7, 150.0 mV | 150.2, 3.2, 146.6 mV |
-| Miss probability, Gaussian fit | 1.8e-59 | 2.5e-236 |
-| CPU | 750 s | 3809 s |
+| Figure, estimate | Short run, tt | Long run, tt | Long run, ss_hot |
+|---|---|---|---|
+| Calibrated code | 28 | 28 | 41 |
+| False 1s | 3 of 9 | 13 of 40 | 3 of 40 |
+| Misses | 0 of 3 | 0 of 20 | 0 of 20 |
+| 0 level mean, rms, largest | 34.6, 42.2, 72.0 mV | 38.3, 44.7, 93.4 mV | 16.9, 22.7, 62.9 mV |
+| Largest 0 after a 1, after a 0 | 23.0, 72.0 mV | 73.8, 93.4 mV | 62.9, 52.9 mV |
+| Rayleigh sigma, KS distance | 29.8 mV, 0.29 | 31.6 mV, 0.098 | 16.1 mV, 0.27 |
+| False-1 probability, Rayleigh fit | 0.30 | 0.35 | 0.017 |
+| False-1 probability, tail fit | 0.30 | 0.35 | 0.062 |
+| 1 level mean, spread, smallest | 154.1, 6.7, 150.0 mV | 150.2, 3.2, 146.6 mV | 145.6, 14.1, 126.5 mV |
+| Miss probability, Gaussian fit | 1.8e-59 | 2.5e-236 | 9.0e-13 |
+| CPU | 750 s | 3809 s | 3820 s |
 
-A Kolmogorov-Smirnov distance of 0.098 over 40 levels is well inside the 0.21 at which a fully specified distribution is rejected at 5%, so the Rayleigh form holds for the noise-only level. The 0s after a 1 and after a 0 reach similar levels, so the 1s leave no memory. The false 1s follow from the noise alone, and the tails of the 1s are far from the decision level, so the receiver at -60 dBm is limited by its false 1s, which need the Rayleigh sigma at the detector below 12.4 mV (a factor of 2.5) to reach 1e-3.
+These three runs printed the Rayleigh fit only. The tail fit (a shifted Rayleigh through the upper half of the 0 levels) was added after the ss_hot run, and its figures here come from the runs' own waveforms through the bench's functions.
+
+At tt a Kolmogorov-Smirnov distance of 0.098 over 40 levels is well inside the 0.21 at which a fully specified distribution is rejected at 5%, so the Rayleigh form holds for the noise-only level there. The 0s after a 1 and after a 0 reach similar levels, so the 1s leave no memory. The tails of the 1s are far from the decision level, so the receiver at -60 dBm is limited by its false 1s, which need the Rayleigh sigma at the detector below 12.4 mV (a factor of 2.5 at tt) to reach 1e-3. At ss_hot the lower gain leaves the 0 levels smaller, and 3 silent bits of 40 were still decided 1s.
 
 The short run took 750 s of CPU on a machine loaded with about eight runs on eight cores, above the ten-minute target. Under the same load the first 400 ns of the deck took 229 s with the noise sources and 160 s without them.
 
@@ -268,6 +272,7 @@ The short run took 750 s of CPU on a machine loaded with about eight runs on eig
 - The first front-end check read 10% under `.noise` on a 3 us record. Runs of each group of sources alone gave 0.96 to 1.02 of their `.noise` share, so the shortfall was the spread of a short record, and the check now runs 8 us.
 - The noisy receiver's operating point fell back to ngspice's transient operating point after gmin and source stepping failed. The same happened with B-sources of constant zero current on the same nodes, while a copy whose sources read pwl(...)*0 converged by dynamic gmin stepping, so it is the receiver's fragile operating point and not the noise. `noise_white` is now zero at time zero and ramps in over 1 ns, so the operating point never sees the noise.
 - The noise raises the number of time points by about 1.4 (59365 against 42326 in the first 400 ns), so the CI pattern was cut to nine silent bits and three 1s, the length of rx_typ's.
+- At ss_hot the Rayleigh fit of all 0 levels gave a false-1 probability of 0.017 while 3 of 40 silent bits (0.075) were decided 1s, with a KS distance of 0.27. Half the levels lay under 18 mV, because the detector compresses small bursts and the gain is lower there, which pulls the fitted sigma down while the upper tail stays wide. The bench now also fits a shifted Rayleigh to the upper half of the levels (0.062 at ss_hot) and the row takes the larger of the two probabilities.
 - The long runs kept every node of the receiver, so at tt the run held 5.1 GB after an hour and grew by about 43 MB a minute. Three corners at once would have run out of the machine's 23 GB, so the ff_cold run was stopped after 35 minutes (its record shows ngspice ended by signal 15). The bench now saves only the vectors that it writes.
 - numpy and ngspice give different samples for the same index and seed, because the hash multiplies rounding differences in sin of a large argument. The generator is therefore checked by its statistics in an ngspice run (band density, seed correlation, kurtosis) and not sample by sample.
 - The `.noise` summary names a resistor's share onoise_r.xlg.r1 and a MOSFET's total onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8, with its parts (id, rd, rg, 1overf) one level further down. The check takes the totals by those forms and fails if any injected source is missing.
