@@ -37,7 +37,7 @@ def main():
              f"signoff sim exited with {status}.", ""]
     for corner in corners:
         lines += [f"### {corner}", "", "```", corner_text(folder, corner), "```", ""]
-    sys.stdout.write("\n".join(lines))
+    sys.stdout.write("\n".join(lines) + "\n")
     return 0
 
 

@@ -79,7 +79,7 @@ Each failure met while designing, with its cause and the fix. Figures are from `
 The gain window of 35 to 60 dB is not met at four corners. The constant-gm reference works as intended, but x = gm/2G follows 1/(R C), and the corners take res and cap high together and low together. The measured x against tt tracks the prediction from the resistor and MIM corners within a few percent.
 
 | Corner | x / x(tt) measured | 1/(R C) predicted | gain_db |
-|---|---|---|---|
+|---|---|---|---|---|
 | tt | 1.00 | 1.00 | 47.2 |
 | ss_cold | 0.84 | 0.81 | 29.1 |
 | ss_hot | 0.76 | 0.77 | 21.2 |
@@ -133,7 +133,7 @@ With the switched-MIM reference every corner but ss_hot decoded. At ss_hot the 1
 We reran the ss_hot receiver at the code found by the earlier ring search (39) as a scratch deck, up to 800 ns, and saved the tank, the pair's source node and the tail drain current. The oscillator never reached its limit within the on-phase. Every 1 grew from about 2 mV at the start of the on-phase and was still growing when the tail turned off.
 
 | On-phase start | Sent | Tail peak | Tank envelope at the end | Level |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 266 ns | 1 | 4.06 mA | 448 mV | 61.5 mV |
 | 468 ns | 1 | 3.55 mA | 264 mV | 24.7 mV |
 | 569 ns | 1 | 3.63 mA | 289 mV | 28.4 mV |
@@ -144,7 +144,7 @@ The first 1 did not see a smaller tail current. It falls in the third quench per
 The gain was low because the pair's gm did not keep up with the current that the reference supplies at ss_hot. The reference holds the gm of its own small device, which runs at about a third of the pair's current density. At ss_hot the pair carried 1.8 mA per side in 26 um, with its source at 0.40 V, so it had a Vgs of 1.22 V and sat deep in mobility degradation. The growth deck (at a 20 ps step) showed this as a start-up current of 1.82 mA at ss_hot against 0.83 mA at tt, while the peak current rose only 1.59 times. That left x at 1.66 against 1.89 at tt. An operating point of one pair device (gate and drain at VDD, source fed by a current source) shows the same thing:
 
 | Corner | Device | Current | Vgs | gm | gm/Id |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | tt | 26 / 0.35 | 1.17 mA | 1.11 V | 5.86 mS | 5.0 |
 | ss_hot | 26 / 0.35 | 1.8 mA | 1.21 V | 5.73 mS | 3.2 |
 | tt | 34 / 0.35 | 0.8 mA | 1.02 V | 6.01 mS | 7.5 |
@@ -163,7 +163,7 @@ Other causes were checked or estimated as follows:
 Widening the pair at a lower current brings its current density nearer that of the reference device, so the pair's gm follows the reference over temperature. Screening with the growth deck at a 20 ps maximum step (about 0.8 dB below the bench) gave the following:
 
 | Pair | Tail ratio | x at tt | x at ss_hot | Saturated amplitude at tt |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 26 um | 12 | 1.89 | 1.66 | 1.02 V |
 | 34 um | 8.3 | 2.00 | 1.84 | 0.75 V |
 | 40 um | 6.7 | 2.00 | 1.92 | 0.62 V |
@@ -237,7 +237,7 @@ With the tail held at 40 uA, these sources give 99% of the `.noise` power at the
 `benches/noise_check.py` checks the injected noise at tt:
 
 | Check | Transient | Reference | Error in power |
-|---|---|---|---|
+|---|---|---|---|---|
 | Generator alone, four seeds, 10 us | 0.970 of the target density in band | 0.981 from the joining and the step phase | 1.1% |
 | Tank with the tail off, coil noise only, 4 us | 67.4 uV rms | kT/C = 68.1 uV with C = 893 fF, `.noise` integrated 68.1 uV | 2.0% |
 | Front end with the tail at 40 uA, 8 us | 486 uV in band | `.noise` of the same sources integrated over 2.2 to 2.7 GHz, 501 uV | 5.7% |
@@ -246,23 +246,23 @@ The short CI run at tt (nine silent bits and three 1s, seed 1, calibrated code 2
 
 The long runs (40 silent bits and 20 1s, `make noise`, recorded in `doc/noise_runs.md`) give:
 
-| Figure, estimate | Short run, tt | Long run, tt | Long run, ss_hot |
-|---|---|---|---|
-| Calibrated code | 28 | 28 | 41 |
-| False 1s | 3 of 9 | 13 of 40 | 3 of 40 |
-| Misses | 0 of 3 | 0 of 20 | 0 of 20 |
-| 0 level mean, rms, largest | 34.6, 42.2, 72.0 mV | 38.3, 44.7, 93.4 mV | 16.9, 22.7, 62.9 mV |
-| Largest 0 after a 1, after a 0 | 23.0, 72.0 mV | 73.8, 93.4 mV | 62.9, 52.9 mV |
-| Rayleigh sigma, KS distance | 29.8 mV, 0.29 | 31.6 mV, 0.098 | 16.1 mV, 0.27 |
-| False-1 probability, Rayleigh fit | 0.30 | 0.35 | 0.017 |
-| False-1 probability, tail fit | 0.30 | 0.35 | 0.062 |
-| 1 level mean, spread, smallest | 154.1, 6.7, 150.0 mV | 150.2, 3.2, 146.6 mV | 145.6, 14.1, 126.5 mV |
-| Miss probability, Gaussian fit | 1.8e-59 | 2.5e-236 | 9.0e-13 |
-| CPU | 750 s | 3809 s | 3820 s |
+| Figure, estimate | Short run, tt | Long run, tt | Long run, ss_hot | Short run, ff_cold |
+|---|---|---|---|---|
+| Calibrated code | 28 | 28 | 41 | 18 |
+| False 1s | 3 of 9 | 13 of 40 | 3 of 40 | 0 of 9 |
+| Misses | 0 of 3 | 0 of 20 | 0 of 20 | 0 of 3 |
+| 0 level mean, rms, largest | 34.6, 42.2, 72.0 mV | 38.3, 44.7, 93.4 mV | 16.9, 22.7, 62.9 mV | 17.2, 22.0, 37.0 mV |
+| Largest 0 after a 1, after a 0 | 23.0, 72.0 mV | 73.8, 93.4 mV | 62.9, 52.9 mV | 34.5, 37.0 mV |
+| Rayleigh sigma, KS distance | 29.8 mV, 0.29 | 31.6 mV, 0.098 | 16.1 mV, 0.27 | 15.5 mV, 0.32 |
+| False-1 probability, Rayleigh fit | 0.30 | 0.35 | 0.017 | 0.012 |
+| False-1 probability, tail fit | 0.30 | 0.35 | 0.062 | 0.066 |
+| 1 level mean, spread, smallest | 154.1, 6.7, 150.0 mV | 150.2, 3.2, 146.6 mV | 145.6, 14.1, 126.5 mV | 65.3, 2.4, 63.5 mV |
+| Miss probability, Gaussian fit | 1.8e-59 | 2.5e-236 | 9.0e-13 | 1.0e-16 |
+| CPU | 750 s | 3809 s | 3820 s | 998 s |
 
-These three runs printed the Rayleigh fit only. The tail fit (a shifted Rayleigh through the upper half of the 0 levels) was added after the ss_hot run, and its figures here come from the runs' own waveforms through the bench's functions.
+These four runs printed the Rayleigh fit only. The tail fit (a shifted Rayleigh through the upper half of the 0 levels) was added after the ss_hot run, and its figures here come from the runs' own waveforms through the bench's functions. The long run at ff_cold could not finish in the time available, so the short run stands in for it.
 
-At tt a Kolmogorov-Smirnov distance of 0.098 over 40 levels is well inside the 0.21 at which a fully specified distribution is rejected at 5%, so the Rayleigh form holds for the noise-only level there. The 0s after a 1 and after a 0 reach similar levels, so the 1s leave no memory. The tails of the 1s are far from the decision level, so the receiver at -60 dBm is limited by its false 1s, which need the Rayleigh sigma at the detector below 12.4 mV (a factor of 2.5 at tt) to reach 1e-3. At ss_hot the lower gain leaves the 0 levels smaller, and 3 silent bits of 40 were still decided 1s.
+At tt a Kolmogorov-Smirnov distance of 0.098 over 40 levels is well inside the 0.21 at which a fully specified distribution is rejected at 5%, so the Rayleigh form holds for the noise-only level there. The 0s after a 1 and after a 0 reach similar levels, so the 1s leave no memory. The tails of the 1s are far from the decision level, so the receiver at -60 dBm is limited by its false 1s, which need the Rayleigh sigma at the detector below 12.4 mV (a factor of 2.5 at tt) to reach 1e-3. At ss_hot the lower gain leaves the 0 levels smaller, and 3 silent bits of 40 were still decided 1s. At ff_cold the 1s reach only 63.5 to 67 mV, as in the noiseless rx run, so a Gaussian fit of three 1s is a weak guard there, and the miss probability at ff_cold needs the long run.
 
 The short run took 750 s of CPU on a machine loaded with about eight runs on eight cores, above the ten-minute target. Under the same load the first 400 ns of the deck took 229 s with the noise sources and 160 s without them.
 

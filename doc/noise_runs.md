@@ -45,6 +45,7 @@ p_miss_estimate = 2.51966e-236
 decision_level_mv = 46
 cpu_s = 3809.2
 ```
+
 ## 2026-12-21 01:10 UTC, commit fc963de
 
 Long run of rx_noise with 40 silent bits and 20 1s at ss_hot. signoff sim exited with 1.
@@ -77,3 +78,15 @@ p_miss_estimate = 8.95318e-13
 decision_level_mv = 46
 cpu_s = 3820.2
 ```
+
+## 2026-12-21 01:24 UTC, commit 8f0e061
+
+Long run of rx_noise with 40 silent bits and 20 1s at ff_cold. signoff sim exited with 1.
+
+### ff_cold
+
+```
+rx_noise: ngspice exited with -15 on rx_noise; see its log
+```
+
+The run was stopped after 16 minutes of CPU. The short run at ff_cold had taken 998 s for twelve bits, so the long one would have needed about 70 minutes and could not finish in the time left.
