@@ -264,7 +264,7 @@ These four runs printed the Rayleigh fit only. The tail fit (a shifted Rayleigh 
 
 At tt a Kolmogorov-Smirnov distance of 0.098 over 40 levels is well inside the 0.21 at which a fully specified distribution is rejected at 5%, so the Rayleigh form holds for the noise-only level there. The 0s after a 1 and after a 0 reach similar levels, so the 1s leave no memory. The tails of the 1s are far from the decision level, so the receiver at -60 dBm is limited by its false 1s, which need the Rayleigh sigma at the detector below 12.4 mV (a factor of 2.5 at tt) to reach 1e-3. At ss_hot the lower gain leaves the 0 levels smaller, and 3 silent bits of 40 were still decided 1s. At ff_cold the 1s reach only 63.5 to 68.0 mV, as in the noiseless rx run, so a Gaussian fit of three 1s is a weak guard there, and the miss probability at ff_cold needs the long run.
 
-The short run took 750 s of CPU on a machine loaded with about eight runs on eight cores, above the ten-minute target. Under the same load the first 400 ns of the deck took 229 s with the noise sources and 160 s without them.
+The short run took 750 s of CPU on a machine loaded with about eight runs on eight cores, above the ten-minute target. A second short run at tt with the final bench reproduced every level and decision exactly and took 898 s. Under the same load the first 400 ns of the deck took 229 s with the noise sources and 160 s without them.
 
 ### Failures met on the way
 
