@@ -237,14 +237,14 @@ With the tail held at 40 uA, these sources give 99% of the `.noise` power at the
 `benches/noise_check.py` checks the injected noise at tt:
 
 | Check | Transient | Reference | Error in power |
-|---|---|---|---|---|
+|---|---|---|---|
 | Generator alone, four seeds, 10 us | 0.970 of the target density in band | 0.981 from the joining and the step phase | 1.1% |
 | Tank with the tail off, coil noise only, 4 us | 67.4 uV rms | kT/C = 68.1 uV with C = 893 fF, `.noise` integrated 68.1 uV | 2.0% |
 | Front end with the tail at 40 uA, 8 us | 486 uV in band | `.noise` of the same sources integrated over 2.2 to 2.7 GHz, 501 uV | 5.7% |
 
 The short CI run at tt (nine silent bits and three 1s, seed 1, calibrated code 28) sent 100010001000 and decided 100110011010. The 0 levels had a mean of 34.6 mV and a largest of 72.0 mV, and a Rayleigh fit gave sigma = 29.8 mV (Kolmogorov-Smirnov distance 0.29 over nine levels) and an estimated false-1 probability of 0.30 at the 46 mV decision level. The 1s reached at least 150 mV (154 mV on average), 16 standard deviations above the decision level. The largest 0 after a 1 was 23 mV and after a 0 72 mV, so a 1 leaves nothing behind in the next bit, as its 38 nepers of decay predict. This agrees with the earlier scratch run at gamma = 1 (sigma near 26 mV), with a little more noise from the kit's higher channel noise.
 
-The long runs (40 silent bits and 20 1s, `make noise`, recorded in `doc/noise_runs.md`) give:
+The long runs (40 silent bits and 20 1s, `make noise`, recorded in `doc/noise_runs.md`) and the short ones give:
 
 | Figure, estimate | Short run, tt | Long run, tt | Long run, ss_hot | Short run, ff_cold |
 |---|---|---|---|---|
