@@ -79,7 +79,7 @@ Each failure met while designing, with its cause and the fix. Figures are from `
 The gain window of 35 to 60 dB is not met at four corners. The constant-gm reference works as intended, but x = gm/2G follows 1/(R C), and the corners take res and cap high together and low together. The measured x against tt tracks the prediction from the resistor and MIM corners within a few percent.
 
 | Corner | x / x(tt) measured | 1/(R C) predicted | gain_db |
-|---|---|---|---|
+|---|---|---|---|---|
 | tt | 1.00 | 1.00 | 47.2 |
 | ss_cold | 0.84 | 0.81 | 29.1 |
 | ss_hot | 0.76 | 0.77 | 21.2 |
@@ -133,7 +133,7 @@ With the switched-MIM reference every corner but ss_hot decoded. At ss_hot the 1
 We reran the ss_hot receiver at the code found by the earlier ring search (39) as a scratch deck, up to 800 ns, and saved the tank, the pair's source node and the tail drain current. The oscillator never reached its limit within the on-phase. Every 1 grew from about 2 mV at the start of the on-phase and was still growing when the tail turned off.
 
 | On-phase start | Sent | Tail peak | Tank envelope at the end | Level |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 266 ns | 1 | 4.06 mA | 448 mV | 61.5 mV |
 | 468 ns | 1 | 3.55 mA | 264 mV | 24.7 mV |
 | 569 ns | 1 | 3.63 mA | 289 mV | 28.4 mV |
@@ -144,7 +144,7 @@ The first 1 did not see a smaller tail current. It falls in the third quench per
 The gain was low because the pair's gm did not keep up with the current that the reference supplies at ss_hot. The reference holds the gm of its own small device, which runs at about a third of the pair's current density. At ss_hot the pair carried 1.8 mA per side in 26 um, with its source at 0.40 V, so it had a Vgs of 1.22 V and sat deep in mobility degradation. The growth deck (at a 20 ps step) showed this as a start-up current of 1.82 mA at ss_hot against 0.83 mA at tt, while the peak current rose only 1.59 times. That left x at 1.66 against 1.89 at tt. An operating point of one pair device (gate and drain at VDD, source fed by a current source) shows the same thing:
 
 | Corner | Device | Current | Vgs | gm | gm/Id |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | tt | 26 / 0.35 | 1.17 mA | 1.11 V | 5.86 mS | 5.0 |
 | ss_hot | 26 / 0.35 | 1.8 mA | 1.21 V | 5.73 mS | 3.2 |
 | tt | 34 / 0.35 | 0.8 mA | 1.02 V | 6.01 mS | 7.5 |
@@ -163,7 +163,7 @@ Other causes were checked or estimated as follows:
 Widening the pair at a lower current brings its current density nearer that of the reference device, so the pair's gm follows the reference over temperature. Screening with the growth deck at a 20 ps maximum step (about 0.8 dB below the bench) gave the following:
 
 | Pair | Tail ratio | x at tt | x at ss_hot | Saturated amplitude at tt |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 26 um | 12 | 1.89 | 1.66 | 1.02 V |
 | 34 um | 8.3 | 2.00 | 1.84 | 0.75 V |
 | 40 um | 6.7 | 2.00 | 1.92 | 0.62 V |
@@ -305,3 +305,63 @@ Figures in this section are from `signoff sim` runs of this change (schematic of
 
 - The 63 DAC units were separate instances so that each drew its own mismatch. The kit divides the threshold mismatch by sqrt(l w mult), so one instance per bit with m and an equal mult draws the mismatch of the whole bit. A ring search at tt then took 29 s of CPU instead of 72 s, and a receiver run 3.4 minutes instead of 5.5.
 - Plain decks printed no CPU time. Every bench is now a command that runs ngspice as its child and prints cpu_s.
+
+## Noisy receiver bench
+
+ngspice transients carry no device noise, so `benches/rx_noise.py` injects it. Each source is a B-source current `noise_white(time/20p, seed)` from `benches/noise.inc`, which hashes the sample index and a fixed seed into two uniforms, turns them into a Gaussian by Box-Muller and joins the samples linearly. A run repeats exactly and puts no breakpoint at the samples. The sample rms is set for the one-sided density at 2.44 GHz after the joining's sinc^4 roll-off (0.984 there, 0.981 to 0.987 over 2.2 to 2.7 GHz).
+
+The bench calibrates the ring, sizes the sources at the corner and runs the receiver on a pattern in which each 1 is followed by an even share of the silent bits. Channel densities are the kit's own: each LNA device is held at the terminal voltages of the front end's operating point and its drain current noise at 2.44 GHz is read from the `.noise` summary. The pair's density is tabulated against Vgs with gate and drain at VDD, and each pair source follows v(tank) - v(src) of its own device through that table, so it follows gm over the quench.
+
+| Source | Placed across | Density at tt |
+|---|---|---|
+| Antenna | Rsource, 50 ohm at 290 K | 3.20e-22 A^2/Hz |
+| Coils | each series resistance (12.42, 2.45, 3.30, 3.30 ohm) | 4kT/R at the corner's temperature |
+| LNA input and dummy input | drain to source, 1.17 and 1.22 mA | 3.70e-22 and 3.79e-22 A^2/Hz (gamma 1.70) |
+| LNA cascode and dummy cascode | drain to source | 3.15e-22 and 3.20e-22 A^2/Hz (gamma 1.92) |
+| Pair, each device | drain to src, from its Vgs | 2.2e-26 off, 1.69e-22 A^2/Hz at 0.68 mA (gamma 1.79 at 1 mA) |
+
+With the tail held at 40 uA, these sources give 99% of the `.noise` power at the tank over 2.2 to 2.7 GHz (503 uV rms). The dummy input device alone gives 31%, because its source is grounded and its gate sits on a MIM, so its whole channel noise reaches tank N. The antenna gives 19%, the LNA input 12% and each pair device 8%.
+
+`benches/noise_check.py` checks the injected noise at tt:
+
+| Check | Transient | Reference | Error in power |
+|---|---|---|---|
+| Generator alone, four seeds, 10 us | 0.970 of the target density in band | 0.981 from the joining and the step phase | 1.1% |
+| Tank with the tail off, coil noise only, 4 us | 67.4 uV rms | kT/C = 68.1 uV with C = 893 fF, `.noise` integrated 68.1 uV | 2.0% |
+| Front end with the tail at 40 uA, 8 us | 486 uV in band | `.noise` of the same sources integrated over 2.2 to 2.7 GHz, 501 uV | 5.7% |
+
+The short CI run at tt (nine silent bits and three 1s, seed 1, calibrated code 28) sent 100010001000 and decided 100110011010. The 0 levels had a mean of 34.6 mV and a largest of 72.0 mV, and a Rayleigh fit gave sigma = 29.8 mV (Kolmogorov-Smirnov distance 0.29 over nine levels) and an estimated false-1 probability of 0.30 at the 46 mV decision level. The 1s reached at least 150 mV (154 mV on average), 16 standard deviations above the decision level. The largest 0 after a 1 was 23 mV and after a 0 72 mV, so a 1 leaves nothing behind in the next bit, as its 38 nepers of decay predict. This agrees with the earlier scratch run at gamma = 1 (sigma near 26 mV), with a little more noise from the kit's higher channel noise.
+
+The long runs (40 silent bits and 20 1s, `make noise`, recorded in `doc/noise_runs.md`) and the short ones give:
+
+| Figure, estimate | Short run, tt | Long run, tt | Long run, ss_hot | Short run, ff_cold |
+|---|---|---|---|---|
+| Calibrated code | 28 | 28 | 41 | 18 |
+| False 1s | 3 of 9 | 13 of 40 | 3 of 40 | 0 of 9 |
+| Misses | 0 of 3 | 0 of 20 | 0 of 20 | 0 of 3 |
+| 0 level mean, rms, largest | 34.6, 42.2, 72.0 mV | 38.3, 44.7, 93.4 mV | 16.9, 22.7, 62.9 mV | 17.2, 22.0, 37.0 mV |
+| Largest 0 after a 1, after a 0 | 23.0, 72.0 mV | 73.8, 93.4 mV | 62.9, 52.9 mV | 34.5, 37.0 mV |
+| Rayleigh sigma, KS distance | 29.8 mV, 0.29 | 31.6 mV, 0.098 | 16.1 mV, 0.27 | 15.5 mV, 0.32 |
+| False-1 probability, Rayleigh fit | 0.30 | 0.35 | 0.017 | 0.012 |
+| False-1 probability, tail fit | 0.30 | 0.35 | 0.062 | 0.066 |
+| 1 level mean, spread, smallest | 154.1, 6.7, 150.0 mV | 150.2, 3.2, 146.6 mV | 145.6, 14.1, 126.5 mV | 65.3, 2.4, 63.5 mV |
+| Miss probability, Gaussian fit | 1.8e-59 | 2.5e-236 | 9.0e-13 | 1.0e-16 |
+| CPU | 750 s | 3809 s | 3820 s | 998 s |
+
+These four runs printed the Rayleigh fit only. The tail fit (a shifted Rayleigh through the upper half of the 0 levels) was added after the ss_hot run, and its figures here come from the runs' own waveforms through the bench's functions. The long run at ff_cold could not finish in the time available, so the short run stands in for it.
+
+At tt a Kolmogorov-Smirnov distance of 0.098 over 40 levels is well inside the 0.21 at which a fully specified distribution is rejected at 5%, so the Rayleigh form holds for the noise-only level there. The 0s after a 1 and after a 0 reach similar levels, so the 1s leave no memory. The tails of the 1s are far from the decision level, so the receiver at -60 dBm is limited by its false 1s, which need the Rayleigh sigma at the detector below 12.4 mV (a factor of 2.5 at tt) to reach 1e-3. At ss_hot the lower gain leaves the 0 levels smaller, and 3 silent bits of 40 were still decided 1s. At ff_cold the 1s reach only 63.5 to 68.0 mV, as in the noiseless rx run, so a Gaussian fit of three 1s is a weak guard there, and the miss probability at ff_cold needs the long run.
+
+The short run took 750 s of CPU on a machine loaded with about eight runs on eight cores, above the ten-minute target. A second short run at tt with the final bench reproduced every level and decision exactly and took 898 s. Under the same load the first 400 ns of the deck took 229 s with the noise sources and 160 s without them.
+
+### Failures met on the way
+
+- The transient read 2 to 3% below the target density in every check. Once its first short steps are over, the simulator steps at a fixed phase of the sample instants (0.28 of a sample in the generator run), so the circuit sees each sample averaged with its neighbour, which costs up to 2.4% at 2.44 GHz. The generator check now predicts that loss from the phase it finds. Inside the receiver the steps are shorter than a sample, so the loss there is smaller.
+- The first front-end check read 10% under `.noise` on a 3 us record. Runs of each group of sources alone gave 0.96 to 1.02 of their `.noise` share, so the shortfall was the spread of a short record, and the check now runs 8 us.
+- The noisy receiver's operating point fell back to ngspice's transient operating point after gmin and source stepping failed. The same happened with B-sources of constant zero current on the same nodes, while a copy whose sources read pwl(...)*0 converged by dynamic gmin stepping, so it is the receiver's fragile operating point and not the noise. `noise_white` is now zero at time zero and ramps in over 1 ns, so the operating point never sees the noise.
+- The noise raises the number of time points by about 1.4 (59365 against 42326 in the first 400 ns), so the CI pattern was cut to nine silent bits and three 1s, the length of rx_typ's.
+- At ss_hot the Rayleigh fit of all 0 levels gave a false-1 probability of 0.017 while 3 of 40 silent bits (0.075) were decided 1s, with a KS distance of 0.27. Half the levels lay under 18 mV, because the detector compresses small bursts and the gain is lower there, which pulls the fitted sigma down while the upper tail stays wide. The bench now also fits a shifted Rayleigh to the upper half of the levels (0.062 at ss_hot) and the row takes the larger of the two probabilities.
+- The long runs kept every node of the receiver, so at tt the run held 5.1 GB after an hour and grew by about 43 MB a minute. Three corners at once would have run out of the machine's 23 GB, so the ff_cold run was stopped after 35 minutes (its record shows ngspice ended by signal 15). The bench now saves only the vectors that it writes.
+- numpy and ngspice give different samples for the same index and seed, because the hash multiplies rounding differences in sin of a large argument. The generator is therefore checked by its statistics in an ngspice run (band density, seed correlation, kurtosis) and not sample by sample.
+- The `.noise` summary names a resistor's share onoise_r.xlg.r1 and a MOSFET's total onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8, with its parts (id, rd, rg, 1overf) one level further down. The check takes the totals by those forms and fails if any injected source is missing.
+- `ac lin 2` returned a single point, so the tank's high-frequency capacitance is taken from the ends of an 11-point sweep from 20 to 30 GHz.
