@@ -3,19 +3,17 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ring_cal  # noqa: E402
+import spice  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+(?:at|from|to|targ|trig)\s*=.*)?\s*$")
-FAILURE = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal.*)$")
 
 
-class DeckError(RuntimeError):
-    pass
+DeckError = spice.SimulationError
 
 
 def deck_text(template, header, netlist, vdd, code, root):
@@ -45,18 +43,7 @@ def figures(log_text):
 
 
 def run(text, folder, name):
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    log_text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise DeckError(f"ngspice exited with {done.returncode} on {deck.name}")
-    bad = FAILURE.search(log_text)
-    if bad:
-        raise DeckError(f"ngspice on {deck.name}: {bad.group(1).strip()}")
-    return log_text
+    return spice.run(text, folder, name)[0]
 
 
 def main(argv, search=True):

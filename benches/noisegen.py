@@ -3,9 +3,12 @@
 import math
 import os
 import re
-import subprocess
+import sys
 
 import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -173,23 +176,10 @@ LNA_DEVICES = {  # name: (instance, drain, gate, source) in the front end
 
 def run_deck(text, folder, name):
     """Run ngspice in batch; returns the log and the CPU seconds."""
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as stream:
-        stream.write(text)
-    begun = os.times()
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    ended = os.times()
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(log)
-    cpu = (ended.children_user - begun.children_user) + (ended.children_system - begun.children_system)
-    if done.returncode != 0:
-        raise NoiseError(f"ngspice exited with {done.returncode} on {name}")
-    bad = re.search(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", log)
-    if bad:
-        raise NoiseError(f"ngspice on {name}: {bad.group(1).strip()}")
-    return log, cpu
+    try:
+        return spice.run(text, folder, name)
+    except spice.SimulationError as error:
+        raise NoiseError(str(error)) from None
 
 
 def printed(log, names):

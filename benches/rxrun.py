@@ -3,11 +3,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rxmeasure  # noqa: E402
+import spice  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "rx_typ.sp")
 RIPPLE_PERIOD = 1 / 24e6
@@ -15,8 +15,7 @@ RIPPLE_PP = 0.1
 RIPPLE_EDGE = 1e-9
 
 
-class SimulationError(Exception):
-    pass
+SimulationError = spice.SimulationError
 
 
 def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK, pattern=None, extra=()):
@@ -81,23 +80,10 @@ def ripple_supply(vdd, crossing, rising, start, stop):
 
 def simulate(text, folder, name):
     """Run ngspice in batch on the deck; returns the waveform file and the CPU seconds."""
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as stream:
-        stream.write(text)
-    begun = os.times()
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    ended = os.times()
-    cpu = (ended.children_user - begun.children_user) + (ended.children_system - begun.children_system)
-    with open(os.path.join(folder, f"{name}.log")) as stream:
-        log_text = stream.read()
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {name}; see its log")
-    bad = re.search(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", log_text)
-    if bad:
-        raise SimulationError(f"ngspice on {name}: {bad.group(1).strip()}")
     data = os.path.join(folder, "rx.dat")
+    if os.path.isfile(data):
+        os.remove(data)
+    _, cpu = spice.run(text, folder, name)
     if not os.path.isfile(data):
         raise SimulationError(f"ngspice wrote no waveform for {name}")
     target = os.path.join(folder, f"{name}.dat")

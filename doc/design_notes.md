@@ -365,3 +365,9 @@ The short run took 750 s of CPU on a machine loaded with about eight runs on eig
 - numpy and ngspice give different samples for the same index and seed, because the hash multiplies rounding differences in sin of a large argument. The generator is therefore checked by its statistics in an ngspice run (band density, seed correlation, kurtosis) and not sample by sample.
 - The `.noise` summary names a resistor's share onoise_r.xlg.r1 and a MOSFET's total onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8, with its parts (id, rd, rg, 1overf) one level further down. The check takes the totals by those forms and fails if any injected source is missing.
 - `ac lin 2` returned a single point, so the tank's high-frequency capacitance is taken from the ends of an 11-point sweep from 20 to 30 GHz.
+
+## Mismatch and ripple on the extracted core
+
+- With the tail ratio of 9.4, mismatch sample 1 of rx_typ at tt decided every silent bit as a 1 (0 level 143.7 mV, margin 3.8 dB), while the other four samples decoded. The tail gate rises through the pair's start-up in about 0.5 ns. A pair with a threshold mismatch of a few mV then steps its differential current by gm times that mismatch, about 20 uA, and a current step kicks the tank by about the step times sqrt(L/C), near 1 mV, which is as large as the seed of a -60 dBm 1. Gain alone cannot separate the two.
+- One attempt slowed the tail's rising edge with a 0.8 pF MIM on the tail node (and a 3/0.15 pull-down). Every silent bit of the five samples then stayed under 1 mV, which confirms the kick, but the on-phase at half the peak current fell to 6.8 to 7.9 ns and the gain to about 40 dB, so 1s were lost in four samples. It was not kept. A slower edge needs the gain restored by the tail ratio and the on-phase, and a better-matched pair would shrink the kick itself.
+- With the supply square wave at ss_hot the 1s spread from 37.6 to 196.7 mV and the falling-edge run lost bit 2. The tail gate peaks at 0.89 to 0.90 V in every on-phase whatever the supply level, so the tail current is not starved. The supply edges seed the tank with a differential signal of the order of the -57 dBm seed, whose phase adds to or cancels the 1, and the 0 levels under ripple reach 7.6 to 11.6 mV against 0.06 to 0.9 mV without it.
