@@ -148,17 +148,17 @@ def tank_check(header, netlist, folder, vdd, kelvin):
 # FRONT END WITH THE TAIL BELOW START-UP
 
 INJECTED_RESISTORS = ("onoise_rsource", "onoise_r.xlg.r1", "onoise_r.xls.r1", "onoise_r.xltank.r1", "onoise_r.xltank.r2")
-INJECTED_DEVICES = ("xlna.xm1", "xlna.xm2", "xlna.xm3", "xlna.xm4", "xsro.xm1", "xsro.xm2")
+LNA_INJECTED = ("xlna.xm1", "xlna.xm2", "xlna.xm3", "xlna.xm4")
 
 
-def injected_names(names):
+def injected_names(names, pair=("xm1", "xm2")):
     """Per-device totals of the noise summary for the sources that the bench injects; every one must be there."""
     found = []
     for name in INJECTED_RESISTORS:
         if name not in names:
             raise noisegen.NoiseError(f"the noise summary holds no {name}")
         found.append(name)
-    for device in INJECTED_DEVICES:
+    for device in LNA_INJECTED + tuple(f"xsro.{name}" for name in pair):
         match = [name for name in names if name.startswith(f"onoise.m.{device}.") and len(name.split(".")) == 5]
         if len(match) != 1:
             raise noisegen.NoiseError(f"the noise summary holds {len(match)} totals for {device}, not one")
@@ -176,7 +176,7 @@ def front_check(header, netlist, folder, vdd, found, tail=40e-6):
     spectrum = read_raw(os.path.join(folder, "front_noise.raw"))
     frequency = spectrum["frequency"]
     total = float(numpy.trapezoid(spectrum["onoise_spectrum"] ** 2, frequency))
-    chosen = injected_names(spectrum)
+    chosen = injected_names(spectrum, noisegen.pair_devices(netlist))
     # The bench puts the source resistance at 290 K, .noise at the circuit's temperature.
     weights = {name: noisegen.SOURCE_KELVIN / kelvin if name == "onoise_rsource" else 1.0 for name in chosen}
     injected = float(numpy.trapezoid(sum(weights[name] * spectrum[name] ** 2 for name in chosen), frequency))

@@ -139,6 +139,34 @@ def device_line(cell, instance, path=None):
     raise NoiseError(f"{path} holds no device {instance}")
 
 
+def pair_devices(netlist):
+    """Instance names of the cross-coupled pair in the sro subcircuit of a netlist, found by connection.
+
+    The drawn core's extraction names its devices afresh, so the pair is the NMOS whose gate is one
+    tank node and whose drain or source is the other.
+    """
+    found, inside = [], False
+    with open(netlist) as stream:
+        for line in stream:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = len(words) > 1 and words[1].lower() == "sro"
+                continue
+            if words[0].lower() == ".ends":
+                inside = False
+                continue
+            if inside and words[0].lower().startswith("x") and len(words) > 5 and "nfet" in words[5].lower():
+                drain, gate, source = (word.lower() for word in words[1:4])
+                ends = {drain, source}
+                if (gate == "outn" and "outp" in ends) or (gate == "outp" and "outn" in ends):
+                    found.append(words[0].lower())
+    if len(found) != 2:
+        raise NoiseError(f"{netlist} holds {len(found)} cross-coupled devices in sro, not two")
+    return found
+
+
 # CHARACTERISATION AT THE CORNER
 
 FRONT_END = """\

@@ -108,11 +108,14 @@ def test_printed_values_must_all_be_there_and_finite():
 # NOISE SUMMARY
 
 def test_injected_names_need_every_source():
-    names = list(noise_check.INJECTED_RESISTORS) + [f"onoise.m.{device}.msky130_fd_pr__nfet_01v8" for device in noise_check.INJECTED_DEVICES]
+    devices = list(noise_check.LNA_INJECTED) + ["xsro.x2", "xsro.x9"]
+    names = list(noise_check.INJECTED_RESISTORS) + [f"onoise.m.{device}.msky130_fd_pr__nfet_01v8" for device in devices]
     names += ["onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8.id", "onoise_r.xlna.xrg.rbody"]
-    assert len(noise_check.injected_names(names)) == 11
+    assert len(noise_check.injected_names(names, ["x2", "x9"])) == 11
     with pytest.raises(noisegen.NoiseError):
-        noise_check.injected_names([name for name in names if name != "onoise_rsource"])
+        noise_check.injected_names([name for name in names if name != "onoise_rsource"], ["x2", "x9"])
+    with pytest.raises(noisegen.NoiseError):
+        noise_check.injected_names(names, ["xm1", "xm2"])
 
 
 def test_garbled_raw_file_fails(tmp_path):
@@ -133,3 +136,26 @@ def test_noise_pattern_counts_and_order():
     assert short.count("0") == 10 and short.count("1") == 4 and short[0] == "1" and "11" not in short
     with pytest.raises(ValueError):
         rx_noise.noise_pattern(3, 4)
+
+
+def test_pair_devices_are_found_by_connection_in_either_orientation(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt lna a b",
+        "XM1 outp outn src vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+        ".ends lna",
+        ".subckt sro outp outn tail vss",
+        "X0 vss tail src vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=24 mult=24",
+        "X2 outn outp src vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.35 m=8 mult=8",
+        "X9 src outn outp vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.35 m=8 mult=8",
+        "X21 outp outn sky130_fd_pr__cap_mim_m3_1 l=14.2 w=14.2",
+        ".ends sro",
+    ]) + "\n")
+    assert noisegen.pair_devices(netlist) == ["x2", "x9"]
+
+
+def test_a_missing_pair_device_raises(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sro outp outn tail vss\nX2 outn outp src vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends sro\n")
+    with pytest.raises(noisegen.NoiseError):
+        noisegen.pair_devices(netlist)
