@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim decisions noise test signoff check layout ripple-mismatch crossings
+.PHONY: sim decisions noise noise-check test signoff check layout ripple-mismatch crossings
 .SECONDARY:
 
 # one bench at one corner
@@ -61,6 +61,10 @@ build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
 # Too long for CI. Each appends its printed rows, failures included, to doc/records/.
 ripple-mismatch:
 	scripts/record.sh ripple_mismatch signoff sim $(CONFIG) rx_ripple --corner tt --samples 3
+
+# the noisy bench's checks of its injected noise at tt
+noise-check: layout
+	scripts/record.sh noise_check scripts/noise_check.sh
 
 # lna, ring, qbuf, sro, det, rep and comp at the crossings of the ranges
 crossings: layout

@@ -22,7 +22,7 @@ Xcomp dout rout clk data vdd 0 comp
 XCload data 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 .save v(dout) v(rout) v(data) v(vthd) v(vthr)
-.tran 20p 5.2u
+.tran 50p 5.2u
 
 * FOLLOWER GAIN, SAMPLED 5 NS BEFORE A CLOCK EDGE
 .meas tran d1 find par('v(dout)-v(rout)') at=0.52u

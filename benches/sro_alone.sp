@@ -9,8 +9,7 @@ XMD tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps
 
 * CORE WITH TANK COILS AND STAND-IN LOADS
 Xs outp outn tail 0 sro
-Xlp outp vdd coil_tank
-Xln outn vdd coil_tank
+Xtank outp outn vdd coil_tank
 Cload_p outp 0 60f
 Cload_n outn 0 60f
 
