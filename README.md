@@ -19,43 +19,63 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so.
+Limits are the specification's, or the project's own where a row says so. Run C1 is `.ci/run` on a clean clone of commit 5931033. It ended the receiver's `signoff run` in SIGNOFF OPEN and then failed on `signoff/sro.toml`, whose own bench still used the old two-terminal coil. Run C2 is `.ci/run` on a clean clone of commit c77b2b9, which mends that bench, takes the comparator-offset bench from a 20 ps to a 50 ps step and moves the noisy bench's own checks to `make noise-check`. The figures below are C1's, labelled by reading its report. The receiver rows are simulated on the extracted oscillator core and ring with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). ring_cal rows are fully extracted. lna_s11 is the schematic LNA by its definition.
 
-Run A is `.ci/run` on a clean clone of commit 7aa71d2. A second copy of the run, started by mistake in another folder, shared the machine with it for 45 minutes, and its `signoff run` was ended by a SIGTERM after 61 minutes, most likely from the clean-up of that copy. By then it had run the block benches, the receiver at every corner and the ring's mismatch samples, but it printed no verdict and ran neither the receiver's mismatch samples nor the planted fault. Its rx_ripple runs failed on a fault of the bench's bit counter (supply ripple on qclk's high level was counted as edges), which was mended after it. Run B is `signoff sim` of the mended rx_ripple at every corner with 3 mismatch samples at tt, and of rx_typ with 5 mismatch samples, with the benches of commit 7aa71d2 plus the mended bit counter. rx_ripple then still set its RF level by text substitution, which commit 0bb1bac replaced by a parameter with the same value. Every figure is from the schematic, because no block is drawn yet, although several rows name the extracted core.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rx_typ_errors (code on pins) | 0 bits | 0 | | | | |
+| rx_power | 10 mW | 5.48 | | | | |
+| rx_errors (calibrated code) | 0 bits | 0 | 0 | 0 | 0 | 0 |
+| rx_margin | 10 dB min | 43.8 | 42.5 | 40.3 | 38.4 | 42.5 |
+| rx_leakage | -30 dBm | -72.2 | -72.3 | -71.0 | -72.3 | -70.6 |
+| rx_ripple_errors | 0 bits | 0 | 0 | **1** | 0 | 0 |
+| ring_cal_error | 2 % | 0.78 | 0.77 | 0.57 | 0.72 | 0.55 |
+| ring_cal_mismatch (20 samples) | 2 % | 0.02 to 1.11 | | | | |
+| ring_cal_low_supply_step (project, ff_cold at 1.94 V) | 2 % | | | | 0.66 | |
+| bias_startup | 10 us | 1.12 | 1.26 | 1.36 | 1.16 | 1.17 |
+| lna_s11 | -10 dB | -24.7 | -15.4 | -14.2 | -14.8 | -15.0 |
+| sensitivity_estimate (stretch, estimate) | -75 dBm | -67.0 | -66.8 | -66.2 | -67.8 | -66.8 |
+| rx_ones_level (project) | 92 mV min | 155 | 134 | 104 | **82.9** | 133 |
+| rx_zeros_level (project) | 23 mV | 0.21 | 0.89 | 0.06 | 0.16 | 0.26 |
+| ripple_zero_level (project) | 23 mV | 9.0 | 11.6 | 7.6 | 8.1 | 8.2 |
+| ripple_false_ones (project) | 0 bits | 0 | 0 | 0 | 0 | 0 |
+| bias_settle (project) | 200 ns | 0 | 0 | 183 | **388** | **303** |
+| sro_gain_low, sro_gain_high (project) | 35 to 60 dB | **60.3** | **63.4** | 52.6 | 56.0 | 59.6 |
+| sro_detune_loss (project) | 5 dB | | | **14.8** | **15.6** | |
+| qbuf_off_ratio (project) | 0.1 | | | | 0.003 | |
+| comp_offset_sigma (project, 20 samples) | 5 mV sigma | 3.65 | | | | |
+| det_grow_level (project) | 92 mV min | 143 | 152 | 130 | 149 | 130 |
+| noise_window_estimate (project, estimate) | 26 dB min | **-0.7** | **-13.7** | **-15.6** | **-10.7** | **-13.2** |
+| rx_mismatch_errors (project, 5 samples) | 0 bits | **0 to 6** | | | | |
+| rx_mismatch_margin (project, 5 samples) | 10 dB min | **3.8** to 43.0 | | | | |
+| noise_false_ones_estimate (project, estimate) | 1e-3 | **0.039** | | | | |
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
-|---|---|---|---|---|---|---|---|
-| rx_typ_errors (code on pins) | 0 bits | 0 | | | | | A |
-| rx_power | 10 mW | 5.44 | | | | | A |
-| rx_errors (calibrated code) | 0 bits | 0 | 0 | 0 | 0 | 0 | A |
-| rx_margin | 10 dB min | 43.5 | 39.3 | 41.0 | 36.6 | 41.3 | A |
-| rx_leakage | -30 dBm | -72.2 | -72.1 | -71.0 | -72.2 | -69.1 | A |
-| rx_leakage_stretch (stretch) | -40 dBm | met | met | met | met | met | A |
-| rx_ones_level (project) | 92 mV min | 148.9 | 142.1 | 112.4 | **67.8** | 116.1 | A |
-| rx_zeros_level (project) | 23 mV | 0.42 | 1.54 | 0.17 | 0.45 | 0.79 | A |
-| ring_cal_error | 2 % | 1.69 | 1.25 | 0.98 | 1.76 | 1.22 | A |
-| ring_cal_mismatch (20 samples) | 2 % | 0.78 to 1.58 | | | | | A |
-| bias_startup | 10 us | 1.1 | 1.3 | 1.5 | 1.0 | 1.2 | A |
-| lna_s11 | -10 dB | -24.7 | -15.4 | -14.2 | -14.8 | -15.0 | A |
-| sro_gain_low, sro_gain_high (project) | 35 to 60 dB | 55.5 | 57.4 | 49.5 | 49.0 | 54.9 | A |
-| sro_detune_loss (project) | 5 dB | | | **14.4** | **16.7** | | A |
-| qbuf_off_ratio (project) | 0.1 | | | | 0.0041 | | A |
-| comp_offset_sigma (project, 20 samples) | 5 mV sigma | 3.65 | | | | | A |
-| det_grow_level (project) | 92 mV min | 142.6 | 151.9 | 130.4 | 148.9 | 130.3 | A |
-| sensitivity_estimate (stretch, estimate) | -75 dBm | -67.0 | -66.7 | -66.1 | -67.8 | -66.8 | A |
-| noise_window_estimate (project, estimate) | 26 dB min | **2.9** | **-13.4** | **-15.2** | **-15.9** | **-14.2** | A |
-| rx_mismatch_errors (project, 5 samples) | 0 bits | 0 in every sample | | | | | B |
-| rx_mismatch_margin (project, 5 samples) | 10 dB min | 30.8 to 43.5 | | | | | B |
-| rx_ripple_errors, rising-edge run | 0 bits | 0 | 0 | **no figure** | 0 | 0 | B |
-| ripple_mismatch_errors (project, 3 samples) | 0 bits | **3 in sample 3, rising-edge run** | | | | | B |
+Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. In C1 the noisy bench's checks read 1.10% (generator), 2.84% (kT/C) and 3.61% (front end against .noise). The drawn cells alone, in `signoff run signoff/sro.toml` and `signoff/ring.toml` on commit c77b2b9 outside CI, pass Magic and KLayout DRC and netgen LVS, with a free-running tank of 2.34 to 2.61 GHz and a ring of 9.75 to 11.15 MHz at code 32 over their three corners, and the layout's planted fault fails LVS.
 
-Figures in bold miss their limit and are listed in `signoff/pending`. At ss_hot the ripple run's own count of quench edges went wrong, so it gave no figure. The ripple rows' falling-edge runs, zero levels and false 1s had not finished when this table was written; CI prints them. The model, logic and flow rows are not built yet and are listed there too. Other figures that the benches print (ring codes, k and largest step, LNA isolation of 61 to 66 dB, mu above 1 from 0.1 to 10 GHz, detector levels, CPU time) are in each run's log.
+The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make crossings` ran each block's shortest bench at five crossings of the ranges. ring_cal, lna_s11, det_grow_level and qbuf_off_ratio held there, while the gain reached 71.3 dB at ss, 1.98 V, -20 C and the bias bench gave no start-up figure at ff with res and cap high, both listed in `signoff/pending`.
 
-One receiver run (rx_typ, 1.5 us at a 20 ps step, 206 MOSFET instances plus the kit inverter) takes about 4 minutes of CPU on an idle core, and a ring search with its eight-code table about 3 minutes. No whole run has finished yet. From run A's progress we expect a whole CI run near 45 minutes on 8 cores, and beyond the 120-minute limit on 2 cores.
+### CPU time
+
+| Bench | Runs in C1 | CPU minutes in C1 |
+|---|---|---|
+| rx_ripple | 5 | 61.9 |
+| rx | 5 | 27.6 |
+| rx_typ | 6 | 27.2 |
+| comp_offset | 20 | 26.9 |
+| ring_cal | 26 | 19.0 |
+| sro_growth | 5 | 16.5 |
+| sro_detune | 2 | 14.4 |
+| rx_noise | 1 | 13.4 |
+| bias | 5 | 10.9 |
+| noise_check | 1 | 5.9 |
+| det, lna, sens | 15 | 2.0 |
+| all | | 225.8 |
+
+C1 ran 8 benches at a time on 8 cores and its `signoff run` of the receiver took about 40 minutes. Its 225.8 CPU-minutes are over the 180-minute budget. C2's changes take about 20 minutes off (comp_offset 12.2 instead of 26.9 minutes in a `signoff sim` of its 20 samples), which still leaves the budget unmet, as `signoff/pending` says. A receiver run costs 4 to 6 minutes of CPU when eight run together, and 21 of them (rx, rx_typ with its samples, rx_ripple with its probe and two ripple runs a corner) take most of the total.
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 
-The plot (made by `scripts/plot_rx.py` from run A's rx_typ waveform) shows the OOK source, the detector level against the replica and the decisions.
+The plot (made by `scripts/plot_rx.py` from C1's rx_typ waveform) shows the OOK source, the detector level against the replica and the decisions.
 
 ## Cells
 

@@ -371,3 +371,8 @@ The short run took 750 s of CPU on a machine loaded with about eight runs on eig
 - With the tail ratio of 9.4, mismatch sample 1 of rx_typ at tt decided every silent bit as a 1 (0 level 143.7 mV, margin 3.8 dB), while the other four samples decoded. The tail gate rises through the pair's start-up in about 0.5 ns. A pair with a threshold mismatch of a few mV then steps its differential current by gm times that mismatch, about 20 uA, and a current step kicks the tank by about the step times sqrt(L/C), near 1 mV, which is as large as the seed of a -60 dBm 1. Gain alone cannot separate the two.
 - One attempt slowed the tail's rising edge with a 0.8 pF MIM on the tail node (and a 3/0.15 pull-down). Every silent bit of the five samples then stayed under 1 mV, which confirms the kick, but the on-phase at half the peak current fell to 6.8 to 7.9 ns and the gain to about 40 dB, so 1s were lost in four samples. It was not kept. A slower edge needs the gain restored by the tail ratio and the on-phase, and a better-matched pair would shrink the kick itself.
 - With the supply square wave at ss_hot the 1s spread from 37.6 to 196.7 mV and the falling-edge run lost bit 2. The tail gate peaks at 0.89 to 0.90 V in every on-phase whatever the supply level, so the tail current is not starved. The supply edges seed the tank with a differential signal of the order of the -57 dBm seed, whose phase adds to or cancels the 1, and the 0 levels under ripple reach 7.6 to 11.6 mV against 0.06 to 0.9 mV without it.
+
+### CI runs of this change
+
+- The first `.ci/run` of this change (commit 5931033) ended the receiver's `signoff run` in SIGNOFF OPEN and then failed on `signoff/sro.toml`, because the oscillator-alone bench still placed two separate coil halves, which the coupled three-terminal coil no longer accepts. The bench now places one centre-tapped coil.
+- That run printed 225.8 CPU-minutes. comp_offset took 26.9 of them, because its deck's print step of 20 ps also capped the time step over a 5.2 us ramp. At a 50 ps step its 20 samples took 12.2 minutes in a `signoff sim` run, and every sample's offset stayed within 0.32 mV of the 20 ps figure (sigma 3.62 against 3.56 mV over the same samples). The noisy bench's own checks (5.9 minutes) moved to `make noise-check`.
