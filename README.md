@@ -104,6 +104,8 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `make sim BENCH=lna CORNER=ss_hot` | one bench at one corner |
 | `make ripple-mismatch` | rx_ripple with 3 mismatch samples at tt, recorded in `doc/records/` |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in `doc/records/` |
+| `make noise` | the seeded noisy receiver with 40 silent bits and 20 ones at tt, ss_hot and ff_cold, recorded in `doc/noise_runs.md` |
+| `make noise-check` | the noisy bench's checks of its generator and sources against kT/C and .noise, recorded in `doc/records/` |
 
 Every bench is a command in `benches/` that runs ngspice as its child on the corner's header and cells and prints its CPU time (cpu_s). The block decks are plain ngspice decks run by `benches/deck.py`. `benches/at_code.py` first runs the calibration search on the ring alone and then the deck with the found code on the ring's pins, which is how sro_growth, sro_detune and bias see the ring's own on-phase. rx and rx_ripple do the same for the whole receiver. The search is the logic's (six steps MSB first, too fast at a count of 129), run with the count taken both as floor and floor plus one, keeping the worse error.
 

@@ -2,7 +2,7 @@
 
 Written by scripts/record.sh, one entry a run, newest last.
 
-## 2026-12-21T01:32Z, commit 709bea5
+## 2026-12-21T01:32Z, commit b209c82 with local changes (the crossings script fix and, from 01:42 on, the shared ngspice runner of commit 709bea5)
 
 Command: `scripts/crossings.sh`, exit status 1.
 
