@@ -46,7 +46,7 @@ XMP2 n1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps
 XID1 idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 1 uA pull-up
 XID2 idle chg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties idle within a few ns
 XCID idle vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, slow against the pull-up
-XRP nr rp vss sky130_fd_pr__res_high_po w=0.5 l=50 ; start value about 60% of final at tt
+XRP nr rp vss sky130_fd_pr__res_high_po w=0.5 l=50 ; first period within 10% of final at tt and ss_cold
 XRS rp idle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on-resistance small against XRP even at ss_cold
 
 * START-UP
