@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. Run C1 is `.ci/run` on a clean clone of commit 5931033. It ended the receiver's `signoff run` in SIGNOFF OPEN and then failed on `signoff/sro.toml`, whose own bench still used the old two-terminal coil. Run C2 is `.ci/run` on a clean clone of commit c77b2b9, which mends that bench, takes the comparator-offset bench from a 20 ps to a 50 ps step and moves the noisy bench's own checks to `make noise-check`. The figures below are C1's, labelled by reading its report. The receiver rows are simulated on the extracted oscillator core and ring with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). ring_cal rows are fully extracted. lna_s11 is the schematic LNA by its definition.
+Limits are the specification's, or the project's own where a row says so. Run C2 is `.ci/run` on a clean clone of commit c77b2b9. It ended in SIGNOFF OPEN for the receiver (every failed row is in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0. The figures below are C2's, labelled by reading its report. An earlier run, C1 on commit 5931033, gave the same figures for every row except comp_offset_sigma (3.65 mV at a 20 ps step), and then failed on `signoff/sro.toml`, whose own bench still used the old two-terminal coil. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -43,39 +43,38 @@ Limits are the specification's, or the project's own where a row says so. Run C1
 | sro_gain_low, sro_gain_high (project) | 35 to 60 dB | **60.3** | **63.4** | 52.6 | 56.0 | 59.6 |
 | sro_detune_loss (project) | 5 dB | | | **14.8** | **15.6** | |
 | qbuf_off_ratio (project) | 0.1 | | | | 0.003 | |
-| comp_offset_sigma (project, 20 samples) | 5 mV sigma | 3.65 | | | | |
+| comp_offset_sigma (project, 20 samples) | 5 mV sigma | 3.72 | | | | |
 | det_grow_level (project) | 92 mV min | 143 | 152 | 130 | 149 | 130 |
 | noise_window_estimate (project, estimate) | 26 dB min | **-0.7** | **-13.7** | **-15.6** | **-10.7** | **-13.2** |
 | rx_mismatch_errors (project, 5 samples) | 0 bits | **0 to 6** | | | | |
 | rx_mismatch_margin (project, 5 samples) | 10 dB min | **3.8** to 43.0 | | | | |
 | noise_false_ones_estimate (project, estimate) | 1e-3 | **0.039** | | | | |
 
-Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. In C1 the noisy bench's checks read 1.10% (generator), 2.84% (kT/C) and 3.61% (front end against .noise). The drawn cells alone, in `signoff run signoff/sro.toml` and `signoff/ring.toml` on commit c77b2b9 outside CI, pass Magic and KLayout DRC and netgen LVS, with a free-running tank of 2.34 to 2.61 GHz and a ring of 9.75 to 11.15 MHz at code 32 over their three corners, and the layout's planted fault fails LVS.
+Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. In C2 the drawn cells alone pass Magic and KLayout DRC and netgen LVS, with a free-running tank of 2.34 to 2.61 GHz and a ring of 9.75 to 11.15 MHz at code 32 over their three corners, and the layout's planted fault fails LVS. The noisy bench's own checks, now `make noise-check`, read 1.10% (generator), 2.84% (kT/C) and 3.61% (front end against .noise) in C1 and in the recorded run.
 
 The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make crossings` ran each block's shortest bench at five crossings of the ranges. ring_cal, lna_s11, det_grow_level and qbuf_off_ratio held there, while the gain reached 71.3 dB at ss, 1.98 V, -20 C and the bias bench gave no start-up figure at ff with res and cap high, both listed in `signoff/pending`.
 
 ### CPU time
 
-| Bench | Runs in C1 | CPU minutes in C1 |
+| Bench | Runs in C2 | CPU minutes in C2 |
 |---|---|---|
-| rx_ripple | 5 | 61.9 |
-| rx | 5 | 27.6 |
-| rx_typ | 6 | 27.2 |
-| comp_offset | 20 | 26.9 |
-| ring_cal | 26 | 19.0 |
-| sro_growth | 5 | 16.5 |
-| sro_detune | 2 | 14.4 |
-| rx_noise | 1 | 13.4 |
-| bias | 5 | 10.9 |
-| noise_check | 1 | 5.9 |
-| det, lna, sens | 15 | 2.0 |
-| all | | 225.8 |
+| rx_ripple | 5 | 63.2 |
+| rx | 5 | 28.3 |
+| rx_typ | 6 | 28.2 |
+| ring_cal | 26 | 19.4 |
+| sro_growth | 5 | 15.3 |
+| rx_noise | 1 | 13.1 |
+| sro_detune | 2 | 11.7 |
+| bias | 5 | 10.6 |
+| comp_offset | 20 | 8.9 |
+| det, lna, sens | 15 | 1.7 |
+| all | | 200.4 |
 
-C1 ran 8 benches at a time on 8 cores and its `signoff run` of the receiver took about 40 minutes. Its 225.8 CPU-minutes are over the 180-minute budget. C2's changes take about 20 minutes off (comp_offset 12.2 instead of 26.9 minutes in a `signoff sim` of its 20 samples), which still leaves the budget unmet, as `signoff/pending` says. A receiver run costs 4 to 6 minutes of CPU when eight run together, and 21 of them (rx, rx_typ with its samples, rx_ripple with its probe and two ripple runs a corner) take most of the total.
+C2 ran 8 benches at a time on 8 cores. Its receiver `signoff run` took 36.5 minutes and the whole `.ci/run` 37.5 minutes. The 200.4 CPU-minutes are over the 180-minute budget, as `signoff/pending` says. A receiver run costs 4 to 6 minutes of CPU when eight run together, and 21 of them (rx, rx_typ with its samples, and rx_ripple with its probe and two ripple runs a corner) take most of the total. C1, with the comparator-offset bench at a 20 ps step and the noise checks in CI, printed 225.8.
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 
-The plot (made by `scripts/plot_rx.py` from C1's rx_typ waveform) shows the OOK source, the detector level against the replica and the decisions.
+The plot (made by `scripts/plot_rx.py` from C1's rx_typ waveform, which C2 repeats figure for figure) shows the OOK source, the detector level against the replica and the decisions.
 
 ## Cells
 
