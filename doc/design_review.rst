@@ -166,7 +166,7 @@ The first cut was read against the specification and the plan, and its cases wer
    * - F4
      - The landed CI took about 388 CPU-minutes on a loaded machine, over the 120-minute limit on 2 cores.
      - major
-     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Every bench prints its CPU time. The first CI run of the drawn core still printed 225.8 CPU-minutes, and the budget stays open.
+     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Every bench prints its CPU time. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes (36.5 minutes of signoff run on 8 cores), so the budget stays open.
      - ``cpu_s`` of every bench, in the README's results; ``ci_cpu_time`` in ``signoff/pending``
    * - F5
      - A receiver run at tt with a 2.48 GHz carrier stopped with 'timestep too small' at a code source, and under ``method=gear`` the bench's bit counter sent a wrong pattern.
