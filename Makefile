@@ -8,11 +8,11 @@ PYTHON_EXE ?= python3
 .SECONDARY:
 
 # one bench at one corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # receiver at typical, code on pins
-decisions:
+decisions: layout
 	signoff sim $(CONFIG) rx_typ --corner tt --samples 0
 	@grep -E "^(sent|decisions):" build/signoff/receiver.sim.rx_typ/spec/rx_typ/tt/command.log
 
@@ -22,7 +22,7 @@ NOISE_ZEROS ?= 40
 NOISE_ONES ?= 20
 NOISE_OUT = build/noise/$(subst $(comma),_,$(NOISE_CORNERS))
 comma := ,
-noise:
+noise: layout
 	@mkdir -p build/noise
 	commit=$$($(PYTHON) scripts/noise_record.py --commit); \
 	RX_NOISE_ZEROS=$(NOISE_ZEROS) RX_NOISE_ONES=$(NOISE_ONES) signoff sim $(CONFIG) rx_noise --corner $(NOISE_CORNERS) \
@@ -59,7 +59,7 @@ build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
 
 # LONG RECORDS
 # Too long for CI. Each appends its printed rows, failures included, to doc/records/.
-ripple-mismatch:
+ripple-mismatch: layout
 	scripts/record.sh ripple_mismatch signoff sim $(CONFIG) rx_ripple --corner tt --samples 3
 
 # the noisy bench's checks of its injected noise at tt

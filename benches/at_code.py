@@ -19,14 +19,7 @@ DeckError = spice.SimulationError
 def deck_text(template, header, netlist, vdd, code, root):
     """The template with the corner's header and cells, the code, and its own includes made absolute."""
     lines = Path(template).read_text().split("\n")
-    body = []
-    for line in lines[1:]:
-        if line.strip().lower() == ".end":
-            continue
-        found = re.match(r"(?i)^(\s*\.include\s+)(\S+)\s*$", line)
-        if found and not os.path.isabs(found.group(2)):
-            line = found.group(1) + str(Path(root, found.group(2)).resolve())
-        body.append(line)
+    body = spice.absolute_includes([line for line in lines[1:] if line.strip().lower() != ".end"], root)
     code_line = [] if code is None else [f".param code={code}"]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *code_line,
                       *body, ".end", ""])

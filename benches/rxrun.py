@@ -23,7 +23,7 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=Non
     bit pattern and extra lines (placed ahead of the analysis)."""
     with open(template) as stream:
         lines = stream.read().split("\n")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    body = spice.absolute_includes([line for line in lines[1:] if line.strip().lower() != ".end"])
     if supply is not None:
         body[single_line(body, "vsup")] = supply
     if pattern is not None:

@@ -7,8 +7,27 @@ import subprocess
 FAILURE = re.compile(r"(?im)^(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*fatal.*)$")
 
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+INCLUDE = re.compile(r"(?i)^(\s*\.include\s+)(\S+)\s*$")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def absolute_includes(lines, root=ROOT):
+    """The deck's lines with each relative .include made absolute from the project's root.
+
+    Decks are run in their own folders, so a path such as cells/coils.spice must not depend on
+    where ngspice looks.
+    """
+    found = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(2)):
+            line = match.group(1) + os.path.normpath(os.path.join(root, match.group(2)))
+        found.append(line)
+    return found
 
 
 def run(text, folder, name):

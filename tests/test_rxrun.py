@@ -123,3 +123,12 @@ def test_deck_without_its_bit_line_fails(tmp_path):
     template.write_text("* title\n.option klu\n.end\n")
     with pytest.raises(rxrun.SimulationError):
         rxrun.deck_text("head.spice", "cells.spice", 1.8, 27, pattern="10", template=str(template))
+
+
+def test_deck_makes_relative_includes_absolute(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\n.include cells/coils.spice\n.include /abs/x.spice\nVsup sup 0 {vdd}\n.end\n")
+    lines = rxrun.deck_text("h.spice", "n.spice", 1.8, 27, template=str(template)).splitlines()
+    assert os.path.join(rxrun.spice.ROOT, "cells", "coils.spice") in " ".join(lines)
+    assert ".include /abs/x.spice" in lines
+    assert ".include cells/coils.spice" not in lines

@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. Run C2 is `.ci/run` on a clean clone of commit c77b2b9. It ended in SIGNOFF OPEN for the receiver (every failed row is in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0. The figures below are C2's, labelled by reading its report. An earlier run, C1 on commit 5931033, gave the same figures for every row except comp_offset_sigma (3.65 mV at a 20 ps step), and then failed on `signoff/sro.toml`, whose own bench still used the old two-terminal coil. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
+Limits are the specification's, or the project's own where a row says so. Run C2 is `.ci/run` on a clean clone of commit c77b2b9. It ended in SIGNOFF OPEN for the receiver (every failed row is in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0. Later commits make the receiver decks' includes absolute, have the simulating make targets build the layouts first and change documents only. rx_typ, lna and det were rerun with `signoff sim` after that change, and CI after this commit is the first whole run of it. The figures below are C2's, labelled by reading its report. An earlier run, C1 on commit 5931033, gave the same figures for every row except comp_offset_sigma (3.65 mV at a 20 ps step), and then failed on `signoff/sro.toml`, whose own bench still used the old two-terminal coil. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|

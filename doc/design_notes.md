@@ -377,3 +377,4 @@ The short run took 750 s of CPU on a machine loaded with about eight runs on eig
 - The first `.ci/run` of this change (commit 5931033) ended the receiver's `signoff run` in SIGNOFF OPEN and then failed on `signoff/sro.toml`, because the oscillator-alone bench still placed two separate coil halves, which the coupled three-terminal coil no longer accepts. The bench now places one centre-tapped coil.
 - That run printed 225.8 CPU-minutes. comp_offset took 26.9 of them, because its deck's print step of 20 ps also capped the time step over a 5.2 us ramp. At a 50 ps step its 20 samples took 12.2 minutes in a `signoff sim` run, and every sample's offset stayed within 0.32 mV of the 20 ps figure (sigma 3.62 against 3.56 mV over the same samples). The noisy bench's own checks (5.9 minutes) moved to `make noise-check`.
 - The second `.ci/run` (commit c77b2b9) ended the receiver in SIGNOFF OPEN and both drawn cells in SIGNOFF PASS, and printed 200.4 CPU-minutes, with every figure but comp_offset's equal to the first run's.
+- A read of the change after the second CI run found two deck builders: the receiver's kept the template's relative includes (cells/coils.spice), which resolved in every run though the deck runs in its own folder, by a search path that the deck does not set, while the block benches' builder made them absolute. Both now take one helper in benches/spice.py that makes them absolute from the project's root. The make targets that simulate (sim, decisions, noise, ripple-mismatch) now build the layouts first, because the receiver configuration reads the merged extraction.
