@@ -43,15 +43,17 @@ def sample_rms(density, step=SAMPLE_S, centre=CENTRE_HZ):
     return math.sqrt(density / (2 * step) / joining_gain(centre, step))
 
 
-def source_line(name, plus, minus, density, seed, step=SAMPLE_S):
-    """A current source of white one-sided density (A^2/Hz) from plus to minus."""
-    return f"Bnoise_{name} {plus} {minus} I={sample_rms(density, step):.6e}*noise_white(time/{step:.6e}, {seed})"
+def source_line(name, plus, minus, density, seed, step=SAMPLE_S, window=None):
+    """A current source of white one-sided density (A^2/Hz) from plus to minus, times v(window) if given."""
+    gate = f"*v({window})" if window else ""
+    return f"Bnoise_{name} {plus} {minus} I={sample_rms(density, step):.6e}*noise_white(time/{step:.6e}, {seed}){gate}"
 
 
-def scaled_source_line(name, plus, minus, control, table, seed, step=SAMPLE_S):
-    """A current source whose density follows a table of (control volts, A^2/Hz)."""
+def scaled_source_line(name, plus, minus, control, table, seed, step=SAMPLE_S, window=None):
+    """A current source whose density follows a table of (control volts, A^2/Hz), times v(window) if given."""
     points = ", ".join(f"{volts:.4f},{sample_rms(density, step):.6e}" for volts, density in table)
-    return f"Bnoise_{name} {plus} {minus} I=pwl({control}, {points})*noise_white(time/{step:.6e}, {seed})"
+    gate = f"*v({window})" if window else ""
+    return f"Bnoise_{name} {plus} {minus} I=pwl({control}, {points})*noise_white(time/{step:.6e}, {seed}){gate}"
 
 
 # SPECTRA
@@ -306,12 +308,12 @@ def characterise(header, netlist, folder, vdd, kelvin):
 
 # SOURCES
 
-def front_end_sources(found, prefix="xrx.", seed=1, coils=None, ground="0", ct="vdd", source=("emf", "ant")):
+def front_end_sources(found, prefix="xrx.", seed=1, coils=None, ground="0", ct="vdd", source=("emf", "ant"), window=None):
     """Lines of every noise source of the front end; prefix is the receiver's instance path."""
     coils = coils or coil_resistances()
     kelvin = found["kelvin"]
     p = prefix
-    lines = [source_line("source", source[0], source[1], thermal(SOURCE_OHM, SOURCE_KELVIN), seed)]
+    lines = [source_line("source", source[0], source[1], thermal(SOURCE_OHM, SOURCE_KELVIN), seed, window=window)]
     resistors = [
         ("gate_coil", f"{p}xlg.mid", f"{p}rfin", coils[("coil_gate", "r1")]),
         ("degen_coil", f"{p}xls.mid", ground, coils[("coil_degen", "r1")]),
@@ -319,7 +321,7 @@ def front_end_sources(found, prefix="xrx.", seed=1, coils=None, ground="0", ct="
         ("tank_coil_n", f"{p}xltank.mid_n", ct, coils[("coil_tank", "r2")]),
     ]
     for offset, (name, plus, minus, ohms) in enumerate(resistors, start=1):
-        lines.append(source_line(name, plus, minus, thermal(ohms, kelvin), seed + offset))
+        lines.append(source_line(name, plus, minus, thermal(ohms, kelvin), seed + offset, window=window))
     channels = [
         ("lna_input", f"{p}xlna.mid1", f"{p}src"),
         ("lna_cascode", f"{p}tankp", f"{p}xlna.mid1"),
@@ -327,12 +329,12 @@ def front_end_sources(found, prefix="xrx.", seed=1, coils=None, ground="0", ct="
         ("dummy_cascode", f"{p}tankn", f"{p}xlna.mid2"),
     ]
     for offset, (name, plus, minus) in enumerate(channels, start=len(resistors) + 1):
-        lines.append(source_line(name, plus, minus, found[name], seed + offset))
+        lines.append(source_line(name, plus, minus, found[name], seed + offset, window=window))
     offset = len(resistors) + len(channels) + 1
     lines.append(scaled_source_line("pair_p", f"{p}tankp", f"{p}xsro.src", f"v({p}tankn)-v({p}xsro.src)",
-                                    found["pair_table"], seed + offset))
+                                    found["pair_table"], seed + offset, window=window))
     lines.append(scaled_source_line("pair_n", f"{p}tankn", f"{p}xsro.src", f"v({p}tankp)-v({p}xsro.src)",
-                                    found["pair_table"], seed + offset + 1))
+                                    found["pair_table"], seed + offset + 1, window=window))
     return lines
 
 

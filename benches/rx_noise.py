@@ -18,9 +18,34 @@ TEMPLATE_BITS = 12
 TEMPLATE_STOP = 1.5e-6
 SEED = 1
 
-# Only the vectors that the template writes are kept, because with every node kept the long run
-# held 5 GB at tt and three corners at once came close to the machine's memory.
-SAVED = [*rxmeasure.NEEDED, "v(xrx.tail)"]
+# The sources are on only while gate1 and gate4 of the ring are both low, from one stage delay before
+# each on-phase to one stage delay after it. Off-phase noise dies in the tank long before the next
+# start-up, and the noise outside the window doubled the time steps of the run.
+WINDOW = ("Bnoise_window noise_window 0 V=0.25*(1 + tanh(({vdd/2} - v(xrx.xring.gate1))/0.05))"
+          "*(1 + tanh(({vdd/2} - v(xrx.xring.gate4))/0.05))")
+WINDOW_GUARD = 5e-9         # least time that the window must open before each start-up and stay open after it
+
+
+def window_margins(table):
+    """Least time from the window's opening to a start-up crossing, and from the tail's fall to its closing."""
+    time, tail, window = table["time"], table["v(xrx.tail)"], table["v(noise_window)"]
+    settled = time > 100e-9
+    middle = (tail[settled].min() + tail[settled].max()) / 2
+    rises = rxmeasure.crossings(time, tail, middle)
+    falls = rxmeasure.crossings(time, tail, middle, rising=False)
+    opens = rxmeasure.crossings(time, window, 0.5)
+    closes = rxmeasure.crossings(time, window, 0.5, rising=False)
+    leads, trails = [], []
+    for rise in rises[rises > 100e-9]:
+        fall = falls[falls > rise]
+        before, after = opens[opens < rise], closes[closes > rise]
+        if not len(fall) or not len(after):
+            continue
+        leads.append(rise - before[-1] if len(before) else 0.0)
+        trails.append(after[0] - fall[0])
+    if not leads:
+        raise rxmeasure.MeasurementError("no on-phase was found to check the noise window against")
+    return min(leads), min(trails)
 
 
 def noise_pattern(zeros, ones):
@@ -87,9 +112,14 @@ def main(argv=None):
         found = noisegen.characterise(header, netlist, os.path.join(folder, "devices"), vdd, kelvin)
         stop = TEMPLATE_STOP + (len(pattern) - TEMPLATE_BITS) * 1.05 / calibration.f_hz
         text = rxrun.deck_text(header, netlist, vdd, calibration.code, tstop=f"{stop:.4e}", pattern=pattern,
-                               extra=[*noisegen.include_lines(found, seed=SEED), f".save {' '.join(SAVED)}"])
+                               extra=[*noisegen.include_lines(found, seed=SEED, window="noise_window"), WINDOW],
+                               written=["v(noise_window)"])
         path, _ = rxrun.simulate(text, folder, "rx_noise")
-        table = rxmeasure.read_table(path, rxmeasure.NEEDED)
+        table = rxmeasure.read_table(path, [*rxmeasure.NEEDED, "v(xrx.tail)", "v(noise_window)"])
+        lead, trail = window_margins(table)
+        if min(lead, trail) < WINDOW_GUARD:
+            raise rxmeasure.MeasurementError(f"the noise window opens {lead * 1e9:.3g} ns before a start-up and "
+                                             f"closes {trail * 1e9:.3g} ns after an on-phase")
         sent, decided = rxmeasure.decide(table, vdd, pattern)
         if None in decided:
             raise rxmeasure.MeasurementError(f"some bits were not decided: {''.join(bit or 'x' for bit in decided)}")
@@ -102,6 +132,8 @@ def main(argv=None):
     print(f"sent: {pattern}")
     print(f"decisions: {''.join(decided)}")
     print(f"lna_input_gamma = {found['lna_input_gamma']:.4g}")
+    print(f"window_lead_ns = {lead * 1e9:.4g}")
+    print(f"window_trail_ns = {trail * 1e9:.4g}")
     print("Figures below are estimates from one seeded noisy transient.")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

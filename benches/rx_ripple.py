@@ -1,6 +1,7 @@
-"""Receiver at the calibrated code, -57 dBm, with a 24 MHz square on VDD whose edge meets a silent bit's start-up."""
+"""Receiver at the calibrated code, -57 dBm, with a 24 MHz square on VDD timed onto a silent bit's quiet start-up."""
 
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -9,7 +10,8 @@ import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 POWER_DBM = -57
-PROBE_STOP = 480e-9  # past the clock edge of the first silent bit at every corner
+PROBE_STOP = 440e-9  # past the clock edge of the first silent bit at every corner
+PROBE_STEP = "100p"
 RIPPLE_START = 150e-9
 RUN_STOP = 1.5e-6
 SILENT_BIT = rxmeasure.PATTERN.index("0")
@@ -28,22 +30,34 @@ def silent_crossing(path, vdd):
     return earlier[-1]
 
 
+def edge_offset(path, crossing):
+    """The run's own start-up crossing nearest the supply edge, less the edge's time."""
+    crossings = rxrun.startup_crossings(path)
+    if not len(crossings):
+        raise rxmeasure.MeasurementError("the ripple run has no start-up crossing")
+    return crossings[abs(crossings - crossing).argmin()] - crossing
+
+
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
-        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP, power_dbm=POWER_DBM)
-        probe, cpu = rxrun.simulate(quiet, folder, "probe")
+        # The probe needs only the quench timing, so it runs without RF and with a 100 ps step. The edge
+        # itself moves the start-up a little, so each ripple run prints its own crossing's offset from it.
+        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP, power_dbm=-300, max_step=PROBE_STEP)
+        probe, _ = rxrun.simulate(quiet, folder, "probe")
         crossing = silent_crossing(probe, vdd)
+        offsets = {}
         totals = {"errors": 0, "false_ones": 0}
         zeros, ones = [], []
         for polarity, rising in (("rise", True), ("fall", False)):
             supply = rxrun.ripple_supply(vdd, crossing, rising, RIPPLE_START, RUN_STOP)
             text = rxrun.deck_text(header, netlist, vdd, code, supply=supply, power_dbm=POWER_DBM)
-            path, used = rxrun.simulate(text, folder, f"ripple_{polarity}")
-            cpu += used
+            path, _ = rxrun.simulate(text, folder, f"ripple_{polarity}")
             result = rxmeasure.figures(path, vdd)
+            offsets[polarity] = edge_offset(path, crossing)
             print(f"{polarity} edge sent: {result['sent']}")
             print(f"{polarity} edge decisions: {result['decisions']}")
             totals["errors"] += result["errors"]
@@ -61,7 +75,9 @@ def main():
     print(f"zeros_max_mv = {max(zeros):.6g}")
     print(f"ones_min_mv = {min(ones):.6g}")
     print(f"silent_crossing_ns = {crossing * 1e9:.4g}")
-    print(f"cpu_s = {cpu:.1f}")
+    for polarity, offset in offsets.items():
+        print(f"{polarity}_edge_offset_ns = {offset * 1e9:.3f}")
+    print(f"cpu_s = {ring_cal.cpu_seconds(start, resource.getrusage(resource.RUSAGE_CHILDREN)):.1f}")
     return 0
 
 

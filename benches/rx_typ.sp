@@ -5,7 +5,7 @@
 
 .param code=27 prf_dbm=-60 vth_level=1.2 fcarrier=2.44e9
 .param emf_peak={2*sqrt(100*1e-3*pwr(10, prf_dbm/10))}
-.param bit_delay=39n enable_at=150n tstop=1.5u
+.param bit_delay=39n enable_at=150n tstop=1.5u tmax=20p
 
 * SUPPLY
 Vsup sup 0 {vdd}
@@ -70,7 +70,9 @@ Rsource emf ant 50
 
 * KLU: the sparse solver's operating point of the whole receiver needs gmin stepping and often a slow transient one.
 .option klu
-.tran 20p {tstop} 0 20p
+* Only the vectors that the benches read are kept, which also shortens every step's bookkeeping.
+.save v(qclk) v(data) v(envelope) v(xrx.det_out) v(xrx.rep_out) v(xrx.tapa) v(xrx.tail) v(ant) v(emf) v(sup) i(vsup) v(vthsrc) i(vvth)
+.tran 20p {tstop} 0 {tmax}
 .control
 run
 set wr_singlescale

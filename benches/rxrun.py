@@ -18,9 +18,11 @@ RIPPLE_EDGE = 1e-9
 SimulationError = spice.SimulationError
 
 
-def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK, pattern=None, extra=()):
+def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK, pattern=None, extra=(),
+              max_step=None, written=()):
     """The bench deck with the corner's header and cells, the code and, if given, another supply line, RF level,
-    bit pattern and extra lines (placed ahead of the analysis)."""
+    bit pattern, largest time step, extra lines (placed ahead of the analysis) and vectors written besides the
+    template's."""
     with open(template) as stream:
         lines = stream.read().split("\n")
     body = spice.absolute_includes([line for line in lines[1:] if line.strip().lower() != ".end"])
@@ -30,11 +32,17 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=Non
         body[single_line(body, "bbit")] = pattern_line(pattern)
     if extra:
         body[single_line(body, ".option")] = "\n".join([*extra, body[single_line(body, ".option")]])
+    if written:
+        for name in (".save", "wrdata"):
+            index = single_line(body, name)
+            body[index] = " ".join([body[index], *written])
     overrides = [f".param vdd={vdd}", f".param code={code}"]
     if tstop is not None:
         overrides.append(f".param tstop={tstop}")
     if power_dbm is not None:
         overrides.append(f".param prf_dbm={power_dbm}")
+    if max_step is not None:
+        overrides.append(f".param tmax={max_step}")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *body, *overrides, ".end", ""])
 
 

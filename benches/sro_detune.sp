@@ -18,11 +18,20 @@ Cload_p outp 0 60f
 Cload_n outn 0 60f
 
 * CARRIER
-* Constant current amplitude at every frequency, small enough to stay linear at the highest gain.
-* The quench period read is the third. Every run starts from the same operating point, so the
-* reference is in the same state at every frequency even where it has not fully settled.
-.param fc=2.44g
-Icw outn outp sin(0 3n {fc} 0 0)
+* One carrier a quench period, all in one run. A two-phase count adds one as tapa falls, half a
+* period away from every on-phase, and the count picks the carrier of the next on-phase. Counts 0
+* to 4 run at 2.44 GHz while the reference settles and counts 4 to 9 are read. Count 9 is at
+* 2.44 GHz again, so its level against count 4's shows how far the reference still moved. The
+* current is small enough to stay linear at the highest gain.
+Venable enable 0 pwl(0 0 20n 0 21n {vdd})
+Bload_phase load_phase 0 V=0.5*(1 + tanh((v(tapa) - {0.7*vdd})/0.03))
+Bcopy_phase copy_phase 0 V=0.5*(1 + tanh(({0.3*vdd} - v(tapa))/0.03))
+Bmaster 0 master I=1e-3*(v(enable) > {vdd/2} ? v(load_phase)*(floor(v(count) + 0.5) + 1 - v(master)) : -v(master))
+Cmaster master 0 1p
+Bcount 0 count I=1e-3*(v(enable) > {vdd/2} ? v(copy_phase)*(v(master) - v(count)) : -v(count))
+Ccount count 0 1p
+Bcarrier carrier 0 V=pwl(v(count), -1,2.44, 4.5,2.44, 4.51,2.30, 5.5,2.30, 5.51,2.37, 6.5,2.37, 6.51,2.51, 7.5,2.51, 7.51,2.58, 8.5,2.58, 8.51,2.44, 100,2.44)
+Bcw outn outp I=3n*sin(6.283185307179586e9*v(carrier)*time)
 Rcw outp outn 1meg
 
 * KLU: the ring's operating point needs it, as in the receiver benches.
@@ -30,71 +39,86 @@ Rcw outp outn 1meg
 .csparam vhalf={vdd/2}
 
 .control
-* The level is read in the last on-phase starting before 295 ns, found in each run from tapa.
-save outp outn tapa
-compose freqs values 2.30e9 2.37e9 2.44e9 2.51e9 2.58e9
-let npoints = length(freqs)
-let level = vector(npoints)*0
-let k = 0
-while k < npoints
-  let f = freqs[k]
-  alterparam fc = $&f
-  reset
-  tran 10p 315n 180n 10p
-  linearize
-  let ta = v(tapa)
-  let nall = length(ta)
-  let ton_start = 0
-  let i = 1
-  while i < nall
-    if ta[i-1] < vhalf
-      if ta[i] >= vhalf
-        if time[i] < 295e-9
-          let ton_start = time[i]
-        end
+* The level of each on-phase is its peak 4 to 16 ns after tapa rises.
+save outp outn tapa carrier count
+tran 10p 1060n 350n 10p
+linearize
+let ta = v(tapa)
+let fc = v(carrier)
+let cnt = v(count)
+let vd = v(outp) - v(outn)
+let avd = abs(vd)
+let nall = length(ta)
+let t0 = time[0]
+let dt = time[1] - time[0]
+let starts = vector(12)*0
+let nstart = 0
+let i = 1
+while i < nall
+  if ta[i-1] < vhalf
+    if ta[i] >= vhalf
+      if nstart < 12
+        let starts[nstart] = time[i]
+        let nstart = nstart + 1
       end
     end
-    let i = i + 1
   end
-  let tread = ton_start + 4e-9
-  let tend = ton_start + 16e-9
-  set tread_value = $&tread
-  set tend_value = $&tend
-  let vd = v(outp) - v(outn)
-  let avd = abs(vd)
-  let peak = -1
-  meas tran peak max avd from=$tread_value to=$tend_value
-  if ton_start = 0
-    let peak = -1
+  let i = i + 1
+end
+
+* LEVEL AND CARRIER OF EACH ON-PHASE
+let freqs = vector(6)*0
+let level = vector(6)*0
+let k = 0
+while k < nstart
+  let ia = floor((starts[k] + 4e-9 - t0)/dt)
+  let ib = floor((starts[k] + 16e-9 - t0)/dt)
+  if ib < nall
+    let slot = floor(cnt[ia] + 0.5) - 4
+    if slot >= 0
+      if slot < 6
+        let freqs[slot] = fc[ia]*1e9
+        let level[slot] = vecmax(avd[ia,ib])
+      end
+    end
   end
-  let level[k] = peak
+  let k = k + 1
+end
+let npoints = 0
+let k = 0
+while k < 6
+  if level[k] > 0
+    let npoints = npoints + 1
+  end
   let k = k + 1
 end
 
 * LOSS AGAINST THE BEST FREQUENCY
-let best = vecmax(level)
-let worst = vecmin(level)
-let kbest = 0
-let channel_loss_db = -1
-let k = 0
-while k < npoints
-  let ldb = 20*log10(level[k]/best)
-  let fg = freqs[k]/1e9
-  echo "carrier $&fg GHz: $&ldb dB"
-  if level[k] = best
-    let kbest = k
+* The first and last points are both at 2.44 GHz. The loss uses the first five, and the two give the drift.
+if npoints = 6
+  let best = vecmax(level[0,4])
+  let worst = vecmin(level[0,4])
+  let kbest = 0
+  let k = 0
+  while k < 5
+    let ldb = 20*log10(level[k]/best)
+    let fg = freqs[k]/1e9
+    echo "carrier $&fg GHz: $&ldb dB"
+    if level[k] = best
+      let kbest = k
+    end
+    let k = k + 1
   end
-  if freqs[k] = 2.44e9
-    let channel_loss_db = -ldb
-  end
-  let k = k + 1
-end
-let best_ghz = freqs[kbest]/1e9
-let detune_loss_db = -20*log10(worst/best)
-if worst > 0
+  let best_ghz = freqs[kbest]/1e9
+  let detune_loss_db = -20*log10(worst/best)
+  let channel_loss_db = -20*log10(level[0]/best)
+  let drift_db = abs(20*log10(level[5]/level[0]))
   echo "best_ghz = $&best_ghz"
   echo "detune_loss_db = $&detune_loss_db"
   echo "channel_loss_db = $&channel_loss_db"
+  echo "drift_db = $&drift_db"
+else
+  echo "only $&npoints on-phases with a carrier were read"
 end
 .endc
 .end

@@ -159,3 +159,39 @@ def test_a_missing_pair_device_raises(tmp_path):
     netlist.write_text(".subckt sro outp outn tail vss\nX2 outn outp src vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends sro\n")
     with pytest.raises(noisegen.NoiseError):
         noisegen.pair_devices(netlist)
+
+
+# NOISE WINDOW
+
+def test_sources_carry_the_window_only_when_asked():
+    found = {"kelvin": 300.0, "lna_input": 1e-23, "lna_cascode": 1e-23, "dummy_input": 1e-23, "dummy_cascode": 1e-23,
+             "pair_table": [(0.2, 1e-24), (1.8, 1e-22)]}
+    windowed = noisegen.front_end_sources(found, window="noise_window")
+    plain = noisegen.front_end_sources(found)
+    assert len(windowed) == len(plain)
+    assert all(line.endswith("*v(noise_window)") for line in windowed)
+    assert not any("noise_window" in line for line in plain)
+
+
+def pulses(time, starts, width, low=0.0, high=1.0):
+    wave = numpy.full_like(time, low)
+    for start in starts:
+        wave[(time >= start) & (time < start + width)] = high
+    return wave
+
+
+def test_window_margins_known_answer():
+    time = numpy.arange(0, 600e-9, 0.05e-9)
+    starts = numpy.array([50e-9, 150e-9, 250e-9, 350e-9, 450e-9])
+    table = {"time": time, "v(xrx.tail)": pulses(time, starts, 11e-9, 0.2, 0.8),
+             "v(noise_window)": pulses(time, starts - numpy.array([10e-9, 10e-9, 7e-9, 10e-9, 10e-9]), 30e-9)}
+    lead, trail = rx_noise.window_margins(table)
+    assert lead == pytest.approx(7e-9, abs=0.1e-9)
+    assert trail == pytest.approx(9e-9, abs=0.1e-9)
+
+
+def test_window_margins_without_an_on_phase_fail():
+    time = numpy.arange(0, 300e-9, 0.05e-9)
+    table = {"time": time, "v(xrx.tail)": numpy.full_like(time, 0.2), "v(noise_window)": numpy.ones_like(time)}
+    with pytest.raises(rx_noise.rxmeasure.MeasurementError):
+        rx_noise.window_margins(table)
