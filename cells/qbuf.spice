@@ -67,15 +67,21 @@ XMS4A s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.5
 XMS4B s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XMP1
 XMS4C s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XMP1
 XMS4D s n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XMP1
-XMSW1 tail ga s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; keeps s above the diode at ff_cold
+XMSW1 diode ga s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; keeps s above the diode at ff_cold
 XMSW2 vss gb s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XMSW1
 
 * TAIL MIRROR
-XMD tail tail vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.3 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; 1/9.4 of the sro tail, 53 dB or more at ss_hot so that a -60 dBm 1 saturates there
-XMPD tail onn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties the tail gate within 0.5 ns
+XMD diode diode vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.3 ad=2.55 as=2.55 pd=18.18 ps=18.18 ; 1/13.6 of the sro tail, so that a -60 dBm 1 still saturates at ss_hot behind XRT
+XMPD diode onn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties the diode within 0.5 ns
+
+* TAIL EDGE FILTER
+* XRT and the gate of the sro tail stretch the rise of the pair current from about 0.5 to 3 ns.
+* With a fast rise, a pair offset of a few mV kicks the tank by as much as a -60 dBm 1 seeds it.
+XRT diode tail vss sky130_fd_pr__res_high_po w=1 l=11.4 ; about 4 kohm, 2 kohm left a mismatch sample deciding silent bits as 1s
 
 * WIRE LOADS
 Cwire_tail tail vss 10f ; wire load
+Cwire_diode diode vss 3f ; wire load
 Cwire_n2 n2 vss 5f ; wire load
 Cwire_nr nr vss 3f ; wire load
 Cwire_csw csw vss 3f ; wire load
