@@ -6,7 +6,7 @@ XM1 outp outn src vss sky130_fd_pr__nfet_01v8 w=34 l=0.35 ad=9.86 as=9.86 pd=68.
 XM2 outn outp src vss sky130_fd_pr__nfet_01v8 w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; matches XM1
 
 * TAIL
-XM3 src tail vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 8 x the qbuf diode, wide for a low Vdsat under the pair
+XM3 src tail vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.3 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 13.6 x the qbuf diode, wide for a low Vdsat under the pair
 
 * TANK CAPACITORS
 * Tuning size, to be retuned when the stand-in loads are replaced by the real ones. The two halves
