@@ -370,6 +370,11 @@ The short run took 750 s of CPU on a machine loaded with about eight runs on eig
 
 - With the tail ratio of 9.4, mismatch sample 1 of rx_typ at tt decided every silent bit as a 1 (0 level 143.7 mV, margin 3.8 dB), while the other four samples decoded. The tail gate rises through the pair's start-up in about 0.5 ns. A pair with a threshold mismatch of a few mV then steps its differential current by gm times that mismatch, about 20 uA, and a current step kicks the tank by about the step times sqrt(L/C), near 1 mV, which is as large as the seed of a -60 dBm 1. Gain alone cannot separate the two.
 - One attempt slowed the tail's rising edge with a 0.8 pF MIM on the tail node (and a 3/0.15 pull-down). Every silent bit of the five samples then stayed under 1 mV, which confirms the kick, but the on-phase at half the peak current fell to 6.8 to 7.9 ns and the gain to about 40 dB, so 1s were lost in four samples. It was not kept. A slower edge needs the gain restored by the tail ratio and the on-phase, and a better-matched pair would shrink the kick itself.
+- Scratch decks of the growth bench with a 3 mV offset on one pair device showed where the kick comes from. While the tail is off, the pair's common source floats and is pulled up to about 1.37 V through the tail device's gate-drain capacitance. When the tail turns on it first empties that node, and the pair then switches on abruptly, so what matters is how steeply the tail current starts, not only its content at 2.44 GHz. The ratio of a continuous carrier's seed to the kick's seed, per ns of on-phase, read 9.8 dB with the bare edge, 22.3 dB with 2 kohm in series with the tail gate and 29.3 dB with 4 kohm. Two RC sections (1 kohm, 0.3 pF, 1 kohm) gave a kick seed of 68 uV against 106 uV for 2 kohm, but shortened the on-phase to 7.65 ns, so one resistor was kept.
+- qbuf's diode now sits on an internal node, and the tail port reaches it through XRT, a 4 kohm res_high_po that forms a pole with the tail device's gate. The pair current rises in about 3.4 ns (10 to 90%) instead of 0.47 ns. The on-phase at half the peak current shortened to 6.35 to 7.7 ns, so the diode went from 12.8 to 8.8 um (tail ratio 13.6). In `signoff sim` runs of that design every one of the five mismatch samples decoded at tt (sample 1 with a 0 level of 17.9 mV and a margin of 25.6 dB, the others under 0.4 mV and 45.6 to 47.6 dB), rx decoded at ss_hot (smallest 1 of 115.8 mV) and ff_cold (135.6 mV, above the 92 mV that rx_ones_level needs), and the gain read 60.65 (tt), 63.0 (ss_cold), 51.7 (ss_hot) and 58.0 dB (ff_cold).
+- Three other settings were run. 2 kohm with the old diode removed the kick (sample 1 at 14.2 mV) but cost 6 to 9 dB of gain (47.0 dB at ss_hot). 2 kohm with a tail ratio of 11.1 restored the gain but sample 1 then lost six bits (0 level 72.9 mV). 4 kohm with a tail ratio of 14.3 met 53 dB at ss_hot (54.0) but raised sample 1's 0 to 29.2 mV and the gain at ss_cold to 65.3 dB, so the ratio of 13.6 was kept, although ss_hot then reads 51.7 dB.
+- The peak tail current is now 3.0 mA at tt and 4.4 mA at ss_hot. The tail device comes near the edge of triode above about 3.6 mA, and the drawn core's wiring carries that peak. Its current density has not been checked.
+- A pedestal was tried in a scratch deck: the diode held at about 0.53 V at rest by a small mirrored current kept the on-phase at 9.2 ns with 4 kohm and raised the seed ratio to 33.6 dB, but 3 ns after turn-off about 50 uA still flowed, which would break the off-phase ratio. It needs a faster pull-down to the rest level and was not kept.
 - With the supply square wave at ss_hot the 1s spread from 37.6 to 196.7 mV and the falling-edge run lost bit 2. The tail gate peaks at 0.89 to 0.90 V in every on-phase whatever the supply level, so the tail current is not starved. The supply edges seed the tank with a differential signal of the order of the -57 dBm seed, whose phase adds to or cancels the 1, and the 0 levels under ripple reach 7.6 to 11.6 mV against 0.06 to 0.9 mV without it.
 
 ### CI runs of this change
