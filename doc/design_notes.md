@@ -293,6 +293,10 @@ Figures in this section are from `signoff sim` runs of this change (schematic of
 - With the ring at the calibrated code the tail reference started at 0.37 of its final current at ss_cold and settled within 5% only after 445 ns. The start resistor XRP reaches nr through XRS, whose gate is idle at 1.62 V, and a 1/0.15 device there was not small against XRP at -20 C. XRS is now 4/0.15, and the first period at ss_cold is at 1.06 of the final current, settled after 167 ns (tt 192 ns).
 - The bias bench first judged settling on the peak tail current of each period, which scatters by 3 to 5% from period to period at a 0.2 ns step, so ff_hot read 673 ns from a single high period. It now uses the mean tail current of each period.
 - ff_cold still overshoots by about 20% in its third period and settles after about 450 ns (open).
+- The causes were traced on copies of qbuf with the old tail mirror (tail ratio 9.4). ngspice reaches the bench's operating point in two ways. At ff_cold and ff_hot it is a true DC solution, idle is high and XRP sets the start. At tt, ss_cold and ss_hot gmin and source stepping fail and the transient operating point leaves idle low, so XRP is out of circuit and those corners started near their final current by chance. At the fast corners the ring also sits with tapa low and tapb high, so its first tapa rise is a chg with no on-phase and period 0 carries no tail current. The first chg then shares nr with an empty csw and halves it (0.047 V at ff_cold against 0.076 V after a chg in steady state), which drives the 8 to 12% overshoot in periods 1 to 3. The DC start current at ff was also 30 to 40% under the final one, and the two errors cancelled differently at each corner.
+- One change passed bias_settle at all five corners on the old tail mirror (ff_cold 58 ns, ff_hot 159, tt 173, ss_cold and ss_hot 0): XCH halved to damp the loop, the start resistor split so that a switch precharges csw to 0.37 of nr while idle is high, a series switch that blocks dump until the first chg, and a wider XID2 that empties idle within the 2 ns runt chg that the ring can start with. It left 4.4% and 6.2% (ended at 159 ns) at the two fast corners, it moved the settled current by -1.9 to +2.2%, and its passes depended on which operating point ngspice found and on the ring's starting phase. The hold had been made equal to the switched MIM so that the current does not follow the supply ripple, and halving it was not run through the ripple bench. It was not merged.
+- The other trials of that work, at ff_cold and ff_hot unless noted: XRP at l = 80 (-27% in period 2) and l = 58 (passed, but by the starting phase); XCN2 at 12 pF (settled current up 5%, ff_cold at 355 ns), 6.3 pF (no gain, current down 5%) and 5 pF (rang by 31 to 47%); 5 to 20 kohm in series with XCN2 (a three-period limit cycle); an extra start current into n1 (no effect at ss, +14.5% at ff_cold); XCH at 40, 38 and 25 um with the old start (+6.1% at ff_cold, 257 ns at ff_hot, -8.5% at ff_hot). The resistors follow the poly corner while the final current follows the MIM, so no single start resistor is right at every corner (a DC current equal to the final one needs l of about 24 at ss, 30.5 at tt and 38 to 39 at ff).
+- With the tail-edge filter and the tail ratio of 13.6 the unchanged reference read 0 ns at ff_cold, 135.6 at tt, 186.8 at ss_hot and 304.6 at ff_hot.
 
 ### Drawn core in the receiver
 
