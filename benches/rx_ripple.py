@@ -10,8 +10,7 @@ import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 POWER_DBM = -57
-PROBE_STOP = 440e-9  # past the clock edge of the first silent bit at every corner
-PROBE_STEP = "100p"
+PROBE_STOP = 480e-9  # past the clock edge of the first silent bit at every corner
 RIPPLE_START = 150e-9
 RUN_STOP = 1.5e-6
 SILENT_BIT = rxmeasure.PATTERN.index("0")
@@ -44,9 +43,9 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
-        # The probe needs only the quench timing, so it runs without RF and with a 100 ps step. The edge
-        # itself moves the start-up a little, so each ripple run prints its own crossing's offset from it.
-        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP, power_dbm=-300, max_step=PROBE_STEP)
+        # The probe keeps the ripple runs' step, because the ring's start moved by up to 9 ns at a 100 ps
+        # step. The edge itself moves the start-up a little, so each ripple run prints its own offset.
+        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP, power_dbm=POWER_DBM)
         probe, _ = rxrun.simulate(quiet, folder, "probe")
         crossing = silent_crossing(probe, vdd)
         offsets = {}

@@ -151,7 +151,7 @@ The first cut was read against the specification and the plan, and its cases wer
    * - F1
      - sro_growth drove qbuf from ideal taps 10 ns apart, while the receiver's on-phase is the ring's stage-2 ramp. With the ring's timing the gain read 62.1 dB at tt and 69.6 dB at ss_cold, above the 60 dB bound.
      - major
-     - sro_growth, sro_detune, qbuf_off and bias run the calibration search and drive qbuf from the ring cell at the found code, and sro_growth prints the on-phase (ton_ns) beside the gain. On the extracted core the tail ratio had to rise from 8 to 9.4 so that ss_hot still decodes, and the gain then spans 53.4 to 64.1 dB, above 60 dB at ss_cold and tt. The gain window is not met (see ``signoff/pending``).
+     - sro_growth, sro_detune, qbuf_off and bias run the calibration search and drive qbuf from the ring cell at the found code, and sro_growth prints the on-phase (ton_ns) beside the gain. On the extracted core the tail ratio had to rise from 8 to 9.4 so that ss_hot still decodes. With the tail-edge filter that later removed the mismatch kick, the ratio is 13.6 and the gain spans 51.7 (ss_hot) to 63.0 dB (ss_cold), above 60 dB at ss_cold, ff_hot and tt. The gain window is not met (see ``signoff/pending``).
      - ``sro_gain_low``, ``sro_gain_high``, ``rx_errors``
    * - F2
      - A seeded noisy transient at tt decided a 1 in 18 of 59 silent bits. Every noiseless row passes.
@@ -166,7 +166,7 @@ The first cut was read against the specification and the plan, and its cases wer
    * - F4
      - The landed CI took about 388 CPU-minutes on a loaded machine, over the 120-minute limit on 2 cores.
      - major
-     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Every bench prints its CPU time. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes (36.5 minutes of signoff run on 8 cores), so the budget stays open.
+     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Then the detuning sweep in one run, the noise sources gated to the on-phases, and only the written vectors saved. Every bench prints its CPU time, the receiver benches now with their search. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes without rx's and rx_ripple's searches, so the budget stays open (the README gives the last run's figure).
      - ``cpu_s`` of every bench, in the README's results; ``ci_cpu_time`` in ``signoff/pending``
    * - F5
      - A receiver run at tt with a 2.48 GHz carrier stopped with 'timestep too small' at a code source, and under ``method=gear`` the bench's bit counter sent a wrong pattern.
@@ -176,5 +176,5 @@ The first cut was read against the specification and the plan, and its cases wer
    * - F6
      - The tail reference settled within 5% only after 320 to 420 ns, so the first bit fell in an overshooting period.
      - minor
-     - The start switch XRS is wider, so the start value reaches nr at ss_cold too, and the bias bench prints the settling time on the ring's own timing. ff_cold still overshoots and settles late.
+     - The start switch XRS is wider, so the start value reaches nr at ss_cold too, and the bias bench prints the settling time on the ring's own timing. With the tail-edge filter ff_cold settles from the start, while ff_hot still overshoots after the first chg and settles after 305 ns. A precharge of the switched MIM passed every corner on the old tail mirror only by small margins that depended on the operating point found, and was not merged.
      - ``bias_settle``, listed in ``signoff/pending`` where missed

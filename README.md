@@ -11,7 +11,7 @@ A receiver IP for a body-area-network sensor chip on SKY130. It takes 10 Mb/s OO
                      └── qclk (calibration logic, comparator clock, bit clock of the bench)
 ```
 
-The LNA is a cascode with inductive degeneration, with a dummy half biased on so that both tank nodes carry the same load. The oscillator is an NMOS cross-coupled pair on an LC tank, with a centre-tapped coil modelled as two coupled halves, whose tail current is pulsed by qbuf for one ring stage delay (about 10 ns at half the peak current) in each period. The peak tail current comes from a constant-gm reference whose resistor is a MIM switched at the calibrated quench rate. The pair's gm then follows f C of a MIM, as the tank's loss does, so the regenerative gain follows neither the res nor the cap corner. A source-follower max detector holds the envelope, and a StrongARM comparator, clocked as the on-phase ends, decides it against an exact replica of the detector. The decision level is (1 - r) vth with r = 0.95, a ratio of res_high_po.
+The LNA is a cascode with inductive degeneration, with a dummy half biased on so that both tank nodes carry the same load. The oscillator is an NMOS cross-coupled pair on an LC tank, with a centre-tapped coil modelled as two coupled halves, whose tail current is pulsed by qbuf for one ring stage delay in each period (6.4 to 7.7 ns at half the peak current). A resistor into the tail device's gate rounds the start of each pulse, so that a few mV of offset in the pair does not kick the tank as hard as a -60 dBm 1 seeds it. The peak tail current comes from a constant-gm reference whose resistor is a MIM switched at the calibrated quench rate. The pair's gm then follows f C of a MIM, as the tank's loss does, so the regenerative gain follows neither the res nor the cap corner. A source-follower max detector holds the envelope, and a StrongARM comparator, clocked as the on-phase ends, decides it against an exact replica of the detector. The decision level is (1 - r) vth with r = 0.95, a ratio of res_high_po.
 
 The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic and KLayout DRC and netgen LVS in their own configurations, and are simulated from their extraction inside the receiver.
 
