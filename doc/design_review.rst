@@ -156,7 +156,7 @@ The first cut was read against the specification and the plan, and its cases wer
    * - F2
      - A seeded noisy transient at tt decided a 1 in 18 of 59 silent bits. Every noiseless row passes.
      - blocker in silicon
-     - A seeded noisy receiver bench whose noise generator puts no breakpoint at every sample, checked against sqrt(kT/C) and .noise, as a short CI row at tt and a recorded make target at three corners. The false-1 and miss estimates at -60 dBm are not yet at 1e-3.
+     - A seeded noisy receiver bench whose noise generator puts no breakpoint at every sample, checked against sqrt(kT/C) and .noise, as a short CI row at tt and a recorded make target at three corners. The false-1 and miss estimates at -60 dBm are not yet at 1e-3. The tail-edge filter that removed the mismatch kick raised the noise-seeded 0s about twofold, and the short row at tt then read 0.30.
      - ``noise_false_ones_estimate``, the ``noise`` make target, listed in ``signoff/pending``
    * - F3
      - With too fast at a count of 128 and the plus-one count, the search at ff, -20 C and 1.94 V ended at f(16) = 9.80 MHz, 2.003% low.
