@@ -378,6 +378,7 @@ The short run took 750 s of CPU on a machine loaded with about eight runs on eig
 - qbuf's diode now sits on an internal node, and the tail port reaches it through XRT, a 4 kohm res_high_po that forms a pole with the tail device's gate. The pair current rises in about 3.4 ns (10 to 90%) instead of 0.47 ns. The on-phase at half the peak current shortened to 6.35 to 7.7 ns, so the diode went from 12.8 to 8.8 um (tail ratio 13.6). In `signoff sim` runs of that design every one of the five mismatch samples decoded at tt (sample 1 with a 0 level of 17.9 mV and a margin of 25.6 dB, the others under 0.4 mV and 45.6 to 47.6 dB), rx decoded at ss_hot (smallest 1 of 115.8 mV) and ff_cold (135.6 mV, above the 92 mV that rx_ones_level needs), and the gain read 60.65 (tt), 63.0 (ss_cold), 51.7 (ss_hot) and 58.0 dB (ff_cold).
 - Three other settings were run. 2 kohm with the old diode removed the kick (sample 1 at 14.2 mV) but cost 6 to 9 dB of gain (47.0 dB at ss_hot). 2 kohm with a tail ratio of 11.1 restored the gain but sample 1 then lost six bits (0 level 72.9 mV). 4 kohm with a tail ratio of 14.3 met 53 dB at ss_hot (54.0) but raised sample 1's 0 to 29.2 mV and the gain at ss_cold to 65.3 dB, so the ratio of 13.6 was kept, although ss_hot then reads 51.7 dB.
 - The peak tail current is now 3.0 mA at tt and 4.4 mA at ss_hot. The tail device comes near the edge of triode above about 3.6 mA, and the drawn core's wiring carries that peak. Its current density has not been checked.
+- The short noisy run at tt on this design decided 3 of its 9 silent bits as 1s. Its noise 0s had a mean of 35.5 mV and a largest of 73.6 mV, about twice those before the filter (18.2 and 46.3 mV with the same seed), while sro_growth's gain at tt moved by only 0.4 dB. One explanation not yet tested is that the slow start keeps the pair near x = 1 for longer, so the tank gathers broadband noise over a longer window before the growth that the gain figure measures from the start-up crossing. The mismatch kick is deterministic and the noise row was already far from 1e-3, so the filter was kept, and the noise row's figure in `signoff/pending` is this run's.
 - A pedestal was tried in a scratch deck: the diode held at about 0.53 V at rest by a small mirrored current kept the on-phase at 9.2 ns with 4 kohm and raised the seed ratio to 33.6 dB, but 3 ns after turn-off about 50 uA still flowed, which would break the off-phase ratio. It needs a faster pull-down to the rest level and was not kept.
 - With the supply square wave at ss_hot the 1s spread from 37.6 to 196.7 mV and the falling-edge run lost bit 2. The tail gate peaks at 0.89 to 0.90 V in every on-phase whatever the supply level, so the tail current is not starved. The supply edges seed the tank with a differential signal of the order of the -57 dBm seed, whose phase adds to or cancels the 1, and the 0 levels under ripple reach 7.6 to 11.6 mV against 0.06 to 0.9 mV without it.
 
