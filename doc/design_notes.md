@@ -396,7 +396,7 @@ Figures in this section are from `signoff sim` runs of commit c3bde88 and its su
 - rx and rx_ripple printed the CPU time of their receiver runs but not of the calibration search before them, so C2's 200.4 CPU-minutes left out ten searches of about 0.7 minutes each. Every receiver bench now counts every child process.
 - sro_detune ran five transients of 315 ns, each from the operating point, and read the third quench period, in which the reference had not settled at the fast corners. It now runs once. A two-phase count of tapa's falling edges switches the carrier in each off-phase, counts 4 to 8 carry the five carriers, and count 9 repeats 2.44 GHz, so the bench prints the drift between the two 2.44 GHz levels. At ss_hot and ff_cold the loss read 15.1 and 16.2 dB (14.8 and 15.6 dB from the third period of five runs), the drift 0.09 and 0.68 dB, and the CPU time 203 and 187 s against about 350 s a corner in C2. A first version read counts 3 to 8 and drifted by 2.9 dB at ff_cold.
 - A 20 ps step in sro_growth halved its CPU time but lowered the gain by 1.1 to 1.9 dB (tt 59.2 against 60.3 dB), which would have met sro_gain_high at tt by the step alone. The bench keeps its 10 ps step.
-- The ripple bench's quiet probe runs the receiver at -57 dBm with a 20 ps step to 480 ns, as in C2. A probe without RF and with a 100 ps step to 440 ns cost 41 to 103 s of CPU against 100 to 153 s, and on the old tail mirror it found the silent bit's crossing within 20 ps of the 20 ps probe at tt and ss_hot and 0.6 ns later at ff_cold. With the tail-edge filter in place, the ripple runs timed from it put their own crossings 1.5 to 2.8 ns after the edge at tt, ss_hot, ff_cold and ff_hot and 8.6 to 8.9 ns after it at ss_cold, on both polarities. A 20 ps probe of the same ss_cold deck put the crossing within 0.02 ns (rising run) and 0.38 ns (falling run) of the ripple runs' own, so the offsets came from the coarse probe, and the bench went back to the 20 ps probe. Each ripple run prints its own offset (rise_edge_offset_ns, fall_edge_offset_ns).
+- The ripple bench's quiet probe runs the receiver at -57 dBm with a 20 ps step to 480 ns, as in C2. A probe without RF and with a 100 ps step to 440 ns cost 41 to 103 s of CPU against 100 to 153 s, and on the old tail mirror it found the silent bit's crossing within 20 ps of the 20 ps probe at tt and ss_hot and 0.6 ns later at ff_cold. With the tail-edge filter in place, the ripple runs timed from it put their own crossings 1.5 to 2.8 ns after the edge at tt, ss_hot, ff_cold and ff_hot and 8.6 to 8.9 ns after it at ss_cold, on both polarities. A 20 ps probe of the same ss_cold deck put the crossing within 0.02 ns (rising run) and 0.38 ns (falling run) of the ripple runs' own, so the offset there came from the coarse probe, and the bench went back to the 20 ps probe. At ss_hot the 20 ps probe left the same offsets as the coarse one (1.50 ns on the rising run, 0.18 ns on the falling run), so there the rising edge itself delays the start-up a little. Each ripple run prints its own offset (rise_edge_offset_ns, fall_edge_offset_ns).
 - A trial bench ran a second coarse probe with the square wave for each polarity and moved the edge by the offset it found. ss_hot then came within 0.27 ns, while at tt the crossing moved on by another 2.2 ns. Both trials used the 100 ps probe, whose own error is above, so they say nothing about the edge itself. Both placements gave the same decisions at tt and ss_hot.
 - A scratch run of a deck outside signoff lacks its start-up file (`ngbehavior=hsa` among others) and gave a different start of the ring at ss_cold (first crossing at 27.7 ns against 61.5 ns). Scratch comparisons with the benches' runs must set SPICE_USERINIT_DIR to the folder that signoff writes.
 - The receiver deck now saves only the vectors that it writes. rx_typ at tt took 247.5 s of CPU against 255.9 s in a run of the old deck beside it. The largest time step became a parameter in the same change, and the smallest 1 read 159.8 against 161.1 mV (margin 44.07 against 44.14 dB), so the figures depend on the step grid at about 1%.
