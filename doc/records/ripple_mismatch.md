@@ -1,0 +1,15 @@
+# ripple_mismatch
+
+Written by scripts/record.sh, one entry a run, newest last.
+
+## 2026-12-21T07:00Z, commit f51942f
+
+Command: `signoff sim signoff/receiver.toml rx_ripple --corner tt --samples 3`, exit status 0.
+
+```
+rx_ripple tt: code=25, errors=0, false_ones=0, zeros_max_mv=8.2921, ones_min_mv=158.99, silent_crossing_ns=318.8, rise_edge_offset_ns=2.743, fall_edge_offset_ns=0.709, cpu_s=842.8
+rx_ripple tt mismatch: code=23..29(sigma 3.06), errors=0..5(sigma 2.89), false_ones=0..5(sigma 2.89), zeros_max_mv=7.592..241.62(sigma 135), ones_min_mv=68.293..298.51(sigma 121), silent_crossing_ns=314.7..325.6(sigma 5.54), rise_edge_offset_ns=2.19..2.534(sigma 0.195), fall_edge_offset_ns=-0.375..0.663(sigma 0.563), cpu_s=628.1..822.1(sigma 104)
+row rx_ripple_errors, met on the schematic: 0 bits (at most 0) at tt
+row ripple_zero_level, met on the schematic: 8.29207 mV (at most 23) at tt
+row ripple_false_ones, met on the schematic: 0 bits (at most 0) at tt
+```
