@@ -19,15 +19,15 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. Run C2 is `.ci/run` on a clean clone of commit c77b2b9. It ended in SIGNOFF OPEN for the receiver (every failed row is in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0. Later commits make the receiver decks' includes absolute, have the simulating make targets build the layouts first and change documents only. rx_typ, lna and det were rerun with `signoff sim` after that change, and CI after this commit is the first whole run of it. The figures below are C2's, labelled by reading its report. An earlier run, C1 on commit 5931033, gave the same figures for every row except comp_offset_sigma (3.65 mV at a 20 ps step), and then failed on `signoff/sro.toml`, whose own bench still used the old two-terminal coil. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
+Limits are the specification's, or the project's own where a row says so. Run C3 is `.ci/run` on a clean clone of commit c4d578a. It ended in SIGNOFF OPEN for the receiver (20 of 39 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 33.4 minutes on 8 cores. The figures below are C3's, labelled by reading its report (`values.csv`) and the benches' logs. Later commits change documents only. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | rx_typ_errors (code on pins) | 0 bits | 0 | | | | |
-| rx_power | 10 mW | 5.48 | | | | |
+| rx_power | 10 mW | 5.51 | | | | |
 | rx_errors (calibrated code) | 0 bits | 0 | 0 | 0 | 0 | 0 |
-| rx_margin | 10 dB min | 43.8 | 42.5 | 40.3 | 38.4 | 42.5 |
-| rx_leakage | -30 dBm | -72.2 | -72.3 | -71.0 | -72.3 | -70.6 |
+| rx_margin | 10 dB min | 47.8 | 46.1 | 41.3 | 42.6 | 46.5 |
+| rx_leakage | -30 dBm | -70.5 | -71.2 | -70.9 | -70.4 | -70.1 |
 | rx_ripple_errors | 0 bits | 0 | 0 | **1** | 0 | 0 |
 | ring_cal_error | 2 % | 0.78 | 0.77 | 0.57 | 0.72 | 0.55 |
 | ring_cal_mismatch (20 samples) | 2 % | 0.02 to 1.11 | | | | |
@@ -35,46 +35,48 @@ Limits are the specification's, or the project's own where a row says so. Run C2
 | bias_startup | 10 us | 1.12 | 1.26 | 1.36 | 1.16 | 1.17 |
 | lna_s11 | -10 dB | -24.7 | -15.4 | -14.2 | -14.8 | -15.0 |
 | sensitivity_estimate (stretch, estimate) | -75 dBm | -67.0 | -66.8 | -66.2 | -67.8 | -66.8 |
-| rx_ones_level (project) | 92 mV min | 155 | 134 | 104 | **82.9** | 133 |
-| rx_zeros_level (project) | 23 mV | 0.21 | 0.89 | 0.06 | 0.16 | 0.26 |
-| ripple_zero_level (project) | 23 mV | 9.0 | 11.6 | 7.6 | 8.1 | 8.2 |
+| rx_ones_level (project) | 92 mV min | 246 | 202 | 116 | 135 | 211 |
+| rx_zeros_level (project) | 23 mV | under 1 | under 1 | under 1 | under 1 | under 1 |
+| ripple_zero_level (project) | 23 mV | 8.3 | 7.5 | 6.9 | 7.9 | 7.8 |
 | ripple_false_ones (project) | 0 bits | 0 | 0 | 0 | 0 | 0 |
-| bias_settle (project) | 200 ns | 0 | 0 | 183 | **388** | **303** |
-| sro_gain_low, sro_gain_high (project) | 35 to 60 dB | **60.3** | **63.4** | 52.6 | 56.0 | 59.6 |
-| sro_detune_loss (project) | 5 dB | | | **14.8** | **15.6** | |
-| qbuf_off_ratio (project) | 0.1 | | | | 0.003 | |
+| bias_settle (project) | 200 ns | 136 | 115 | 187 | 0 | **305** |
+| sro_gain_low, sro_gain_high (project) | 35 to 60 dB | **60.7** | **63.0** | 51.7 | 58.0 | **61.1** |
+| sro_detune_loss (project) | 5 dB | | | **18.4** | **19.0** | |
+| qbuf_off_ratio (project) | 0.1 | | | | 0.002 | |
 | comp_offset_sigma (project, 20 samples) | 5 mV sigma | 3.72 | | | | |
 | det_grow_level (project) | 92 mV min | 143 | 152 | 130 | 149 | 130 |
 | noise_window_estimate (project, estimate) | 26 dB min | **-0.7** | **-13.7** | **-15.6** | **-10.7** | **-13.2** |
-| rx_mismatch_errors (project, 5 samples) | 0 bits | **0 to 6** | | | | |
-| rx_mismatch_margin (project, 5 samples) | 10 dB min | **3.8** to 43.0 | | | | |
-| noise_false_ones_estimate (project, estimate) | 1e-3 | **0.039** | | | | |
+| rx_mismatch_errors (project, 5 samples) | 0 bits | 0 in every sample | | | | |
+| rx_mismatch_margin (project, 5 samples) | 10 dB min | 25.6 to 47.6 | | | | |
+| noise_false_ones_estimate (project, estimate) | 1e-3 | **0.30** | | | | |
 
-Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. In C2 the drawn cells alone pass Magic and KLayout DRC and netgen LVS, with a free-running tank of 2.34 to 2.61 GHz and a ring of 9.75 to 11.15 MHz at code 32 over their three corners, and the layout's planted fault fails LVS. The noisy bench's own checks, now `make noise-check`, read 1.10% (generator), 2.84% (kT/C) and 3.61% (front end against .noise) in C1 and in the recorded run.
+Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. In C3 the drawn cells alone pass Magic and KLayout DRC and netgen LVS, and the layout's planted fault fails LVS. The noisy bench's own checks, `make noise-check`, read 1.10% (generator), 2.84% (kT/C) and 3.61% (front end against .noise) in C1 and in the recorded run, which were made before the noise window and the tail-edge filter.
 
-The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make crossings` ran each block's shortest bench at five crossings of the ranges. ring_cal, lna_s11, det_grow_level and qbuf_off_ratio held there, while the gain reached 71.3 dB at ss, 1.98 V, -20 C and the bias bench gave no start-up figure at ff with res and cap high, both listed in `signoff/pending`.
+Since C2 (commit c77b2b9) the tail gate is filtered and the tail ratio is 13.6, which removed the kicked 0s of mismatch sample 1 and lifted the smallest 1 at ff_cold from 82.9 to 135 mV, but doubled the noise-seeded 0s in the noisy run (0.039 to 0.30), raised the detuning loss and put the gain above 60 dB at ff_hot too. `make ripple-mismatch` on this design lost five silent bits to false 1s in sample 1 (`doc/records/ripple_mismatch.md`).
+
+The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make crossings` ran each block's shortest bench at five crossings of the ranges before the tail-edge filter. ring_cal, lna_s11, det_grow_level and qbuf_off_ratio held there, while the gain reached 71.3 dB at ss, 1.98 V, -20 C and the bias bench gave no start-up figure at ff with res and cap high, both listed in `signoff/pending`.
 
 ### CPU time
 
-| Bench | Runs in C2 | CPU minutes in C2 |
-|---|---|---|
-| rx_ripple | 5 | 63.2 |
-| rx | 5 | 28.3 |
-| rx_typ | 6 | 28.2 |
-| ring_cal | 26 | 19.4 |
-| sro_growth | 5 | 15.3 |
-| rx_noise | 1 | 13.1 |
-| sro_detune | 2 | 11.7 |
-| bias | 5 | 10.6 |
-| comp_offset | 20 | 8.9 |
-| det, lna, sens | 15 | 1.7 |
-| all | | 200.4 |
+| Bench | Runs in C3 | CPU minutes in C3 | CPU minutes in C2 |
+|---|---|---|---|
+| rx_ripple | 5 | 50.9 | 63.2 |
+| rx_typ | 6 | 25.9 | 28.2 |
+| rx | 5 | 22.1 | 28.3 |
+| sro_growth | 5 | 17.8 | 15.3 |
+| ring_cal | 26 | 17.6 | 19.4 |
+| rx_noise | 1 | 13.6 | 13.1 |
+| comp_offset | 20 | 12.9 | 8.9 |
+| bias | 5 | 10.5 | 10.6 |
+| sro_detune | 2 | 7.8 | 11.7 |
+| det, lna, sens | 15 | 2.3 | 1.7 |
+| all | | 181.4 | 200.4 |
 
-C2 ran 8 benches at a time on 8 cores. Its receiver `signoff run` took 36.5 minutes and the whole `.ci/run` 37.5 minutes. The 200.4 CPU-minutes are over the 180-minute budget, as `signoff/pending` says. A receiver run costs 4 to 6 minutes of CPU when eight run together, and 21 of them (rx, rx_typ with its samples, and rx_ripple with its probe and two ripple runs a corner) take most of the total. C1, with the comparator-offset bench at a 20 ps step and the noise checks in CI, printed 225.8.
+C3 ran 8 benches at a time on 8 cores. Its receiver `signoff run` took 32.3 minutes and the whole `.ci/run` 33.4 minutes. In C3, rx and rx_ripple count the CPU time of their calibration search, which C2's figures left out. The 181.4 CPU-minutes (and under a minute more in the planted LNA fault's reruns and the drawn cells' own decks) are still over the 180-minute budget, as `signoff/pending` says, and the 33.4 minutes over the 30-minute aim. A receiver run costs 4 to 6 minutes of CPU when eight run together, and 21 of them (rx, rx_typ with its samples, and rx_ripple with its probe and two ripple runs a corner) take most of the total. The same bench's CPU time moves by up to a third from one loaded run to another (comp_offset's deck did not change between C2 and C3).
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 
-The plot (made by `scripts/plot_rx.py` from C1's rx_typ waveform, which C2 repeats figure for figure) shows the OOK source, the detector level against the replica and the decisions.
+The plot (made by `scripts/plot_rx.py` from C3's rx_typ waveform) shows the OOK source, the detector level against the replica and the decisions.
 
 ## Cells
 

@@ -396,9 +396,13 @@ Figures in this section are from `signoff sim` runs of commit c3bde88 and its su
 - rx and rx_ripple printed the CPU time of their receiver runs but not of the calibration search before them, so C2's 200.4 CPU-minutes left out ten searches of about 0.7 minutes each. Every receiver bench now counts every child process.
 - sro_detune ran five transients of 315 ns, each from the operating point, and read the third quench period, in which the reference had not settled at the fast corners. It now runs once. A two-phase count of tapa's falling edges switches the carrier in each off-phase, counts 4 to 8 carry the five carriers, and count 9 repeats 2.44 GHz, so the bench prints the drift between the two 2.44 GHz levels. At ss_hot and ff_cold the loss read 15.1 and 16.2 dB (14.8 and 15.6 dB from the third period of five runs), the drift 0.09 and 0.68 dB, and the CPU time 203 and 187 s against about 350 s a corner in C2. A first version read counts 3 to 8 and drifted by 2.9 dB at ff_cold.
 - A 20 ps step in sro_growth halved its CPU time but lowered the gain by 1.1 to 1.9 dB (tt 59.2 against 60.3 dB), which would have met sro_gain_high at tt by the step alone. The bench keeps its 10 ps step.
-- The ripple bench's quiet probe runs the receiver at -57 dBm with a 20 ps step to 480 ns, as in C2. A probe without RF and with a 100 ps step to 440 ns cost 41 to 103 s of CPU against 100 to 153 s, and on the old tail mirror it found the silent bit's crossing within 20 ps of the 20 ps probe at tt and ss_hot and 0.6 ns later at ff_cold. With the tail-edge filter in place, the ripple runs timed from it put their own crossings 1.5 to 2.8 ns after the edge at tt, ss_hot, ff_cold and ff_hot and 8.6 to 8.9 ns after it at ss_cold, on both polarities. A 20 ps probe of the same ss_cold deck put the crossing within 0.02 ns (rising run) and 0.38 ns (falling run) of the ripple runs' own, so the offset there came from the coarse probe, and the bench went back to the 20 ps probe. At ss_hot the 20 ps probe left the same offsets as the coarse one (1.50 ns on the rising run, 0.18 ns on the falling run), so there the rising edge itself delays the start-up a little. Each ripple run prints its own offset (rise_edge_offset_ns, fall_edge_offset_ns).
+- The ripple bench's quiet probe runs the receiver at -57 dBm with a 20 ps step to 480 ns, as in C2. A probe without RF and with a 100 ps step to 440 ns cost 41 to 103 s of CPU against 100 to 153 s, and on the old tail mirror it found the silent bit's crossing within 20 ps of the 20 ps probe at tt and ss_hot and 0.6 ns later at ff_cold. With the tail-edge filter in place, the ripple runs timed from it put their own crossings 1.5 to 2.8 ns after the edge at tt, ss_hot, ff_cold and ff_hot and 8.6 to 8.9 ns after it at ss_cold, on both polarities. A 20 ps probe of the same ss_cold deck put the crossing within 0.02 ns (rising run) and 0.38 ns (falling run) of the ripple runs' own, so the offset there came from the coarse probe, and the bench went back to the 20 ps probe. At ss_hot the 20 ps probe left the same offsets as the coarse one (1.50 ns on the rising run, 0.18 ns on the falling run), and in C3 the rising runs' own crossings came 1.5 to 2.7 ns after the edge at every corner and the falling runs' -0.1 to 1.2 ns, so the rising edge itself delays the start-up by about 2 ns. Each ripple run prints its own offset (rise_edge_offset_ns, fall_edge_offset_ns).
 - A trial bench ran a second coarse probe with the square wave for each polarity and moved the edge by the offset it found. ss_hot then came within 0.27 ns, while at tt the crossing moved on by another 2.2 ns. Both trials used the 100 ps probe, whose own error is above, so they say nothing about the edge itself. Both placements gave the same decisions at tt and ss_hot.
 - A scratch run of a deck outside signoff lacks its start-up file (`ngbehavior=hsa` among others) and gave a different start of the ring at ss_cold (first crossing at 27.7 ns against 61.5 ns). Scratch comparisons with the benches' runs must set SPICE_USERINIT_DIR to the folder that signoff writes.
 - The receiver deck now saves only the vectors that it writes. rx_typ at tt took 247.5 s of CPU against 255.9 s in a run of the old deck beside it. The largest time step became a parameter in the same change, and the smallest 1 read 159.8 against 161.1 mV (margin 44.07 against 44.14 dB), so the figures depend on the step grid at about 1%.
 - The noisy run's sources now pass through a window that is open while gate1 and gate4 of the ring are both low, from one stage delay before each on-phase to one stage delay after it. The bench checks that the window opens at least 5 ns before every start-up crossing and closes at least 5 ns after every on-phase (10.65 and 8.8 ns at tt). rx_noise at tt took 815 s of CPU against 1050 s without the window. Its fitted false-1 probability read 0.076 (largest 0 of 46.3 mV, no false 1 in nine silent bits) against 0.053 (42.2 mV) without the window in the same session. That spread is what nine levels give from one seed.
 - Two other ways to cheapen the noisy run were tried and not kept. Samples every 40 ps took 728 s, but the levels rose (largest 0 of 67.3 mV, two false 1s), and the generator's checks were made at 20 ps. Cubic B-spline joining gave fewer time points (64778 against 69282 in 500 ns) but took 260 s against 186 s, because each source then evaluates four Gaussians.
+
+### CI run of the tail-edge filter
+
+- `.ci/run` on a clean clone of commit c4d578a (C3) exited 0 after 33.4 minutes on 8 cores, with the receiver in SIGNOFF OPEN (20 of 39 rows met, every failed row listed) and both drawn cells in SIGNOFF PASS. Its benches printed 181.4 CPU-minutes, now with the searches of rx and rx_ripple counted. rx_mismatch_errors, rx_mismatch_margin and rx_ones_level are met, and bias_settle now misses only at ff_hot. The same bench's CPU time moved by up to a third between C2 and C3 (comp_offset, whose deck did not change, from 8.9 to 12.9 minutes), so a run-to-run margin of a few minutes against the budget cannot be read from one run.
