@@ -401,7 +401,7 @@ Figures in this section are from `signoff sim` runs of commit c3bde88 and its su
 - A scratch run of a deck outside signoff lacks its start-up file (`ngbehavior=hsa` among others) and gave a different start of the ring at ss_cold (first crossing at 27.7 ns against 61.5 ns). Scratch comparisons with the benches' runs must set SPICE_USERINIT_DIR to the folder that signoff writes.
 - The receiver deck now saves only the vectors that it writes. rx_typ at tt took 247.5 s of CPU against 255.9 s in a run of the old deck beside it. The largest time step became a parameter in the same change, and the smallest 1 read 159.8 against 161.1 mV (margin 44.07 against 44.14 dB), so the figures depend on the step grid at about 1%.
 - The noisy run's sources now pass through a window that is open while gate1 and gate4 of the ring are both low, from one stage delay before each on-phase to one stage delay after it. The bench checks that the window opens at least 5 ns before every start-up crossing and closes at least 5 ns after every on-phase (10.65 and 8.8 ns at tt). rx_noise at tt took 815 s of CPU against 1050 s without the window. Its fitted false-1 probability read 0.076 (largest 0 of 46.3 mV, no false 1 in nine silent bits) against 0.053 (42.2 mV) without the window in the same session. That spread is what nine levels give from one seed.
-- Two other ways to cheapen the noisy run were tried and not kept. Samples every 40 ps took 728 s, but the levels rose (largest 0 of 67.3 mV, two false 1s), and the generator's checks were made at 20 ps. Cubic B-spline joining gave fewer time points (64778 against 69282 in 500 ns) but took 260 s against 186 s, because each source then evaluates four Gaussians.
+- Two other ways to cheapen the noisy run were tried and not kept. Samples every 40 ps took 728 s, but the levels rose (largest 0 of 67.3 mV, two false 1s), and the generator's checks were made at 20 ps. In scratch decks of the first 500 ns, run side by side outside signoff, cubic B-spline joining gave fewer time points (64778 against 69282) but took 260 s against 186 s, because each source then evaluates four Gaussians, and the same deck without noise took 80 s.
 
 ### CI run of the tail-edge filter
 
