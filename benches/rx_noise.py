@@ -28,11 +28,9 @@ WINDOW_GUARD = 5e-9         # least time that the window must open before each s
 
 def window_margins(table):
     """Least time from the window's opening to a start-up crossing, and from the tail's fall to its closing."""
-    time, tail, window = table["time"], table["v(xrx.tail)"], table["v(noise_window)"]
-    settled = time > 100e-9
-    middle = (tail[settled].min() + tail[settled].max()) / 2
-    rises = rxmeasure.crossings(time, tail, middle)
-    falls = rxmeasure.crossings(time, tail, middle, rising=False)
+    time, window = table["time"], table["v(noise_window)"]
+    rises = rxrun.tail_crossings(table)
+    falls = rxrun.tail_crossings(table, rising=False)
     opens = rxmeasure.crossings(time, window, 0.5)
     closes = rxmeasure.crossings(time, window, 0.5, rising=False)
     leads, trails = [], []

@@ -42,20 +42,13 @@ Xload data 0 0 vdd vdd data_b sky130_fd_sc_hd__inv_1
 
 * BIT CLOCK FROM THE QUENCH
 * Each qclk edge after enable_at, delayed by bit_delay so the bit's centre falls on the next start-up
-* crossing, advances a two-phase count, and the count picks the bit. The master loads the rounded
-* count plus one while the delayed clock is low and the count copies the master while it is high,
-* so every period adds exactly one whatever the integration method or the step. The bench uses no
-* XSPICE, because its event loop reruns the receiver's hard operating point several times over.
+* crossing, advances the count, and the count picks the bit. The bench uses no XSPICE, because its
+* event loop reruns the receiver's hard operating point several times over.
 Venable enable 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
 Eclock clock_copy 0 qclk 0 1
-Tdelay clock_copy 0 clock_late 0 Z0=1k TD={bit_delay}
-Rdelay clock_late 0 1k
-Bload_phase load_phase 0 V=0.5*(1 + tanh(({0.3*vdd} - v(clock_late))/0.03))
-Bcopy_phase copy_phase 0 V=0.5*(1 + tanh((v(clock_late) - {0.7*vdd})/0.03))
-Bmaster 0 master I=1e-3*(v(enable) > {vdd/2} ? v(load_phase)*(floor(v(count) + 0.5) + 1 - v(master)) : -v(master))
-Cmaster master 0 1p
-Bcount 0 count I=1e-3*(v(enable) > {vdd/2} ? v(copy_phase)*(v(master) - v(count)) : -v(count))
-Ccount count 0 1p
+Tdelay clock_copy 0 count_clock 0 Z0=1k TD={bit_delay}
+Rdelay count_clock 0 1k
+.include benches/count.inc
 
 * PATTERN
 * Count 0 is the idle bit before the pattern, counts 1 to 12 send 101110001100, and later counts are 0.

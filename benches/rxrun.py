@@ -19,10 +19,9 @@ SimulationError = spice.SimulationError
 
 
 def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK, pattern=None, extra=(),
-              max_step=None, written=()):
+              written=()):
     """The bench deck with the corner's header and cells, the code and, if given, another supply line, RF level,
-    bit pattern, largest time step, extra lines (placed ahead of the analysis) and vectors written besides the
-    template's."""
+    bit pattern, extra lines (placed ahead of the analysis) and vectors written besides the template's."""
     with open(template) as stream:
         lines = stream.read().split("\n")
     body = spice.absolute_includes([line for line in lines[1:] if line.strip().lower() != ".end"])
@@ -41,8 +40,6 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=Non
         overrides.append(f".param tstop={tstop}")
     if power_dbm is not None:
         overrides.append(f".param prf_dbm={power_dbm}")
-    if max_step is not None:
-        overrides.append(f".param tmax={max_step}")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *body, *overrides, ".end", ""])
 
 
@@ -99,10 +96,14 @@ def simulate(text, folder, name):
     return target, cpu
 
 
-def startup_crossings(path):
-    """Times at which the tail gate rises through the middle of its swing."""
-    table = rxmeasure.read_table(path, ["v(xrx.tail)"])
+def tail_crossings(table, rising=True):
+    """Times at which the tail gate passes the middle of its swing, rising or falling."""
     wave = table["v(xrx.tail)"]
     settled = table["time"] > 100e-9
     middle = (wave[settled].min() + wave[settled].max()) / 2
-    return rxmeasure.crossings(table["time"], wave, middle)
+    return rxmeasure.crossings(table["time"], wave, middle, rising)
+
+
+def startup_crossings(path):
+    """Times at which the tail gate rises through the middle of its swing."""
+    return tail_crossings(rxmeasure.read_table(path, ["v(xrx.tail)"]))

@@ -18,18 +18,14 @@ Cload_p outp 0 60f
 Cload_n outn 0 60f
 
 * CARRIER
-* One carrier a quench period, all in one run. A two-phase count adds one as tapa falls, half a
-* period away from every on-phase, and the count picks the carrier of the next on-phase. Counts 0
-* to 4 run at 2.44 GHz while the reference settles and counts 4 to 9 are read. Count 9 is at
-* 2.44 GHz again, so its level against count 4's shows how far the reference still moved. The
-* current is small enough to stay linear at the highest gain.
+* One carrier a quench period, all in one run. The count adds one as tapa falls, half a period away
+* from every on-phase, and picks the carrier of the next on-phase. Counts 0 to 4 run at 2.44 GHz
+* while the reference settles and counts 4 to 9 are read. Count 9 is at 2.44 GHz again, so its level
+* against count 4's shows how far the reference still moved. The current is small enough to stay
+* linear at the highest gain.
 Venable enable 0 pwl(0 0 20n 0 21n {vdd})
-Bload_phase load_phase 0 V=0.5*(1 + tanh((v(tapa) - {0.7*vdd})/0.03))
-Bcopy_phase copy_phase 0 V=0.5*(1 + tanh(({0.3*vdd} - v(tapa))/0.03))
-Bmaster 0 master I=1e-3*(v(enable) > {vdd/2} ? v(load_phase)*(floor(v(count) + 0.5) + 1 - v(master)) : -v(master))
-Cmaster master 0 1p
-Bcount 0 count I=1e-3*(v(enable) > {vdd/2} ? v(copy_phase)*(v(master) - v(count)) : -v(count))
-Ccount count 0 1p
+Bclock count_clock 0 V={vdd} - v(tapa)
+.include benches/count.inc
 Bcarrier carrier 0 V=pwl(v(count), -1,2.44, 4.5,2.44, 4.51,2.30, 5.5,2.30, 5.51,2.37, 6.5,2.37, 6.51,2.51, 7.5,2.51, 7.51,2.58, 8.5,2.58, 8.51,2.44, 100,2.44)
 Bcw outn outp I=3n*sin(6.283185307179586e9*v(carrier)*time)
 Rcw outp outn 1meg

@@ -134,15 +134,6 @@ def test_deck_makes_relative_includes_absolute(tmp_path):
     assert ".include cells/coils.spice" not in lines
 
 
-def test_deck_takes_a_largest_step_after_the_bench_default(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("* title\n.param tstop=1.5u tmax=20p\n.tran 20p {tstop} 0 {tmax}\n.end\n")
-    lines = rxrun.deck_text("h.spice", "n.spice", 1.8, 27, template=str(template), max_step="100p").split("\n")
-    assert lines.index(".param tmax=100p") > lines.index(".param tstop=1.5u tmax=20p")
-    default = rxrun.deck_text("h.spice", "n.spice", 1.8, 27, template=str(template)).split("\n")
-    assert not any(line.startswith(".param tmax") for line in default)
-
-
 def test_deck_writes_and_saves_the_asked_vectors(tmp_path):
     template = tmp_path / "deck.sp"
     template.write_text("* title\n.save v(a)\n.tran 20p 1u\n.control\nrun\nwrdata rx.dat v(a)\n.endc\n.end\n")

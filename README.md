@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. Run C3 is `.ci/run` on a clean clone of commit c4d578a. It ended in SIGNOFF OPEN for the receiver (20 of 39 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 33.4 minutes on 8 cores. The figures below are C3's, labelled by reading its report (`values.csv`) and the benches' logs. Later commits change documents only. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
+Limits are the specification's, or the project's own where a row says so. Run C3 is `.ci/run` on a clean clone of commit c4d578a. It ended in SIGNOFF OPEN for the receiver (20 of 39 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 33.4 minutes on 8 cores. The figures below are C3's, labelled by reading its report (`values.csv`) and the benches' logs. Later commits change documents, and one moves the bit count of rx_typ.sp into benches/count.inc, which sro_detune now shares, drops an unused deck argument and shares one tail-crossing helper. After it, `signoff sim` of rx_typ at tt repeated C3's figures (margin 47.949 against 47.949 dB, smallest 1 249.71 against 249.71 mV) and of sro_detune gave 18.39 and 19.01 dB against C3's 18.40 and 19.01 dB, but no whole `.ci/run` has run on it. CI after this commit is the first. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|

@@ -403,6 +403,8 @@ Figures in this section are from `signoff sim` runs of commit c3bde88 and its su
 - The noisy run's sources now pass through a window that is open while gate1 and gate4 of the ring are both low, from one stage delay before each on-phase to one stage delay after it. The bench checks that the window opens at least 5 ns before every start-up crossing and closes at least 5 ns after every on-phase (10.65 and 8.8 ns at tt). rx_noise at tt took 815 s of CPU against 1050 s without the window. Its fitted false-1 probability read 0.076 (largest 0 of 46.3 mV, no false 1 in nine silent bits) against 0.053 (42.2 mV) without the window in the same session. That spread is what nine levels give from one seed.
 - Two other ways to cheapen the noisy run were tried and not kept. Samples every 40 ps took 728 s, but the levels rose (largest 0 of 67.3 mV, two false 1s), and the generator's checks were made at 20 ps. In scratch decks of the first 500 ns, run side by side outside signoff, cubic B-spline joining gave fewer time points (64778 against 69282) but took 260 s against 186 s, because each source then evaluates four Gaussians, and the same deck without noise took 80 s.
 
+- `make ripple-mismatch` on the filtered tail (commit f51942f, recorded in doc/records/ripple_mismatch.md) decoded samples 2 and 3 on both edges, while sample 1 decided 101111001101 and 111110011110 (five false 1s, largest 0 of 241.6 mV). Sample 1 is the one whose pair offset kicked the tank before the filter. Without ripple its 0s now sit at 17.9 mV, so the supply edges only have to add a little seed to pass the decision level. The cause has not been separated further and the case is listed in `signoff/pending` (ripple_mismatch).
+
 ### CI run of the tail-edge filter
 
 - `.ci/run` on a clean clone of commit c4d578a (C3) exited 0 after 33.4 minutes on 8 cores, with the receiver in SIGNOFF OPEN (20 of 39 rows met, every failed row listed) and both drawn cells in SIGNOFF PASS. Its benches printed 181.4 CPU-minutes, now with the searches of rx and rx_ripple counted. rx_mismatch_errors, rx_mismatch_margin and rx_ones_level are met, and bias_settle now misses only at ff_hot. The same bench's CPU time moved by up to a third between C2 and C3 (comp_offset, whose deck did not change, from 8.9 to 12.9 minutes), so a run-to-run margin of a few minutes against the budget cannot be read from one run.
