@@ -14,6 +14,9 @@ PROBE_STOP = 480e-9  # past the clock edge of the first silent bit at every corn
 RIPPLE_START = 150e-9
 RUN_STOP = 1.5e-6
 SILENT_BIT = rxmeasure.PATTERN.index("0")
+# The probe ends once the bit count passes the silent bit's (count = bit + 1), 39 ns after the clock
+# edge that decides that bit.
+PROBE_STOP_COUNT = SILENT_BIT + 1.6
 
 
 def silent_crossing(path, vdd):
@@ -45,7 +48,8 @@ def main():
         code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
         # The probe keeps the ripple runs' step, because the ring's start moved by up to 9 ns at a 100 ps
         # step. The edge itself moves the start-up a little, so each ripple run prints its own offset.
-        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP, power_dbm=POWER_DBM)
+        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP, power_dbm=POWER_DBM,
+                                stop_count=PROBE_STOP_COUNT)
         probe, _ = rxrun.simulate(quiet, folder, "probe")
         crossing = silent_crossing(probe, vdd)
         offsets = {}

@@ -19,9 +19,10 @@ SimulationError = spice.SimulationError
 
 
 def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK, pattern=None, extra=(),
-              written=()):
+              written=(), stop_count=None):
     """The bench deck with the corner's header and cells, the code and, if given, another supply line, RF level,
-    bit pattern, extra lines (placed ahead of the analysis) and vectors written besides the template's."""
+    bit pattern, extra lines (placed ahead of the analysis), vectors written besides the template's, and a
+    bit count at which the transient ends before tstop."""
     with open(template) as stream:
         lines = stream.read().split("\n")
     body = spice.absolute_includes([line for line in lines[1:] if line.strip().lower() != ".end"])
@@ -35,6 +36,13 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=Non
         for name in (".save", "wrdata"):
             index = single_line(body, name)
             body[index] = " ".join([body[index], *written])
+    if stop_count is not None:
+        runs = [index for index, line in enumerate(body) if line.strip().lower() == "run"]
+        if len(runs) != 1:
+            raise SimulationError("the bench deck must hold exactly one run line")
+        body[runs[0]] = f"stop when v(count) > {stop_count}\nrun"
+        # The stop reads the count from the saved vectors.
+        body[single_line(body, ".save")] += " v(count)"
     overrides = [f".param vdd={vdd}", f".param code={code}"]
     if tstop is not None:
         overrides.append(f".param tstop={tstop}")

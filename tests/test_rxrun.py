@@ -142,6 +142,22 @@ def test_deck_writes_and_saves_the_asked_vectors(tmp_path):
     assert "wrdata rx.dat v(a) v(w)" in lines
 
 
+def test_deck_stops_at_the_asked_count_and_saves_it(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\n.save v(a)\n.tran 20p 1u\n.control\nrun\nwrdata rx.dat v(a)\n.endc\n.end\n")
+    lines = rxrun.deck_text("h.spice", "n.spice", 1.8, 27, template=str(template), stop_count=2.6).split("\n")
+    assert lines.index("stop when v(count) > 2.6") + 1 == lines.index("run")
+    assert ".save v(a) v(count)" in lines
+    assert "wrdata rx.dat v(a)" in lines
+
+
+def test_deck_without_a_run_line_cannot_stop(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* title\n.save v(a)\n.tran 20p 1u\n.end\n")
+    with pytest.raises(rxrun.SimulationError):
+        rxrun.deck_text("h.spice", "n.spice", 1.8, 27, template=str(template), stop_count=2.6)
+
+
 def test_deck_without_a_save_line_cannot_write_more(tmp_path):
     template = tmp_path / "deck.sp"
     template.write_text("* title\n.tran 20p 1u\n.control\nrun\nwrdata rx.dat v(a)\n.endc\n.end\n")
