@@ -89,12 +89,12 @@ These cases were found by reading the plan and the specification, with nothing s
      - The receiver was never simulated with mismatch, although a 0 depends on the balance of the pair, the LNA dummy and the followers.
      - major
      - A fixed-seed mismatch run of the whole receiver, with the code on pins (5 samples) and with the supply square wave and the calibrated code (3 samples), held to the same limits.
-     - ``rx_mismatch_errors``, ``rx_mismatch_margin`` (every sample decodes, margin 30.8 to 43.5 dB), ``ripple_mismatch_errors`` (sample 3 loses three 1s on its rising-edge ripple run, listed in ``signoff/pending``)
+     - ``rx_mismatch_errors``, ``rx_mismatch_margin`` (every sample decodes, margin 30.8 to 43.5 dB), ``ripple_mismatch`` (``make ripple-mismatch``; sample 1 decides five silent bits as 1s under the square wave, case F7, listed in ``signoff/pending``)
    * - S4
      - The ripple bench could pass without a supply edge reaching a silent bit's sensitive window, because the 24 MHz edges step 4.17 ns a bit and repeat every five bits.
      - major
      - rx_ripple first runs the receiver without ripple to find the start-up crossing of the pattern's first silent bit, then runs twice with the ripple timed so that a rising edge, and then a falling edge, meets that crossing. Errors and false 1s are counted over both runs.
-     - ``rx_ripple_errors``, ``ripple_false_ones``, ``ripple_zero_level``; at ss_hot the ripple run's edge count still fails, listed in ``signoff/pending``
+     - ``rx_ripple_errors``, ``ripple_false_ones``, ``ripple_zero_level``; ss_hot loses a 1 on the falling-edge run (case F7), listed in ``signoff/pending``
 
 Cases found in the circuits
 ---------------------------
@@ -166,7 +166,7 @@ The first cut was read against the specification and the plan, and its cases wer
    * - F4
      - The landed CI took about 388 CPU-minutes on a loaded machine, over the 120-minute limit on 2 cores.
      - major
-     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Then the detuning sweep in one run, the noise sources gated to the on-phases, and only the written vectors saved. Every bench prints its CPU time, the receiver benches now with their search. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes without rx's and rx_ripple's searches, so the budget stays open (the README gives the last run's figure).
+     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Then the detuning sweep in one run, the noise sources gated to the on-phases, and only the written vectors saved. Then the ripple probe stopped at the silent bit's count, and the longest project rows started first. Every bench prints its CPU time, the receiver benches now with their search. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes without rx's and rx_ripple's searches, so the budget stays open (the README gives the last run's figure).
      - ``cpu_s`` of every bench, in the README's results; ``ci_cpu_time`` in ``signoff/pending``
    * - F5
      - A receiver run at tt with a 2.48 GHz carrier stopped with 'timestep too small' at a code source, and under ``method=gear`` the bench's bit counter sent a wrong pattern.
@@ -178,3 +178,8 @@ The first cut was read against the specification and the plan, and its cases wer
      - minor
      - The start switch XRS is wider, so the start value reaches nr at ss_cold too, and the bias bench prints the settling time on the ring's own timing. With the tail-edge filter ff_cold settles from the start, while ff_hot still overshoots after the first chg and settles after 305 ns. A precharge of the switched MIM passed every corner on the old tail mirror only by small margins that depended on the operating point found, and was not merged.
      - ``bias_settle``, listed in ``signoff/pending`` where missed
+   * - F7
+     - Under the 24 MHz square wave the ring's on-phase lasts 9.3 to 13.8 ns at ss_hot against 11.4 ns without it, because the ring's control nodes do not follow the supply edges and stage 2's trip point follows VDD. A 1 in a short on-phase does not saturate at ss_hot, and a silent bit in a long one grows past the decision level in mismatch sample 1.
+     - major
+     - Not built: control mirrors held to their own rails and a stage-2 threshold independent of VDD, in the drawn ring (a scratch run with 4 pF on ctl and nctl cut the spread to 10.0 to 11.4 ns). A 1 ns supply filter for the tank and detector did not help and was not kept.
+     - ``rx_ripple_errors`` at ss_hot and ``ripple_mismatch``, listed in ``signoff/pending``

@@ -54,7 +54,7 @@ Figures in bold miss their limit and are listed, with their causes and attempts,
 
 Since C2 (commit c77b2b9) the tail gate is filtered and the tail ratio is 13.6, which removed the kicked 0s of mismatch sample 1 and lifted the smallest 1 at ff_cold from 82.9 to 135 mV, but doubled the noise-seeded 0s in the noisy run (0.039 to 0.30), raised the detuning loss and put the gain above 60 dB at ff_hot too. `make ripple-mismatch` on this design lost five silent bits to false 1s in sample 1 (`doc/records/ripple_mismatch.md`).
 
-The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make crossings` ran each block's shortest bench at five crossings of the ranges before the tail-edge filter. ring_cal, lna_s11, det_grow_level and qbuf_off_ratio held there, while the gain reached 71.3 dB at ss, 1.98 V, -20 C and the bias bench gave no start-up figure at ff with res and cap high, both listed in `signoff/pending`.
+The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make crossings` ran each block's shortest bench at five crossings of the ranges, last on commit a5e5b24 with the tail-edge filter. ring_cal, lna_s11, bias_startup, det_grow_level and qbuf_off_ratio held there, while the gain reached 67.1 and 67.7 dB at the two ss crossings and the reference took 414.4 ns to settle at ff, 1.98 V, -20 C with res and cap high, both listed in `signoff/pending`. Under the supply square wave the ring's on-phase moves from 9.3 to 13.8 ns at ss_hot, which is why ss_hot loses a 1 there and mismatch sample 1 decides silent bits as 1s (`doc/design_notes.md`).
 
 ### CPU time
 

@@ -408,3 +408,25 @@ Figures in this section are from `signoff sim` runs of commit c3bde88 and its su
 ### CI run of the tail-edge filter
 
 - `.ci/run` on a clean clone of commit c4d578a (C3) exited 0 after 33.4 minutes on 8 cores, with the receiver in SIGNOFF OPEN (20 of 39 rows met, every failed row listed) and both drawn cells in SIGNOFF PASS. Its benches printed 181.4 CPU-minutes, now with the searches of rx and rx_ripple counted. rx_mismatch_errors, rx_mismatch_margin and rx_ones_level are met, and bias_settle now misses only at ff_hot. The same bench's CPU time moved by up to a third between C2 and C3 (comp_offset, whose deck did not change, from 8.9 to 12.9 minutes), so a run-to-run margin of a few minutes against the budget cannot be read from one run.
+
+## Supply ripple: the on-phase follows the supply
+
+Figures in this section are from `signoff sim` runs of commits a5e5b24 and 90513b6 and from scratch decks built from those runs' own decks (run with signoff's start-up file), on this machine with three to seven other runs sharing its eight cores.
+
+- rx_ripple at ss_hot on commit a5e5b24 repeated C3: the falling-edge run decided 100110001100 (bit 2, a 1, at 25.6 mV).
+- Scratch copies of the receiver with one supply pin a block group (coil centre tap, LNA, qbuf, ring, and detector with replica and comparator) put the square wave on some groups and a quiet supply on the rest, with the edges where the bench put them. They did not separate one path, because the ring's timing moves with its own supply, so the edge lands elsewhere in each variant. At ss_hot, bit 2 read 142.6 mV with no group rippled, 188.3 with the LNA, qbuf and ring rippled, 162.8 with the centre tap and the detector group rippled, -28.6 with all but the centre tap, and 25.6 with all of them. In mismatch sample 1 at tt the falling run's bit 1 (a 0) read 16.8 mV quiet, 87.1 with the centre tap alone, 6.5 with the centre tap and detector group, 25.1 with the LNA, qbuf and ring, and 224.7 with all; its rising run's false 1s (bits 5 and 11) stayed with the LNA, qbuf and ring rippled and the centre tap and detector quiet (175.0 and 141.2 mV).
+- A 1 ns supply filter for the tank (10 ohm res_generic_po and 100 pF of MIM, with the centre tap, the detector and the replica behind it) was run at ss_hot. The falling run still lost bit 2 (17.6 mV), so it was not kept.
+- What the runs share is the on-phase. Measured from the tail gate's crossings, the on-phases of the ss_hot ripple runs last 9.3 to 13.8 ns, against 11.4 ns in the quiet probe, with the tail's peak unchanged (942 to 955 mV). The lost 1 sits in a 9.37 ns on-phase. In sample 1 the silent bits follow their on-phase: 4 to 9 mV after 8.9 to 9.3 ns, 17 to 21 mV after 10.1 to 11.1 ns, and 105 to 242 mV (false 1s) after 11.8 to 13.1 ns. Read from these runs: the 0s of sample 1 start from its pair offset's kick, and the on-phase's length sets how far they grow; at ss_hot, the corner of least gain, a -57 dBm 1 does not saturate in a 9.4 ns on-phase.
+- The ring alone at ss_hot and code 37 under the same square wave gave on-phases of 9.15 to 12.68 ns. The control nodes do not follow the steps: ctl less VDD moved by 100 mV and nctl from 0.74 to 0.83 V, so the stage currents jump with each edge, and ramp 2 stood between 0.36 and 0.45 V at the end of each on-phase, higher where VDD was high, so its inverter's trip point follows VDD too. A scratch copy with 4 pF from VDD to ctl and 4 pF from nctl to ground cut the spread to 10.03 to 11.43 ns, and what remained came with the ramp's end level. 0.8 pF from VDD to ctl alone changed nothing (9.28 to 12.71 ns). The larger capacitors slowed the ring's start (a 26 ns first on-phase), which the calibration and the bias settling would have to absorb.
+- The fix is therefore in the ring: control mirrors held to their own rails and a stage-2 threshold that does not follow VDD. It changes the drawn ring, so it needs the layout, LVS, ring_cal over corners and mismatch, and the receiver benches again, and it was not built in this change. rx_ripple_errors and ripple_mismatch stay listed with this cause.
+
+## Bench cost, second pass
+
+- The ripple probe now ends when the bit count passes 2.6, 39 ns after the clock edge of the first silent bit, through an ngspice `stop when` on the saved count. At tt the probe ended at 369.6 ns instead of 480 ns, took 118 s of CPU against 145 s, and found the same crossing (318.834 ns).
+- signoff starts runs in the order of the rows, eight at a time. The noisy run (about 13 minutes) and the five mismatch samples of rx_typ were the last rows, so they started last, and a schedule of C3's run times in that order ends at 32.1 minutes, as C3 did (32.3). Those rows now come first among the project's rows, and the same schedule ends at 26.0 minutes. The CPU time does not change.
+- The comparator-offset bench at a 0.5 ns and a 0.1 ns largest step took a fraction of the time but moved every sample: sigma 4.77 and 3.84 mV against 3.72 mV at 50 ps over the same 20 samples at tt, by up to 5 mV a sample at 0.5 ns and about 1 mV at 0.1 ns. The bench keeps its 50 ps step.
+- rx_noise at tt on commit a5e5b24 took 675.6 s of CPU: 38 s for the calibration search, 2 s for the device noise and the rest for the transient. It repeated C3's decisions (100110011010) and fitted 0.302. The row stays near 11 to 14 minutes, above the ten minutes it was planned to take.
+
+## Crossings on the filtered tail
+
+`make crossings` on commit a5e5b24 (recorded in doc/records/crossings.md) gave a start-up time at every crossing now (1.07 to 1.43 us), where the first record had none at ff with res and cap high. ring_cal (0.20 to 0.68%), lna_s11, qbuf_off_ratio and det_grow_level held. bias_settle reached 414.4 ns at ff, 1.98 V, -20 C with res and cap high and 363.6 ns at tt, 1.62 V, 85 C, and sro_growth read 67.1 dB at ss, 1.98 V, -20 C (res and cap high) and 67.7 dB at ss, 1.62 V, 85 C (res and cap low). Both are listed in signoff/pending.
