@@ -411,7 +411,7 @@ Figures in this section are from `signoff sim` runs of commit c3bde88 and its su
 
 ## Supply ripple: the on-phase follows the supply
 
-Figures in this section are from `signoff sim` runs of commits a5e5b24 and 90513b6 and from scratch decks built from those runs' own decks (run with signoff's start-up file), on this machine with three to seven other runs sharing its eight cores.
+Figures in this section are from a `signoff sim` run of rx_ripple at ss_hot on commit a5e5b24, from the ripple-mismatch run of commit f51942f (mismatch sample 1), from a trial copy of commit 90513b6 with the supply filter added, and from scratch decks built from those runs' own decks (run with signoff's start-up file), on this machine with three to seven other runs sharing its eight cores. The cells did not change between these commits.
 
 - rx_ripple at ss_hot on commit a5e5b24 repeated C3: the falling-edge run decided 100110001100 (bit 2, a 1, at 25.6 mV).
 - Scratch copies of the receiver with one supply pin a block group (coil centre tap, LNA, qbuf, ring, and detector with replica and comparator) put the square wave on some groups and a quiet supply on the rest, with the edges where the bench put them. They did not separate one path, because the ring's timing moves with its own supply, so the edge lands elsewhere in each variant. At ss_hot, bit 2 read 142.6 mV with no group rippled, 188.3 with the LNA, qbuf and ring rippled, 162.8 with the centre tap and the detector group rippled, -28.6 with all but the centre tap, and 25.6 with all of them. In mismatch sample 1 at tt the falling run's bit 1 (a 0) read 16.8 mV quiet, 87.1 with the centre tap alone, 6.5 with the centre tap and detector group, 25.1 with the LNA, qbuf and ring, and 224.7 with all; its rising run's false 1s (bits 5 and 11) stayed with the LNA, qbuf and ring rippled and the centre tap and detector quiet (175.0 and 141.2 mV).
