@@ -37,10 +37,8 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=Non
             index = single_line(body, name)
             body[index] = " ".join([body[index], *written])
     if stop_count is not None:
-        runs = [index for index, line in enumerate(body) if line.strip().lower() == "run"]
-        if len(runs) != 1:
-            raise SimulationError("the bench deck must hold exactly one run line")
-        body[runs[0]] = f"stop when v(count) > {stop_count}\nrun"
+        index = single_line(body, "run")
+        body[index] = f"stop when v(count) > {stop_count}\n{body[index]}"
         # The stop reads the count from the saved vectors.
         body[single_line(body, ".save")] += " v(count)"
     overrides = [f".param vdd={vdd}", f".param code={code}"]
@@ -52,7 +50,7 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=Non
 
 
 def single_line(body, name):
-    found = [index for index, line in enumerate(body) if re.match(rf"(?i)^{re.escape(name)}\s", line)]
+    found = [index for index, line in enumerate(body) if re.match(rf"(?i)^{re.escape(name)}(\s|$)", line)]
     if len(found) != 1:
         raise SimulationError(f"the bench deck must hold exactly one {name} line")
     return found[0]
