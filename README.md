@@ -34,7 +34,7 @@ Limits are the specification's, or the project's own where a row says so. Run C4
 | ring_cal_low_supply_step (project, ff_cold at 1.94 V) | 2 % | | | | 0.66 | |
 | bias_startup | 10 us | 1.12 | 1.26 | 1.36 | 1.16 | 1.17 |
 | lna_s11 | -10 dB | -24.7 | -15.4 | -14.2 | -14.8 | -15.0 |
-| sensitivity_estimate (stretch, estimate) | -75 dBm | -67.0 | -66.8 | -66.2 | -67.8 | -66.8 |
+| sensitivity_estimate (stretch, estimate) | -75 dBm | **-67.0** | **-66.8** | **-66.2** | **-67.8** | **-66.8** |
 | rx_ones_level (project) | 92 mV min | 246 | 202 | 116 | 135 | 211 |
 | rx_zeros_level (project) | 23 mV | under 1 | under 1 | under 1 | under 1 | under 1 |
 | ripple_zero_level (project) | 23 mV | 8.3 | 7.5 | 6.9 | 7.9 | 7.8 |

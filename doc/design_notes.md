@@ -422,7 +422,7 @@ Figures in this section are from a `signoff sim` run of rx_ripple at ss_hot on c
 
 ## Bench cost, second pass
 
-- The ripple probe now ends when the bit count passes 2.6, 39 ns after the clock edge of the first silent bit, through an ngspice `stop when` on the saved count. At tt the probe ended at 369.6 ns instead of 480 ns, took 118 s of CPU against 145 s, and found the same crossing (318.834 ns).
+- The ripple probe now ends when the bit count passes 2.6, 39 ns after the clock edge of the first silent bit, through an ngspice `stop when` on the saved count. At tt the probe ended at 369.6 ns instead of 480 ns, took 118 s of CPU against 145 s, and found the same crossing (318.834 ns). The first scratch run of the stop printed 'v(count): no such node' and ran to 480 ns, because the deck saves only the vectors it writes; the deck builder now adds v(count) to the saved vectors whenever it sets a stop.
 - signoff starts runs in the order of the rows, eight at a time. The noisy run (about 13 minutes) and the five mismatch samples of rx_typ were the last rows, so they started last, and a schedule of C3's run times in that order ends at 32.1 minutes, as C3 did (32.3). Those rows now come first among the project's rows, and the same schedule ends at 26.0 minutes. The CPU time does not change.
 - The comparator-offset bench at a 0.5 ns and a 0.1 ns largest step took a fraction of the time but moved every sample: sigma 4.77 and 3.84 mV against 3.72 mV at 50 ps over the same 20 samples at tt, by up to 5 mV a sample at 0.5 ns and about 1 mV at 0.1 ns. The bench keeps its 50 ps step.
 - rx_noise at tt on commit a5e5b24 took 675.6 s of CPU: 38 s for the calibration search, 2 s for the device noise and the rest for the transient. It repeated C3's decisions (100110011010) and fitted 0.302. The row stays near 11 to 14 minutes, above the ten minutes it was planned to take.
