@@ -166,7 +166,7 @@ The first cut was read against the specification and the plan, and its cases wer
    * - F4
      - The landed CI took about 388 CPU-minutes on a loaded machine, over the 120-minute limit on 2 cores.
      - major
-     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Then the detuning sweep in one run, the noise sources gated to the on-phases, and only the written vectors saved. Then the ripple probe stopped at the silent bit's count, and the longest project rows started first. Every bench prints its CPU time, the receiver benches now with their search. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes without rx's and rx_ripple's searches and that of c4d578a 181.4 with them. Run C4 (commit d317eb5) printed 174.3 CPU-minutes and took 26.9 minutes on 8 cores, within the budget; the noisy row alone took 13.0 minutes against the ten planned.
+     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Then the detuning sweep in one run, the noise sources gated to the on-phases, and only the written vectors saved. Then the ripple probe stopped at the silent bit's count, and the longest project rows started first. Every bench prints its CPU time, the receiver benches now with their search. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes without rx's and rx_ripple's searches and that of c4d578a 181.4 with them. Runs C4 (commit d317eb5) and C5 (commit a0a4ef3) printed 174.3 and 163.5 CPU-minutes and took 26.9 and 23.7 minutes on 8 cores, within the budget; the noisy row alone took 13.0 and 10.2 minutes against the ten planned.
      - ``cpu_s`` of every bench, in the README's results; ``noise_cpu_time`` in ``signoff/pending``
    * - F5
      - A receiver run at tt with a 2.48 GHz carrier stopped with 'timestep too small' at a code source, and under ``method=gear`` the bench's bit counter sent a wrong pattern.

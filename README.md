@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. Run C4 is `.ci/run` on a clean clone of commit d317eb5. It ended in SIGNOFF OPEN for the receiver (20 of 39 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 26.9 minutes on 8 cores. The figures below are C4's, labelled by reading its report (`values.csv`) and the benches' logs. They equal those of C3 (commit c4d578a) in every digit shown here: between the two runs the benches' bit count was shared, the ripple probe was stopped at the silent bit's count, the longest project rows were moved first, and documents changed. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
+Limits are the specification's, or the project's own where a row says so. Run C5 is `.ci/run` on a clean clone of commit a0a4ef3. It ended in SIGNOFF OPEN for the receiver (20 of 39 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 23.7 minutes on 8 cores. The figures below are C5's, labelled by reading its report (`values.csv`) and the benches' logs. They equal those of C4 (commit d317eb5) and C3 (commit c4d578a) in every digit shown here: between C3 and C5 the benches' bit count was shared, the ripple probe was stopped at the silent bit's count, the longest project rows were moved first, and documents changed. Later commits change documents and `signoff/pending` only. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, and lna_s11 is the schematic LNA by its definition.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Limits are the specification's, or the project's own where a row says so. Run C4
 | rx_mismatch_margin (project, 5 samples) | 10 dB min | 25.6 to 47.6 | | | | |
 | noise_false_ones_estimate (project, estimate) | 1e-3 | **0.30** | | | | |
 
-Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. In C4 the drawn cells alone pass Magic and KLayout DRC and netgen LVS, and the layout's planted fault fails LVS. The noisy bench's own checks, `make noise-check`, read 1.10% (generator), 2.84% (kT/C) and 3.61% (front end against .noise) in C1 and in the recorded run, which were made before the noise window and the tail-edge filter.
+Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. The model, logic and flow rows are not built yet and are listed there too. In C5 the drawn cells alone pass Magic and KLayout DRC and netgen LVS, and the layout's planted fault fails LVS. The noisy bench's own checks, `make noise-check`, read 1.10% (generator), 2.84% (kT/C) and 3.61% (front end against .noise) in C1 and in the recorded run, which were made before the noise window and the tail-edge filter.
 
 Since C2 (commit c77b2b9) the tail gate is filtered and the tail ratio is 13.6, which removed the kicked 0s of mismatch sample 1 and lifted the smallest 1 at ff_cold from 82.9 to 135 mV, but doubled the noise-seeded 0s in the noisy run (0.039 to 0.30), raised the detuning loss and put the gain above 60 dB at ff_hot too. `make ripple-mismatch` on this design lost five silent bits to false 1s in sample 1 (`doc/records/ripple_mismatch.md`).
 
@@ -58,21 +58,21 @@ The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make
 
 ### CPU time
 
-| Bench | Runs in C4 | CPU minutes in C4 | CPU minutes in C3 |
-|---|---|---|---|
-| rx_ripple | 5 | 49.9 | 50.9 |
-| rx | 5 | 26.6 | 22.1 |
-| rx_typ | 6 | 22.9 | 25.9 |
-| ring_cal | 26 | 15.9 | 17.6 |
-| sro_growth | 5 | 14.2 | 17.8 |
-| rx_noise | 1 | 13.0 | 13.6 |
-| bias | 5 | 11.5 | 10.5 |
-| comp_offset | 20 | 11.5 | 12.9 |
-| sro_detune | 2 | 6.6 | 7.8 |
-| det, lna, sens | 15 | 2.0 | 2.3 |
-| all | | 174.3 | 181.4 |
+| Bench | Runs in C5 | CPU minutes in C5 | CPU minutes in C4 | CPU minutes in C3 |
+|---|---|---|---|---|
+| rx_ripple | 5 | 49.1 | 49.9 | 50.9 |
+| rx | 5 | 24.9 | 26.6 | 22.1 |
+| rx_typ | 6 | 19.0 | 22.9 | 25.9 |
+| ring_cal | 26 | 17.0 | 15.9 | 17.6 |
+| sro_growth | 5 | 13.6 | 14.2 | 17.8 |
+| comp_offset | 20 | 11.4 | 11.5 | 12.9 |
+| rx_noise | 1 | 10.2 | 13.0 | 13.6 |
+| bias | 5 | 9.9 | 11.5 | 10.5 |
+| sro_detune | 2 | 6.7 | 6.6 | 7.8 |
+| det, lna, sens | 15 | 1.8 | 2.0 | 2.3 |
+| all | | 163.5 | 174.3 | 181.4 |
 
-C4 ran 8 benches at a time on 8 cores. Its receiver `signoff run` took about 26 minutes (25.8 in its spec check) and the whole `.ci/run` 26.9 minutes, against 32.3 and 33.4 in C3. signoff starts runs in the order of the rows, and since C4 the noisy run and rx_typ's mismatch samples, the longest runs, come first among the project's rows, so they no longer start last. The ripple probe now stops once the bit count passes the silent bit's. The 174.3 CPU-minutes (and under a minute more in the planted LNA fault's reruns and the drawn cells' own decks) are within the 180-minute budget, with little margin: the same bench's CPU time moves by up to a third from one loaded run to another (rx, whose figures did not change, read 22.1 in C3 and 26.6 in C4). The noisy row took 13.0 minutes, above the ten minutes planned for it, as `signoff/pending` says. `signoff run -j 2` has not been run on this commit.
+C5 ran 8 benches at a time on 8 cores. Its receiver spec check took 22.8 minutes and the whole `.ci/run` 23.7 minutes (C4: 25.8 and 26.9, C3: about 32 and 33.4). signoff starts runs in the order of the rows, and since C4 the noisy run and rx_typ's mismatch samples, the longest runs, come first among the project's rows, so they no longer start last. The ripple probe now stops once the bit count passes the silent bit's. The 163.5 CPU-minutes (and under a minute more in the planted LNA fault's reruns and the drawn cells' own decks) are within the 180-minute budget. The same bench's CPU time moves by up to a fifth from one loaded run to another with the same figures (rx_typ 22.9 in C4 and 19.0 in C5, rx_noise 13.0 and 10.2), so the margin is that of one run. The noisy row took 10.2 minutes in C5 and 13.0 in C4, at or above the ten minutes planned for it, as `signoff/pending` says. `signoff run -j 2` has not been run on this commit.
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 

@@ -431,7 +431,8 @@ Figures in this section are from a `signoff sim` run of rx_ripple at ss_hot on c
 
 `make crossings` on commit a5e5b24 (recorded in doc/records/crossings.md) gave a start-up time at every crossing now (1.07 to 1.43 us), where the first record had none at ff with res and cap high. ring_cal (0.20 to 0.68%), lna_s11, qbuf_off_ratio and det_grow_level held. bias_settle reached 414.4 ns at ff, 1.98 V, -20 C with res and cap high and 363.6 ns at tt, 1.62 V, 85 C, and sro_growth read 67.1 dB at ss, 1.98 V, -20 C (res and cap high) and 67.7 dB at ss, 1.62 V, 85 C (res and cap low). Both are listed in signoff/pending.
 
-### CI run C4
+### CI runs C4 and C5
 
 - `.ci/run` on a clean clone of commit d317eb5 (C4) exited 0 after 26.9 minutes on 8 cores, with the receiver in SIGNOFF OPEN (20 of 39 rows met, every failed row listed) and both drawn cells in SIGNOFF PASS. Every row's figure equals C3's in the digits the README shows. Its benches printed 174.3 CPU-minutes against C3's 181.4; rx, whose figures did not change, read 26.6 against 22.1, so most of the difference is the spread between loaded runs; the ripple probe's stop saved 27 s of CPU at tt in its scratch run, and rx_ripple read 49.9 against 50.9 minutes. The noisy row took 13.0 minutes.
-
+- A read of the change afterwards found the probe's stop looking up the deck's run line with its own search, beside the deck builder's single_line. It now takes single_line, which also matches a keyword alone on its line; the probe deck it builds is identical, text for text, to the one before.
+- `.ci/run` on a clean clone of that commit, a0a4ef3 (C5), exited 0 after 23.7 minutes with the same verdicts and every row's figure equal to C4's. Its benches printed 163.5 CPU-minutes, rx_typ 19.0 against 22.9 and rx_noise 10.2 against 13.0 in C4 with the same figures, so a bench's CPU time moves by up to a fifth between loaded runs.
