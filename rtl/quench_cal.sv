@@ -1,0 +1,170 @@
+// Trims the quench ring's DAC code against the 10 MHz reference by successive approximation.
+`timescale 1ns / 1ps
+
+module quench_cal #(
+    parameter int WINDOW = 128,     // reference cycles counted in a step
+    parameter int SETTLE = 4,       // reference cycles for the DAC to settle
+    parameter int TOO_FAST = 129,   // the count can be one above the floor, so 128 still passes
+    parameter int TOO_SLOW = 127    // at code 63, a count at or below this cannot reach 10 MHz
+) (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       qclk,
+    output logic [5:0] code,
+    output logic       done,
+    output logic       fail
+);
+
+    localparam int COUNT_BITS = 10;
+    localparam int TIMER_BITS = $clog2(WINDOW + SETTLE + 1);
+
+    // RESET SYNCHRONISERS
+    // Both domains assert reset at once and release it on their own clock. A stopped ring keeps its
+    // counter in reset, which reads as a count of zero, too slow.
+    logic [1:0] ref_reset_sync;
+    logic       ref_rst_n;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) ref_reset_sync <= '0;
+        else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+    end
+    assign ref_rst_n = ref_reset_sync[1];
+
+    logic [1:0] ring_reset_sync;
+    logic       ring_rst_n;
+
+    always_ff @(posedge qclk or negedge rst_n) begin
+        if (!rst_n) ring_reset_sync <= '0;
+        else        ring_reset_sync <= {ring_reset_sync[0], 1'b1};
+    end
+    assign ring_rst_n = ring_reset_sync[1];
+
+    // GRAY COUNTER ON QCLK
+    logic [COUNT_BITS-1:0] ring_binary, ring_gray;
+    logic [COUNT_BITS-1:0] ring_binary_next;
+
+    assign ring_binary_next = ring_binary + 1'b1;
+
+    always_ff @(posedge qclk or negedge ring_rst_n) begin
+        if (!ring_rst_n) begin
+            ring_binary <= '0;
+            ring_gray   <= '0;
+        end else begin
+            ring_binary <= ring_binary_next;
+            ring_gray   <= ring_binary_next ^ (ring_binary_next >> 1);
+        end
+    end
+
+    // GRAY SAMPLES IN THE REFERENCE DOMAIN
+    // Only one bit of the Gray count moves at a time, so a sample is always a count that was held.
+    logic [COUNT_BITS-1:0] gray_meta, gray_sync;
+    logic [COUNT_BITS-1:0] sampled;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= ring_gray;
+            gray_sync <= gray_meta;
+        end
+    end
+
+    for (genvar bit_index = 0; bit_index < COUNT_BITS; bit_index++) begin : gray_to_binary
+        assign sampled[bit_index] = ^(gray_sync >> bit_index);
+    end
+
+    // SUCCESSIVE APPROXIMATION
+    typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, FINISHED} state_t;
+
+    state_t                state;
+    logic                  start_q;
+    logic [5:0]            kept;        // bits decided so far
+    logic [5:0]            trial_bit;   // one-hot bit under test, zero for the final check of code 0
+    logic                  final_check;
+    logic [TIMER_BITS-1:0] timer;
+    logic [COUNT_BITS-1:0] window_start;
+    logic [COUNT_BITS-1:0] count;
+    logic                  too_fast, too_slow;
+
+    assign count    = sampled - window_start;
+    assign too_fast = count >= COUNT_BITS'(TOO_FAST);
+    assign too_slow = count <= COUNT_BITS'(TOO_SLOW);
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            state        <= IDLE;
+            start_q      <= 1'b0;
+            kept         <= '0;
+            trial_bit    <= '0;
+            final_check  <= 1'b0;
+            timer        <= '0;
+            window_start <= '0;
+            code         <= '0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+        end else begin
+            start_q <= start;
+            case (state)
+                IDLE, FINISHED: begin
+                    if (start && !start_q) begin
+                        kept        <= '0;
+                        trial_bit   <= 6'b100000;
+                        final_check <= 1'b0;
+                        code        <= 6'b100000;
+                        timer       <= '0;
+                        done        <= 1'b0;
+                        fail        <= 1'b0;
+                        state       <= SETTLING;
+                    end
+                end
+
+                SETTLING: begin
+                    timer <= timer + 1'b1;
+                    if (timer == TIMER_BITS'(SETTLE - 1)) begin
+                        window_start <= sampled;
+                        timer        <= '0;
+                        state        <= COUNTING;
+                    end
+                end
+
+                COUNTING: begin
+                    timer <= timer + 1'b1;
+                    if (timer == TIMER_BITS'(WINDOW - 1)) begin
+                        timer <= '0;
+                        if (final_check) begin
+                            // code 0 was measured because every trial was too fast
+                            fail  <= too_fast;
+                            done  <= 1'b1;
+                            state <= FINISHED;
+                        end else begin
+                            logic [5:0] decided;
+                            decided = too_fast ? kept : (kept | trial_bit);
+                            kept <= decided;
+                            if (trial_bit[0]) begin
+                                if (decided == '0) begin
+                                    final_check <= 1'b1;
+                                    code        <= '0;
+                                    state       <= SETTLING;
+                                end else begin
+                                    code  <= decided;
+                                    fail  <= (decided == 6'b111111) && too_slow;
+                                    done  <= 1'b1;
+                                    state <= FINISHED;
+                                end
+                            end else begin
+                                trial_bit <= trial_bit >> 1;
+                                code      <= decided | (trial_bit >> 1);
+                                state     <= SETTLING;
+                            end
+                        end
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
