@@ -183,3 +183,43 @@ The first cut was read against the specification and the plan, and its cases wer
      - major
      - Not built: control mirrors held to their own rails and a stage-2 threshold independent of VDD, in the drawn ring (a scratch run with 4 pF on ctl and nctl cut the spread to 10.0 to 11.4 ns). A 1 ns supply filter for the tank and detector did not help and was not kept.
      - ``rx_ripple_errors`` at ss_hot and ``ripple_mismatch``, listed in ``signoff/pending``
+
+Review of the drawn core
+------------------------
+
+The drawn core and its benches were read against the specification, with short runs at tt. These are its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The sens bench took the square root of ``onoise_total``, which is already an rms voltage, so ``noise_uv`` read about 14,600 uV at tt and ``noise_window_estimate`` read -0.7 dB.
+     - major
+     - The rms noise is now the trapezoidal integral of the output spectrum over 1 to 5 GHz, checked in the same run against a sweep on twice as many points (within 1%), and the source resistor is held at 290 K. The check also showed that ``onoise_total`` itself falls short on a sharp tank (an RLC tank of Q = 60 read 18 uV against kT/C = 64 uV, and the receiver's tank at ff_cold read NaN), so the bench does not use it. With the tail held at 40 uA the row reads 30.2 dB at tt and 6.5 to 18.4 dB at the other corners, where the tank sits off the carrier while the noise peak follows the tank.
+     - ``noise_window_estimate`` (sens at every corner, an estimate), listed in ``signoff/pending`` where missed
+   * - G2
+     - The false 1s of the seeded noisy bench were put down to a noise seed too close to the signal's. At tt a -60 dBm 1 seeds the tank at about 18.6 noise sigmas (25 dB), more than the 6.8 that false-1 and miss probabilities of 1e-3 need. At 60.65 dB of gain a 1 clips near 150 mV at the detector while the noise-only 0s reach a sigma near 30 mV, so the ratio at the detector falls to about 5, and the gain spreads by 11 dB over the corners where a fixed decision level allows about 2 dB.
+     - blocker in silicon
+     - The reason in ``signoff/pending`` now names the gain's operating point. The fix, a gain calibration at start-up against the rate at which noise alone triggers the comparator, with the tank trim and the dummy's noise removed, comes after the specification is built. The real-number model prints each corner's gain window over 10,000 quenches first.
+     - ``noise_false_ones_estimate``, the model's false-1 and miss estimates and its gain window
+   * - G3
+     - The LNA's dummy half gives about 31% of the tank's noise at tt and draws 1.22 mA, because its source is grounded and its gate sits on a MIM. An off dummy would unbalance the tank under a supply step (case R8).
+     - major
+     - Not built. Part of the noise mode after the specification: remove most of the dummy's channel noise while its load on tank N still balances tank P under a supply step.
+     - the noisy bench, ``ripple_zero_level``, ``ripple_false_ones``
+   * - G4
+     - Holding the ring's control nodes to their rails and a stage-2 threshold independent of VDD still leaves the on-phase at C (VDD - Vtrip) / I, because ramp 2 charges to VDD before it falls, about +/-0.5 ns under the square wave. The supply edges on the centre tap also seed the tank.
+     - major
+     - Not built. The fix to build is the control mirrors held to their own rails and the on-phase timed on a ramp that starts from ground and is charged by the held PMOS source up to an NMOS threshold, with the gain calibration absorbing the rest.
+     - ``rx_ripple_errors`` at ss_hot, ``ripple_mismatch``, listed in ``signoff/pending``
+   * - G5
+     - Two reasons in ``signoff/pending`` rested on the wrong cause: the false-1 row named the seed-to-noise ratio of G1, and the stretch sensitivity row said it rests on ``seed_snr_db``, while ``sens_dbm`` is the noise figure plus a 385 MHz bandwidth plus 14 dB.
+     - minor
+     - Both reasons corrected. The stretch of -75 dBm needs a window of 20 ns or more (a noise bandwidth of 50 MHz or less), a noise figure of 5 dB or less and the tank trim.
+     - ``signoff/pending``
