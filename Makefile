@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim decisions noise noise-check test signoff check layout ripple-mismatch crossings
+.PHONY: sim decisions noise noise-check test signoff check layout ripple-mismatch crossings ring-table
 .SECONDARY:
 
 # one bench at one corner
@@ -69,3 +69,8 @@ noise-check: layout
 # lna, ring, qbuf, sro, det, rep and comp at the crossings of the ranges
 crossings: layout
 	scripts/record.sh crossings scripts/crossings.sh
+
+# The logic bench's ring tables: ring_cal at the five corners, two runs at a time.
+ring-table: layout
+	signoff sim $(CONFIG) ring_cal --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/ring_table
+	$(PYTHON) scripts/ring_corner_table.py build/ring_table $$(git rev-parse --short HEAD) > tests/cases/ring_corners.csv
