@@ -1,5 +1,3 @@
-"""Write the ring's measured f(code) at the five corners as the logic bench's CSV."""
-
 import re
 import sys
 from pathlib import Path
