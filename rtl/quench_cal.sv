@@ -17,7 +17,8 @@ module quench_cal #(
 );
 
     localparam int COUNT_BITS = 10;
-    localparam int TIMER_BITS = $clog2(WINDOW + SETTLE + 1);
+    localparam int SYNC_STAGES = 2;
+    localparam int TIMER_BITS = $clog2(WINDOW + SETTLE + SYNC_STAGES);
 
     // RESET SYNCHRONISERS
     // Both domains assert reset at once and release it on their own clock. A stopped ring keeps its
@@ -120,9 +121,11 @@ module quench_cal #(
                     end
                 end
 
+                // The samples lag the ring by the synchroniser, so the window's first sample is
+                // taken SYNC_STAGES cycles late to give the DAC its full SETTLE cycles.
                 SETTLING: begin
                     timer <= timer + 1'b1;
-                    if (timer == TIMER_BITS'(SETTLE - 1)) begin
+                    if (timer == TIMER_BITS'(SETTLE + SYNC_STAGES - 1)) begin
                         window_start <= sampled;
                         timer        <= '0;
                         state        <= COUNTING;
