@@ -443,3 +443,17 @@ Figures in this section are from a `signoff sim` run of rx_ripple at ss_hot on c
 - A plain RLC tank (1 pF, 4.25 nH, parallel R, noise of the R only) shows the cause. With Q = 15 `onoise_total` gave 63.5 uV against kT/C = 64.4 uV and the integral 63.5 uV; with Q = 60, 150 and 600 it gave 18.0, 11.4 and 5.7 uV while the integral stayed at 64.2, 64.6 and 73.9 uV (the last on a grid too coarse for the peak). ngspice's integrated noise is wrong on a sharp resonance in a linear sweep, so the bench does not use it.
 - The bench now sweeps 1 to 5 GHz on 4001 points, takes the trapezoidal integral of the output power spectrum, and fails unless a sweep on 8001 points agrees within 1% (it agrees within 1e-4% at every corner). The first grid, 401 points, moved by 29% at ff_cold, where the tank at 40 uA is closest to start-up and its noise peak is narrowest. The source resistor is held at 290 K, as the noise figure's definition takes it, which moves `sens_dbm` by up to 0.9 dB at the hot corners.
 - signoff sim of sens on commit f80bcb4, at each corner: noise 419.6, 332.6, 306.3, 1642.6 and 535.4 uV and seed ratio 30.2, 18.4, 18.0, 6.5 and 14.2 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot), sens_dbm -66.8, -67.2, -65.3, -68.1 and -66.0 dBm. The seed of a -60 dBm 1 at 2.44 GHz is 13.5 mV at tt and 2.4 to 3.5 mV elsewhere, because the tank sits off the carrier there while the noise follows the tank. The estimate holds the tail at a fixed current, so it is a guide; the seeded noisy bench and the model's estimates judge the silent bits.
+
+## Calibration logic
+
+- The logic bench (`benches/logic/quench_cal_tb.sv`) drives the search from a table model of the ring in Icarus and in Verilator: k from 0.80 to 1.28, rings exactly at 10 MHz at codes 0, 30 and 63, a stopped ring, flat 5 and 20 MHz rings, k = 0.75 and 1.40, and the five corner tables of ring_cal (`tests/cases/ring_corners.csv`), each at several reference phases. A result passes if the search could give it with every window reading the floor count or one more. Over the 180 searches, 77 matched only the floor result and 73 only the plus-one result, so both counts occur.
+- The first RTL took its window's first sample four reference cycles after the code changed, but the sample passes two synchroniser flip-flops, so the window counted ring edges from only two cycles after the change. The settling now lasts SETTLE plus the synchroniser's two stages, so the DAC gets its full four cycles. A search of six windows takes 80.4 us and one that also measures code 0 takes 94.1 us (logic bench on commit e17d82b, largest over its cases).
+- Verilator's -Wall failed the first bench twice: clocks were given values where they were declared and again in a process (PROCASSINIT), and a checker read `rst_n` on a clock edge while the logic uses it as an asynchronous reset (SYNCASYNCNET). The clocks are now set in the process only and the checker no longer reads `rst_n`.
+- The reset test was shown to bite on a scratch copy with `code`'s reset value deleted, which reported 18 unknown outputs.
+
+### Flow
+
+- `benches/flow.py` runs the stock flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, then times the routed design in OpenSTA with one corner loaded at a time and a 5% derate. clk_ref is constrained at 100 ns and qclk at 50 ns, as asynchronous groups, so the Gray-count crossing is untimed by design. The platform's RC rules have one corner, so one SPEF serves both.
+- A hold margin of 0.1 ns in the flow left 0.081 ns of hold slack at the fast corner under the derate; 0.2 ns gives about 0.18 ns.
+- OpenSTA listed 17 drivers without parasitics. All were pins with no net (unused half-adder sums, spare tie-cell outputs, the clock tree's dummy loads), so the script now counts only drivers with a load, and fails on any of those.
+- Pin access, run twice by the stock flow, takes most of its CPU time (about 60 s in global and 69 s in detailed routing). One thread cost more CPU than two, so NUM_CORES stays at 2.
