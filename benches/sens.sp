@@ -12,9 +12,8 @@ Vvth vthsrc 0 {vth_level}
 Rvth vthsrc vth 1k
 
 * ANTENNA
-* The source resistor is held at 290 K, the noise figure's standard source temperature.
 Vrf emf 0 dc 0 ac 1
-Rsource emf ant 50 temp=16.85
+Rsource emf ant 50
 Xlg ant rfin coil_gate
 Xls src 0 coil_degen
 Xlna rfin src tankp tankn ibias vdd 0 lna
@@ -24,6 +23,10 @@ Xtank tankp tankn vdd coil_tank
 Xsro tankp tankn tail 0 sro
 Xdet tankp tankn vth det_out vdd 0 det
 
+* CIRCUIT TEMPERATURE, READ BACK FOR THE SOURCE NOISE
+Btemperature celsius 0 V=temper
+Rtemperature celsius 0 1Meg
+
 * TAIL BIAS
 * The qbuf mirror diode, held at a fixed current, so the tail sits below its start-up current.
 Itail vdd tail {tail_current}
@@ -31,24 +34,33 @@ XMdiode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.5
 
 .control
 op
+let kelvin = v(celsius) + 273.15
 noise v(tankp, tankn) vrf lin 4001 1g 5g
 setplot noise1
+
+* SOURCE AT 290 K
+* The source resistor makes its noise at the circuit temperature. Its excess over 290 K, the noise
+* figure's standard, is taken out of the input and output spectra through the front end's gain.
+* An instance temp= on the resistor reads 27 C high in this ngspice, so it is not used.
+let boltzmann = 1.380649e-23
+let excess = 4*boltzmann*50*(op1.kelvin - 290)
+let gain_squared = (onoise_spectrum/inoise_spectrum)^2
+let in_power = inoise_spectrum^2 - excess
+let out_power = onoise_spectrum^2 - excess*gain_squared
 * 2.44 GHz is point 1440 of the sweep
-let in_density = inoise_spectrum[1440]
-let out_density = onoise_spectrum[1440]
+let in_density = sqrt(in_power[1440])
 let carrier = frequency[1440]
 
 * RMS NOISE AT THE TANK
 * With the tail just below start-up the tank's noise peak is about 40 MHz wide, and ngspice's
 * onoise_total then falls well short of the spectrum's integral (an RLC tank of Q = 60 read 18 uV
-* against kT/C = 64 uV, and it read NaN at ff_cold). The rms noise is the trapezoidal integral of the output spectrum, and a
-* second sweep on twice as many points must agree with it within 1%.
-let out_power = onoise_spectrum*onoise_spectrum
+* against kT/C = 64 uV, and the tank here read NaN at ff_cold). The rms noise is the trapezoidal
+* integral of the output spectrum, and a second sweep on twice as many points must agree within 1%.
 let cumulative = integ(out_power)
 let noise_uv = 1e6*sqrt(cumulative[4000])
 noise v(tankp, tankn) vrf lin 8001 1g 5g
 setplot noise3
-let fine_power = onoise_spectrum*onoise_spectrum
+let fine_power = onoise_spectrum^2 - noise1.excess*(onoise_spectrum/inoise_spectrum)^2
 let fine_cumulative = integ(fine_power)
 let fine_uv = 1e6*sqrt(fine_cumulative[8000])
 let grid_error_pct = 100*abs(fine_uv - noise1.noise_uv)/fine_uv
@@ -59,7 +71,6 @@ end
 setplot noise1
 
 * NOISE FIGURE AND SEED
-let boltzmann = 1.380649e-23
 let source_density = sqrt(4*boltzmann*290*50)
 let nf_db = 20*log10(in_density/source_density)
 * The tank's own decay (1.3 ns) sets the window, so the noise bandwidth is taken as 1/(2 x 1.3 ns).
@@ -67,7 +78,7 @@ let nf_db = 20*log10(in_density/source_density)
 let sens_dbm = -174 + nf_db + 10*log10(1/(2*1.3e-9)) + 14
 * a -60 dBm 1 at the matched port
 let emf_peak = 2*sqrt(100*1e-3*1e-6)
-let seed_uv = 1e6*emf_peak*out_density/in_density
+let seed_uv = 1e6*emf_peak*sqrt(gain_squared[1440])
 let seed_snr_db = 20*log10(seed_uv/noise_uv)
 echo "carrier_hz = $&carrier"
 echo "nf_db = $&nf_db"
