@@ -201,7 +201,7 @@ The drawn core and its benches were read against the specification, with short r
    * - G1
      - The sens bench took the square root of ``onoise_total``, which is already an rms voltage, so ``noise_uv`` read about 14,600 uV at tt and ``noise_window_estimate`` read -0.7 dB.
      - major
-     - The rms noise is now the trapezoidal integral of the output spectrum over 1 to 5 GHz, checked in the same run against a sweep on twice as many points (within 1%), and the source resistor is held at 290 K. The check also showed that ``onoise_total`` itself falls short on a sharp tank (an RLC tank of Q = 60 read 18 uV against kT/C = 64 uV, and the receiver's tank at ff_cold read NaN), so the bench does not use it. With the tail held at 40 uA the row reads 30.2 dB at tt and 6.5 to 18.4 dB at the other corners, where the tank sits off the carrier while the noise peak follows the tank.
+     - The rms noise is now the trapezoidal integral of the output spectrum over 1 to 5 GHz, checked in the same run against a sweep on twice as many points (within 1%), and the source's noise is taken at 290 K. The check also showed that ``onoise_total`` itself falls short on a sharp tank (an RLC tank of Q = 60 read 18 uV against kT/C = 64 uV, and the receiver's tank at ff_cold read NaN), so the bench does not use it. With the tail held at 40 uA the row reads 30.2 dB at tt and 6.6 to 18.5 dB at the other corners, where the tank sits off the carrier while the noise peak follows the tank.
      - ``noise_window_estimate`` (sens at every corner, an estimate), listed in ``signoff/pending`` where missed
    * - G2
      - The false 1s of the seeded noisy bench were put down to a noise seed too close to the signal's. At tt a -60 dBm 1 seeds the tank at about 18.6 noise sigmas (25 dB), more than the 6.8 that false-1 and miss probabilities of 1e-3 need. At 60.65 dB of gain a 1 clips near 150 mV at the detector while the noise-only 0s reach a sigma near 30 mV, so the ratio at the detector falls to about 5, and the gain spreads by 11 dB over the corners where a fixed decision level allows about 2 dB.

@@ -441,8 +441,9 @@ Figures in this section are from a `signoff sim` run of rx_ripple at ss_hot on c
 
 - The sens bench took the square root of `onoise_total`, which ngspice already gives as an rms voltage, so `noise_uv` read about 14,600 uV at tt. Taking `onoise_total` as it is did not mend it: with the tail held at 40 uA, just below start-up, it read 215.9 uV while the trapezoidal integral of the output spectrum read 419.6 uV at tt, and at ff_cold it read NaN.
 - A plain RLC tank (1 pF, 4.25 nH, parallel R, noise of the R only) shows the cause. With Q = 15 `onoise_total` gave 63.5 uV against kT/C = 64.4 uV and the integral 63.5 uV; with Q = 60, 150 and 600 it gave 18.0, 11.4 and 5.7 uV while the integral stayed at 64.2, 64.6 and 73.9 uV (the last on a grid too coarse for the peak). ngspice's integrated noise is wrong on a sharp resonance in a linear sweep, so the bench does not use it.
-- The bench now sweeps 1 to 5 GHz on 4001 points, takes the trapezoidal integral of the output power spectrum, and fails unless a sweep on 8001 points agrees within 1% (it agrees within 1e-4% at every corner). The first grid, 401 points, moved by 29% at ff_cold, where the tank at 40 uA is closest to start-up and its noise peak is narrowest. The source resistor is held at 290 K, as the noise figure's definition takes it, which moves `sens_dbm` by up to 0.9 dB at the hot corners.
-- signoff sim of sens on commit f80bcb4, at each corner: noise 419.6, 332.6, 306.3, 1642.6 and 535.4 uV and seed ratio 30.2, 18.4, 18.0, 6.5 and 14.2 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot), sens_dbm -66.8, -67.2, -65.3, -68.1 and -66.0 dBm. The seed of a -60 dBm 1 at 2.44 GHz is 13.5 mV at tt and 2.4 to 3.5 mV elsewhere, because the tank sits off the carrier there while the noise follows the tank. The estimate holds the tail at a fixed current, so it is a guide; the seeded noisy bench and the model's estimates judge the silent bits.
+- The bench now sweeps 1 to 5 GHz on 4001 points, takes the trapezoidal integral of the output power spectrum, and fails unless a sweep on 8001 points agrees within 1% (it agrees within 1e-4% at every corner). The first grid, 401 points, moved by 29% at ff_cold, where the tank at 40 uA is closest to start-up and its noise peak is narrowest.
+- The source is taken at 290 K, as the noise figure's definition takes it. A first attempt set `temp=16.85` on the source resistor, but an instance temp= reads 27 C high in this ngspice (a 1 kohm resistor so set made the noise of 317 K). The bench now removes the source's excess noise over 290 K from the input spectrum, and from the output spectrum through the front end's gain.
+- signoff sim of sens on commit 7b9b1aa, at each corner: noise 416.1, 329.3, 304.3, 1624.3 and 531.8 uV and seed ratio 30.2, 18.5, 18.1, 6.6 and 14.2 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot), sens_dbm -66.9, -67.3, -65.4, -68.2 and -66.1 dBm. The seed of a -60 dBm 1 at 2.44 GHz is 13.5 mV at tt and 2.4 to 3.5 mV elsewhere, because the tank sits off the carrier there while the noise follows the tank. The estimate holds the tail at a fixed current, so it is a guide; the seeded noisy bench and the model's estimates judge the silent bits.
 
 ## Calibration logic
 
