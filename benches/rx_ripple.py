@@ -1,4 +1,4 @@
-"""Receiver at the calibrated code, -57 dBm, with a 24 MHz square on VDD timed onto a silent bit's quiet start-up."""
+"""Receiver at the calibrated code, -57 dBm, with a 24 MHz square on VDD whose edges the ring times onto two silent bits."""
 
 import os
 import resource
@@ -10,34 +10,40 @@ import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 POWER_DBM = -57
-PROBE_STOP = 480e-9  # past the clock edge of the first silent bit at every corner
-RIPPLE_START = 150e-9
-RUN_STOP = 1.5e-6
-SILENT_BIT = rxmeasure.PATTERN.index("0")
-# The probe ends once the bit count passes the silent bit's (count = bit + 1), 39 ns after the clock
-# edge that decides that bit.
-PROBE_STOP_COUNT = SILENT_BIT + 1.6
+
+# The square wave starts at 150 ns with a 1 ns rising half step from VDD and runs at 24 MHz. The ring
+# re-aligns its phase in the run, once for each target bit. The target edge is centred at the bit's tapa
+# rise plus the delay from tapa's rise to the tail gate's 0.45 V crossing in the on-phase before, which
+# puts it on the bit's own start-up crossing. The count steps to the bit about 50 ns before that crossing,
+# and from then on the wave keeps its last edge into the target's starting level that is centred at least
+# 10 ns before the count step plus 50 ns, holds that level and drops every later edge until the target
+# edge. So one gap before each target edge lies between about 10 and 52 ns instead of 20.83 ns, and the
+# wave runs on at 24 MHz from the target edge.
+TARGETS = ((1, False), (7, True))
+NAMES = {False: "fall", True: "rise"}
+# The run ends 39 ns after the clock edge that decides the last bit.
+STOP_COUNT = rxrun.bit_count(len(rxmeasure.PATTERN) - 1) + 0.6
+EDGE_VECTORS = [f"v(edge{number}_ns)" for number in range(1, len(TARGETS) + 1)]
 
 
-def silent_crossing(path, vdd):
-    """Start-up crossing of the first silent bit of the pattern, from a run without ripple."""
-    table = rxmeasure.read_table(path, rxmeasure.NEEDED)
-    edges = rxmeasure.judged_edges(table, vdd)
-    if len(edges) <= SILENT_BIT:
-        raise rxmeasure.MeasurementError("the probe run ended before the first silent bit")
-    crossings = rxrun.startup_crossings(path)
-    earlier = crossings[crossings < edges[SILENT_BIT]]
-    if not len(earlier) or edges[SILENT_BIT] - earlier[-1] > 40e-9:
-        raise rxmeasure.MeasurementError("no start-up crossing within 40 ns before the silent bit's clock edge")
-    return earlier[-1]
-
-
-def edge_offset(path, crossing):
-    """The run's own start-up crossing nearest the supply edge, less the edge's time."""
-    crossings = rxrun.startup_crossings(path)
-    if not len(crossings):
-        raise rxmeasure.MeasurementError("the ripple run has no start-up crossing")
-    return crossings[abs(crossings - crossing).argmin()] - crossing
+def target_edges(table, vdd):
+    """Per target: the edge's time, the gap before it and its offset to the bit's own start-up crossing."""
+    held = [float(table[name][-1]) * 1e-9 for name in EDGE_VECTORS]
+    centres, directions = rxrun.ripple_edges(table, vdd, held)
+    clock = rxmeasure.judged_edges(table, vdd)
+    starts = rxrun.tail_crossings(table)
+    found = []
+    for (position, rising), edge in zip(TARGETS, held):
+        index = int(abs(centres - edge).argmin())
+        if abs(centres[index] - edge) > 50e-12 or directions[index] != rising or index == 0:
+            raise rxmeasure.MeasurementError(f"no {NAMES[rising]} supply edge at the held time {edge * 1e9:.3f} ns")
+        if len(clock) <= position:
+            raise rxmeasure.MeasurementError(f"the run ended before bit {position}")
+        earlier = starts[starts < clock[position]]
+        if not len(earlier) or clock[position] - earlier[-1] > 40e-9:
+            raise rxmeasure.MeasurementError(f"bit {position} has no start-up crossing within 40 ns before its clock edge")
+        found.append((centres[index], centres[index] - centres[index - 1], earlier[-1] - centres[index]))
+    return found
 
 
 def main():
@@ -46,40 +52,26 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
-        # The probe keeps the ripple runs' step, because the ring's start moved by up to 9 ns at a 100 ps
-        # step. The edge itself moves the start-up a little, so each ripple run prints its own offset.
-        quiet = rxrun.deck_text(header, netlist, vdd, code, tstop=PROBE_STOP, power_dbm=POWER_DBM,
-                                stop_count=PROBE_STOP_COUNT)
-        probe, _ = rxrun.simulate(quiet, folder, "probe")
-        crossing = silent_crossing(probe, vdd)
-        offsets = {}
-        totals = {"errors": 0, "false_ones": 0}
-        zeros, ones = [], []
-        for polarity, rising in (("rise", True), ("fall", False)):
-            supply = rxrun.ripple_supply(vdd, crossing, rising, RIPPLE_START, RUN_STOP)
-            text = rxrun.deck_text(header, netlist, vdd, code, supply=supply, power_dbm=POWER_DBM)
-            path, _ = rxrun.simulate(text, folder, f"ripple_{polarity}")
-            result = rxmeasure.figures(path, vdd)
-            offsets[polarity] = edge_offset(path, crossing)
-            print(f"{polarity} edge sent: {result['sent']}")
-            print(f"{polarity} edge decisions: {result['decisions']}")
-            totals["errors"] += result["errors"]
-            totals["false_ones"] += result["false_ones"]
-            if "zeros_max_mv" not in result:
-                raise rxmeasure.MeasurementError(f"the {polarity} edge run decided too few bits for levels")
-            zeros.append(result["zeros_max_mv"])
-            ones.append(result["ones_min_mv"])
+        text = rxrun.deck_text(header, netlist, vdd, code, supply="\n".join(rxrun.ripple_supply(vdd, TARGETS)),
+                               power_dbm=POWER_DBM, written=EDGE_VECTORS, stop_count=STOP_COUNT)
+        path, _ = rxrun.simulate(text, folder, "ripple")
+        result = rxmeasure.figures(path, vdd)
+        if "zeros_max_mv" not in result:
+            raise rxmeasure.MeasurementError("the run decided too few bits for levels")
+        edges = target_edges(rxmeasure.read_table(path, rxmeasure.NEEDED + ["v(xrx.tail)", *EDGE_VECTORS]), vdd)
     except (ring_cal.MeasurementError, OSError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
         print(f"rx_ripple: {error}", file=sys.stderr)
         return 1
+    print(f"sent: {result['sent']}")
+    print(f"decisions: {result['decisions']}")
     print(f"code = {code}")
-    print(f"errors = {totals['errors']}")
-    print(f"false_ones = {totals['false_ones']}")
-    print(f"zeros_max_mv = {max(zeros):.6g}")
-    print(f"ones_min_mv = {min(ones):.6g}")
-    print(f"silent_crossing_ns = {crossing * 1e9:.4g}")
-    for polarity, offset in offsets.items():
-        print(f"{polarity}_edge_offset_ns = {offset * 1e9:.3f}")
+    for name in ("errors", "false_ones", "zeros_max_mv", "ones_min_mv"):
+        print(f"{name} = {result[name]:.6g}")
+    for (position, rising), (edge, gap, offset) in zip(TARGETS, edges):
+        print(f"{NAMES[rising]}_edge_bit = {position}")
+        print(f"{NAMES[rising]}_edge_ns = {edge * 1e9:.4g}")
+        print(f"{NAMES[rising]}_edge_gap_ns = {gap * 1e9:.3f}")
+        print(f"{NAMES[rising]}_edge_offset_ns = {offset * 1e9:.3f}")
     print(f"cpu_s = {ring_cal.cpu_seconds(start, resource.getrusage(resource.RUSAGE_CHILDREN)):.1f}")
     return 0
 

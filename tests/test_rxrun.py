@@ -1,11 +1,14 @@
+import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 VDD = 1.8
@@ -26,34 +29,104 @@ def edges(line):
     return found
 
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_an_edge_of_the_asked_direction_sits_on_the_crossing(rising):
-    line = rxrun.ripple_supply(VDD, 328.4e-9, rising, 150e-9, 1.5e-6)
-    on = [edge for edge in edges(line) if abs(edge[0] - 328.4e-9) < 1e-12]
-    assert len(on) == 1
-    assert on[0][1] is rising
-    assert abs(on[0][2]) == pytest.approx(0.1)
-    assert on[0][3] == pytest.approx(1e-9)
+# RIPPLE EDGES
+
+HALF = 1 / 48e6
 
 
-def test_edges_are_24_mhz_with_100_mv_and_centred_on_vdd():
-    line = rxrun.ripple_supply(VDD, 412.0e-9, True, 150e-9, 1.5e-6)
-    found = edges(line)
-    middles = [edge[0] for edge in found]
-    gaps = [later - earlier for earlier, later in zip(middles, middles[1:])]
-    assert gaps == pytest.approx([1 / 48e6] * len(gaps))
-    levels = {round(volts, 4) for _, volts in points(line)[2:]}
-    assert levels == {1.75, 1.85}
-    assert all(first[1] != second[1] for first, second in zip(found, found[1:]))
+def square(centres, rising_first=True, width=1e-9, step=1e-11, stop=None):
+    """A table holding VDD until the first edge and then 1 ns, 100 mV edges at the given centres."""
+    stop = stop or centres[-1] + 30e-9
+    time = numpy.arange(0, stop, step)
+    level = numpy.zeros_like(time)
+    sign = 1 if rising_first else -1
+    for number, centre in enumerate(centres):
+        ramp = numpy.clip((time - centre) / width + 0.5, 0, 1)
+        size = 0.05 if number == 0 else 0.1
+        level += sign * size * ramp
+        sign = -sign
+    return {"time": time, "v(sup)": VDD + level}
 
 
-def test_supply_holds_vdd_until_the_ripple_starts():
-    line = rxrun.ripple_supply(VDD, 328.4e-9, False, 150e-9, 1.5e-6)
-    pairs = points(line)
-    assert pairs[0] == (0.0, VDD)
-    assert pairs[1][1] == VDD
-    assert 150e-9 <= pairs[1][0] < 150e-9 + 1 / 48e6
-    assert pairs[-1][0] > 1.5e-6 - 1 / 48e6
+def test_edges_of_a_regular_square_are_found_with_their_directions():
+    centres = [150.5e-9 + k * HALF for k in range(12)]
+    found, rising = rxrun.ripple_edges(square(centres), VDD)
+    assert found == pytest.approx(centres[1:], abs=2e-12)
+    assert list(rising) == [k % 2 == 0 for k in range(1, 12)]
+
+
+def test_a_realigned_gap_passes_only_at_a_target():
+    centres = [150.5e-9 + k * HALF for k in range(6)]
+    centres += [centres[-1] + 37.2e-9 + k * HALF for k in range(6)]
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxrun.ripple_edges(square(centres), VDD)
+    found, _ = rxrun.ripple_edges(square(centres), VDD, [centres[6]])
+    assert found[5] - found[4] == pytest.approx(37.2e-9, abs=2e-12)
+
+
+def test_a_step_without_its_1_ns_edge_fails():
+    centres = [150.5e-9 + k * HALF for k in range(8)]
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxrun.ripple_edges(square(centres, width=0.05e-9), VDD)
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxrun.ripple_edges(square(centres, width=2e-9), VDD)
+
+
+def test_a_square_of_the_wrong_size_fails():
+    table = square([150.5e-9 + k * HALF for k in range(8)])
+    table["v(sup)"] = VDD + 2 * (table["v(sup)"] - VDD)
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxrun.ripple_edges(table, VDD)
+
+
+def test_a_quiet_supply_fails():
+    with pytest.raises(rxmeasure.MeasurementError):
+        rxrun.ripple_edges({"time": numpy.linspace(0, 1e-6, 1000), "v(sup)": numpy.full(1000, VDD)}, VDD)
+
+
+def test_ripple_targets_must_follow_the_first_bit_in_order():
+    for targets in ((), ((0, True),), ((7, True), (1, False)), ((3, True), (3, False))):
+        with pytest.raises(rxrun.SimulationError):
+            rxrun.ripple_supply(VDD, targets)
+
+
+# RIPPLE TIMING IN NGSPICE
+
+def synthetic_run(tmp_path, period_ns, first_ns, targets):
+    """The ripple lines on a stand-in receiver whose tapa rises every period and whose tail gate crosses
+    0.45 V 2.25 ns later, with the count stepping 50 ns after each rise from 150 ns on."""
+    skipped = math.ceil((150 - first_ns) / period_ns)
+    lines = ["* ripple timing", ".param vdd=1.8",
+             ".subckt stand_in port", "Rport port 0 1k",
+             f"Vtapa tapa 0 pulse(0 1.8 {first_ns}n 0.1n 0.1n 50n {period_ns}n)",
+             f"Vtail tail 0 pulse(0 0.9 {first_ns + 0.8}n 3n 1n 8n {period_ns}n)", ".ends",
+             "Xrx port stand_in",
+             f"Bcount count 0 V=max(0, floor((time*1e9-{first_ns}-50)/{period_ns})+1-{skipped})",
+             *rxrun.ripple_supply(VDD, targets),
+             ".tran 20p 1.4u 0 20p", ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+             "wrdata rx.dat v(sup) v(count) v(xrx.tail) "
+             + " ".join(f"v(edge{number}_ns)" for number in range(1, len(targets) + 1)), ".endc", ".end", ""]
+    path = tmp_path / "ripple.sp"
+    path.write_text("\n".join(lines))
+    subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=tmp_path, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                   check=True)
+    return rxmeasure.read_table(str(tmp_path / "rx.dat"), ["v(sup)", "v(count)", "v(xrx.tail)"])
+
+
+@pytest.mark.parametrize("period_ns, first_ns", [(100.4, 17.3), (98.7, 60.0), (101.3, 33.1)])
+def test_each_target_edge_sits_on_its_bits_start_up(tmp_path, period_ns, first_ns):
+    targets = ((1, False), (7, True))
+    table = synthetic_run(tmp_path, period_ns, first_ns, targets)
+    held = [table[f"v(edge{number}_ns)"][-1] * 1e-9 for number in (1, 2)]
+    centres, rising = rxrun.ripple_edges(table, VDD, held)
+    starts = rxmeasure.crossings(table["time"], table["v(xrx.tail)"], 0.45)
+    for (position, up), edge in zip(targets, held):
+        index = int(abs(centres - edge).argmin())
+        assert centres[index] == pytest.approx(edge, abs=20e-12)
+        assert bool(rising[index]) is up
+        assert abs(starts - edge).min() < 50e-12
+        assert rxmeasure.sample(table["time"], table["v(count)"], edge) == pytest.approx(rxrun.bit_count(position))
+        assert 9e-9 < centres[index] - centres[index - 1] < 10e-9 + 2 * HALF
 
 
 def test_deck_takes_the_code_and_the_supply(tmp_path):
