@@ -16,7 +16,8 @@ def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
-        path, _ = rxrun.simulate(rxrun.deck_text(header, netlist, vdd, code), folder, "rx")
+        text = rxrun.deck_text(header, netlist, vdd, code, stop_count=rxrun.decided_count())
+        path, _ = rxrun.simulate(text, folder, "rx")
         result = rxmeasure.figures(path, vdd)
     except (ring_cal.MeasurementError, OSError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
         print(f"rx: {error}", file=sys.stderr)

@@ -21,8 +21,6 @@ POWER_DBM = -57
 # wave runs on at 24 MHz from the target edge.
 TARGETS = ((1, False), (7, True))
 NAMES = {False: "fall", True: "rise"}
-# The run ends 39 ns after the clock edge that decides the last bit.
-STOP_COUNT = rxrun.bit_count(len(rxmeasure.PATTERN) - 1) + 0.6
 EDGE_VECTORS = [f"v(edge{number}_ns)" for number in range(1, len(TARGETS) + 1)]
 
 
@@ -53,7 +51,7 @@ def main():
     try:
         code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
         text = rxrun.deck_text(header, netlist, vdd, code, supply="\n".join(rxrun.ripple_supply(vdd, TARGETS)),
-                               power_dbm=POWER_DBM, written=EDGE_VECTORS, stop_count=STOP_COUNT)
+                               power_dbm=POWER_DBM, written=EDGE_VECTORS, stop_count=rxrun.decided_count())
         path, _ = rxrun.simulate(text, folder, "ripple")
         result = rxmeasure.figures(path, vdd)
         if "zeros_max_mv" not in result:

@@ -18,7 +18,8 @@ def main():
         print(f"rx_typ: environment incomplete: {problem}", file=sys.stderr)
         return 2
     try:
-        path, cpu = rxrun.simulate(rxrun.deck_text(header, netlist, vdd, CODE), folder, "rx")
+        text = rxrun.deck_text(header, netlist, vdd, CODE, stop_count=rxrun.decided_count())
+        path, cpu = rxrun.simulate(text, folder, "rx")
         result = rxmeasure.figures(path, vdd)
     except (OSError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
         print(f"rx_typ: {error}", file=sys.stderr)

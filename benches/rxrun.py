@@ -77,6 +77,12 @@ def bit_count(position):
     return position + 1
 
 
+def decided_count(pattern=rxmeasure.PATTERN):
+    """A stop count for a run that is over once the pattern's last bit is decided. The count passes it about
+    39.5 ns after the clock edge that decides that bit, later than the data is read (30 ns)."""
+    return bit_count(len(pattern) - 1) + 0.6
+
+
 def ripple_supply(vdd, targets, start=RIPPLE_START):
     """Supply lines: VDD until start, then a 100 mV p-p, 24 MHz square with 1 ns edges centred on VDD, whose
     phase the ring re-aligns in the run so that an edge of the asked direction sits on the start-up crossing

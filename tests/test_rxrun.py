@@ -176,6 +176,17 @@ def test_pattern_line_matches_the_bench_default():
         assert bit_at(made, count) == pytest.approx(bit_at(default, count), abs=0.02)
 
 
+def test_bit_count_is_the_count_that_sends_the_bit():
+    pattern = "1001110"
+    line = rxrun.pattern_line(pattern)
+    assert [bit_at(line, rxrun.bit_count(position)) for position in range(len(pattern))] == [int(bit) for bit in pattern]
+
+
+def test_a_decided_run_stops_as_the_count_leaves_the_last_bit():
+    assert rxrun.decided_count() == pytest.approx(12.6)
+    assert rxrun.decided_count("1011") == pytest.approx(4.6)
+
+
 def test_pattern_line_refuses_other_symbols():
     for pattern in ("", "10x1", "1 0"):
         with pytest.raises(rxrun.SimulationError):
