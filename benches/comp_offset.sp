@@ -34,4 +34,12 @@ XCload data 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * FIRST DECISION OF A 1
 .meas tran gflip find par('0.95*v(vthd)-v(vthr)') when v(data)={vdd/2} rise=1 td=300n
 .meas tran offset_mv param='1000*follower_gain*gflip'
+
+* The last figure is read at 4.52 us, so the run ends there once a 1 has been decided. A run that has
+* not decided one by then goes on to the end of the ramp as before.
+.control
+stop when time > 4.53e-6 when v(data) > 0.9
+run
+quit
+.endc
 .end

@@ -111,7 +111,7 @@ def main(argv=None):
         stop = TEMPLATE_STOP + (len(pattern) - TEMPLATE_BITS) * 1.05 / calibration.f_hz
         text = rxrun.deck_text(header, netlist, vdd, calibration.code, tstop=f"{stop:.4e}", pattern=pattern,
                                extra=[*noisegen.include_lines(found, seed=SEED, window="noise_window"), WINDOW],
-                               written=["v(noise_window)"])
+                               written=["v(noise_window)"], stop_count=rxrun.decided_count(pattern))
         path, _ = rxrun.simulate(text, folder, "rx_noise")
         table = rxmeasure.read_table(path, [*rxmeasure.NEEDED, "v(xrx.tail)", "v(noise_window)"])
         lead, trail = window_margins(table)
