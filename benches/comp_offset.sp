@@ -21,18 +21,22 @@ Rclk clksrc clk 100
 Xcomp dout rout clk data vdd 0 comp
 XCload data 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
-.save v(dout) v(rout) v(data) v(vthd) v(vthr)
+* The measures read these two differences. Named here, they are saved for the run that the control
+* section starts, which saves only the listed vectors.
+Bdiff diff 0 V=v(dout)-v(rout)
+Bgap gap 0 V=0.95*v(vthd)-v(vthr)
+.save v(dout) v(rout) v(data) v(vthd) v(vthr) v(diff) v(gap)
 .tran 50p 5.2u
 
 * FOLLOWER GAIN, SAMPLED 5 NS BEFORE A CLOCK EDGE
-.meas tran d1 find par('v(dout)-v(rout)') at=0.52u
-.meas tran d2 find par('v(dout)-v(rout)') at=4.52u
-.meas tran g1 find par('0.95*v(vthd)-v(vthr)') at=0.52u
-.meas tran g2 find par('0.95*v(vthd)-v(vthr)') at=4.52u
+.meas tran d1 find v(diff) at=0.52u
+.meas tran d2 find v(diff) at=4.52u
+.meas tran g1 find v(gap) at=0.52u
+.meas tran g2 find v(gap) at=4.52u
 .meas tran follower_gain param='(d2-d1)/(g2-g1)'
 
 * FIRST DECISION OF A 1
-.meas tran gflip find par('0.95*v(vthd)-v(vthr)') when v(data)={vdd/2} rise=1 td=300n
+.meas tran gflip find v(gap) when v(data)={vdd/2} rise=1 td=300n
 .meas tran offset_mv param='1000*follower_gain*gflip'
 
 * The last figure is read at 4.52 us, so the run ends there once a 1 has been decided. A run that has
