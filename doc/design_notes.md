@@ -436,3 +436,70 @@ Figures in this section are from a `signoff sim` run of rx_ripple at ss_hot on c
 - `.ci/run` on a clean clone of commit d317eb5 (C4) exited 0 after 26.9 minutes on 8 cores, with the receiver in SIGNOFF OPEN (20 of 39 rows met, every failed row listed) and both drawn cells in SIGNOFF PASS. Every row's figure equals C3's in the digits the README shows. Its benches printed 174.3 CPU-minutes against C3's 181.4; rx, whose figures did not change, read 26.6 against 22.1, so most of the difference is the spread between loaded runs; the ripple probe's stop saved 27 s of CPU at tt in its scratch run, and rx_ripple read 49.9 against 50.9 minutes. The noisy row took 13.0 minutes.
 - A read of the change afterwards found the probe's stop looking up the deck's run line with its own search, beside the deck builder's single_line. It now takes single_line, which also matches a keyword alone on its line; the probe deck it builds is identical, text for text, to the one before.
 - `.ci/run` on a clean clone of that commit, a0a4ef3 (C5), exited 0 after 23.7 minutes with the same verdicts and every row's figure equal to C4's. Its benches printed 163.5 CPU-minutes, rx_typ 19.0 against 22.9 and rx_noise 10.2 against 13.0 in C4 with the same figures, so a bench's CPU time moves by up to a fifth between loaded runs.
+
+## Bench cost
+
+Figures in this section are from `signoff sim` runs on this machine, with other runs sharing its cores, so CPU times compare only within this note. The runs before the changes ran the benches as they are in commit ab8b3e1. The ripple runs are of f4dc038 (ss_cold, ss_hot) and 6adf5b2 (tt, ff_cold, ff_hot), whose ripple decks are the same, and the other runs after the changes are of b26e00e (rx) and caa84aa (comp_offset, rx_typ, rx_noise).
+
+### Ripple timed by the ring
+
+rx_ripple ran the calibration search, a quiet probe to find the first silent bit's start-up crossing, and two 1.5 us transients, one for each edge polarity. It now runs one transient, and the ring times the square wave inside it:
+
+- The square wave starts at 150 ns with a 1 ns rising half step from VDD and runs at 24 MHz, 100 mV p-p with 1 ns edges centred on VDD.
+- Its phase is re-aligned twice, onto bit 1 with a falling edge and onto bit 7 with a rising edge. Both are silent bits followed by a 1, as bit 1 was in the two old runs.
+- Each target edge is centred at its bit's tapa rise plus the delay from tapa's rise to the tail gate's 0.45 V crossing in the on-phase before, which is the bit's start-up crossing. The bench prints each edge's offset from the run's own crossing.
+- The count steps to the target bit about 50 ns before its start-up. From then on the wave keeps its last edge into the target edge's starting level that is centred at least 10 ns before the count step plus 50 ns, holds that level and drops the later edges until the target edge. The gap before each target edge therefore lies between about 10 and 52 ns instead of 20.83 ns, and the bench prints it. From the target edge on, the wave runs at 24 MHz again.
+- Behavioural trackers in the deck hold these times as node voltages (1 V per ns). The bench checks from v(sup) that every edge is a 1 ns, 100 mV step centred on VDD and that every gap but the two re-aligned ones is 20.83 ns.
+- The run ends once the count passes the last bit, about 39.5 ns after the clock edge that decides it.
+
+| Corner | Code | Errors (C5) | False 1s (C5) | Largest 0, mV (C5) | Smallest 1, mV | Falling edge on bit 1: offset, gap (ns) | Rising edge on bit 7: offset, gap (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25 | 0 (0) | 0 (0) | 6.82 (8.3) | 153.2 | -0.029, 12.22 | -0.017, 25.52 | 239.4 |
+| ss_cold | 36 | 0 (0) | 0 (0) | 7.51 (7.5) | 77.8 | 0.016, 38.84 | 0.068, 20.24 | 169.2 |
+| ss_hot | 37 | 1 (1) | 0 (0) | 6.98 (6.9) | 27.1 | 0.111, 32.68 | 0.083, 20.23 | 142.8 |
+| ff_cold | 18 | 0 (0) | 0 (0) | 8.25 (7.9) | 78.9 | -0.074, 22.12 | -0.078, 18.23 | 243.7 |
+| ff_hot | 20 | 0 (0) | 0 (0) | 7.14 (7.8) | 91.6 | -0.081, 42.29 | -0.059, 25.69 | 207.3 |
+
+- ss_hot lost bit 2, the 1 after the silent bit with the falling edge (27.1 mV), as C5's falling-edge run did. No corner decided a silent bit as a 1.
+- The old bench at tt took 458.1 s beside these runs and repeated C5's figures (largest 0 of 8.29 mV, with the runs' own crossings 2.743 ns after the rising edge and 0.709 ns after the falling edge). The new bench took 239.4 s at tt, and 198.4 s in an earlier run of the same deck. Its five corners took 1002 s together.
+- The largest 0 moved by up to 1.5 mV against C5. The edges now sit within 0.12 ns of the start-up, the wave's phase at the other bits differs, and one run gives 12 levels where two gave 24.
+
+### Transients that end at their last figure
+
+- rx, rx_typ, rx_noise and rx_ripple now end through the deck builder's `stop_count` once the count passes the last bit, 39.5 ns after the clock edge that decides it and 9.5 ns after its data is read. The leakage and power windows end at that clock edge. The rx runs ended at 1.378 us (tt) and 1.409 us (ss_hot) instead of 1.5 us.
+- comp_offset reads its last figure at 4.52 us, so it now ends after 4.53 us once a 1 has been decided. A run that has not decided one by then goes on to 5.2 us as before. Its measures read two named B-source differences instead of par() expressions, because a run started from the control section saves only the listed vectors.
+
+| Bench, corner | CPU before (s) | CPU after (s) | Figures after |
+|---|---|---|---|
+| rx, tt | 197.7 | 168.7 | equal in every printed digit (47.8272 dB, 246.24 mV, -70.5127 dBm, 5.47505 mW) |
+| rx, ss_hot | 196.4 | 169.2 | equal (41.2733 dB, 115.789 mV, -70.9086 dBm, 5.53136 mW) |
+| rx_typ, tt | 137.7 | 115.0 | equal (47.9487 dB, 249.708 mV, 5.50854 mW) |
+| rx_typ, ss_hot | 126.6 | 116.5 | equal (decisions 10111000110x with the code on pins, 40.0362 dB) |
+| rx_noise, tt | 439.3 | 404.1 | equal, window margins included (false-1 probability 0.302117, largest 0 of 73.5772 mV) |
+| rx_noise, ff_cold | 332.8 | 264.8 | equal (0.305427, 76.4932 mV) |
+| comp_offset, tt | 25.2 | 22.4 | equal (0.150621 mV, follower gain 0.788776) |
+| comp_offset, ss_hot | 24.7 | 18.2 | equal (0.204063 mV, 0.781326) |
+
+The stop cuts 6 to 9% of the receivers' simulated time, and CPU times between loaded runs move by as much again, so the larger cuts in the table are partly load.
+
+### Measured and left as they were
+
+- At tt (sro_detune at ss_hot) before the changes: ring_cal 44.2 s (search 24.9 s, table 19.3 s), sro_growth 135.8 s, bias 75.8 s, sro_detune 134.3 s. Every bench that calibrates the ring (ring_cal, sro_growth, bias, sro_detune, rx, rx_ripple, rx_noise) spends about 25 s of it on the search.
+- The whole search in one ngspice session in pipe mode, with each code set by alter, gave qclk records identical byte for byte at tt but took 25.4 s against 24.9 s, because reading the models is a small share of a ring run. It was not kept.
+- sro_growth reads its amplitude until 15 ns after the first on-phase after 615 ns, which can come as late as 730 of its 735 ns, and sro_detune reads the on-phase of count 9 in a run of 1060 ns. bias counts 24 and 18 quench periods in its 3.2 and 2 us runs. An earlier end for these needs a count or a delay added to the deck, which would change the time steps, so they were not changed, and what each would save was not measured.
+
+### CI total
+
+Scaled from C5 by the ratios of CPU after to before in this note (rx_ripple by 239.4 over 458.1 s at tt, rx by the mean of its two corners, and rx_typ, rx_noise and comp_offset by their tt pairs, as CI runs them at tt), the benches come to about 131 CPU-minutes against C5's 163.5:
+
+| Bench | C5 (min) | Ratio | Projected (min) |
+|---|---|---|---|
+| rx_ripple | 49.1 | 0.52 | 25.6 |
+| rx | 24.9 | 0.86 | 21.3 |
+| rx_typ | 19.0 | 0.84 | 15.9 |
+| rx_noise | 10.2 | 0.92 | 9.4 |
+| comp_offset | 11.4 | 0.89 | 10.1 |
+| ring_cal, sro_growth, bias, sro_detune, det, lna, sens | 49.0 | 1 | 49.0 |
+| all | 163.5 | | 131.3 |
+
+If the stops save only their share of simulated time, the total is about 135 minutes. On a loaded run that is up to 162 minutes, and with the model, the logic and its flow (about 54 minutes loaded) it comes to about 210 to 216 against the 180-minute budget, so the existing benches need another 26 to 30 minutes cut. The largest share left is the calibration search, about 25 s in each of 49 runs in CI. An exact end after each code's fifth rising edge past 420 ns would cut 17% of its simulated time (recomputed from the tt search records), but it needs an edge count in the ring deck or control-language measures whose failures ngspice prints as errors, so it was not made here.
