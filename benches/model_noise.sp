@@ -1,0 +1,40 @@
+* Front-end transfer and noise for the real-number model, LNA and oscillator with the tail held below start-up
+
+.include cells/coils.spice
+
+.param tail_current=40u vth_level=1.2
+
+* SUPPLY, REFERENCE AND THRESHOLD
+Vdd vdd 0 {vdd}
+Ilna vdd ibias 100u
+Rlna vdd ibias 1Meg
+Vvth vthsrc 0 {vth_level}
+Rvth vthsrc vth 1k
+
+* ANTENNA
+* The source resistance is held at 290 K, the reference of a noise figure, whatever the corner.
+Vrf emf 0 dc 0 ac 1
+Rsource emf ant 50 temp=16.85
+Xlg ant rfin coil_gate
+Xls src 0 coil_degen
+Xlna rfin src tankp tankn ibias vdd 0 lna
+
+* TANK, OSCILLATOR, DETECTOR AND REPLICA
+Xtank tankp tankn vdd coil_tank
+Xsro tankp tankn tail 0 sro
+Xdet tankp tankn vth det_out vdd 0 det
+Xrep vth rep_out vdd 0 rep
+
+* TAIL BIAS
+* The qbuf mirror diode, held at a fixed current, so the tank decays and its response is finite.
+Itail vdd tail {tail_current}
+XMdiode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+.control
+op
+noise v(tankp, tankn) vrf lin 701 1.8g 3.2g
+setplot noise1
+wrdata model_noise.txt onoise_spectrum inoise_spectrum
+echo "noise_points = 701"
+.endc
+.end
