@@ -277,7 +277,7 @@ def run(header, netlist, folder, vdd, corner):
     print(f"p_false_one_estimate = {false_ones / NOISY_QUENCHES:.6g}")
     print(f"p_miss_estimate = {misses / NOISY_QUENCHES:.6g}")
     window = window_rows(rows["window"])
-    nominal = min(window, key=lambda row: abs(math.log(row[0])))
+    (nominal,) = window_rows(rows["nominal"])
     print(f"p_false_one_fit_estimate = {nominal[2]:.6g}")
     print(f"p_miss_fit_estimate = {nominal[3]:.6g}")
     print(f"model_gain_db_estimate = {nominal[1]:.3f}")
@@ -300,7 +300,7 @@ def run(header, netlist, folder, vdd, corner):
         print(f"gain_window_high_factor_estimate = {high_factor:.4f}")
     if corner == "tt":
         reference = model_fit.read_reference(REFERENCE)
-        print(f"reference: {reference['bench']} at {reference['corner']}, {reference['run']}")
+        print(f"reference: {reference['run']}, {reference['silent_bits']} silent bits")
         print(f"zero_mean_difference_mv_estimate = {1e3 * sum(zeros) / len(zeros) - reference['zero_mean_mv']:.3f}")
         print(f"zero_max_difference_mv_estimate = {1e3 * largest_of_nine - reference['zero_max_mv']:.3f}")
 

@@ -274,7 +274,7 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)$")
 
 def parse_model_log(text):
     """Figures and the rows of pattern, PRBS, noisy quenches and gain window from the model's output."""
-    figures, rows = {}, {"prbs": [], "pattern": [], "noisy": [], "window": []}
+    figures, rows = {}, {"prbs": [], "pattern": [], "noisy": [], "nominal": [], "window": []}
     for line in text.splitlines():
         line = line.strip()
         match = FIGURE.match(line)
@@ -292,6 +292,8 @@ def parse_model_log(text):
                 raise FitError(f"unreadable row {line!r}") from None
     if figures.get("model_finished") != 1:
         raise FitError("the model did not finish")
+    if len(rows["nominal"]) != 1:
+        raise FitError("the model printed no single nominal row")
     return figures, rows
 
 

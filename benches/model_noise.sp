@@ -2,7 +2,7 @@
 
 .include cells/coils.spice
 
-.param tail_current=40u vth_level=1.2
+.param tail_current=20u vth_level=1.2
 
 * SUPPLY, REFERENCE AND THRESHOLD
 Vdd vdd 0 {vdd}
@@ -26,15 +26,16 @@ Xdet tankp tankn vth det_out vdd 0 det
 Xrep vth rep_out vdd 0 rep
 
 * TAIL BIAS
-* The qbuf mirror diode, held at a fixed current, so the tank decays and its response is finite.
+* The qbuf mirror diode of sens.sp (an eighth of the sro tail), held at a fixed current well below
+* start-up at every corner, so the tank decays and its response is resolved by the sweep.
 Itail vdd tail {tail_current}
 XMdiode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 .control
 op
-noise v(tankp, tankn) vrf lin 701 1.8g 3.2g
+noise v(tankp, tankn) vrf lin 2801 1.8g 3.2g
 setplot noise1
 wrdata model_noise.txt onoise_spectrum inoise_spectrum
-echo "noise_points = 701"
+echo "noise_points = 2801"
 .endc
 .end

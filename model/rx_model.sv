@@ -254,12 +254,17 @@ module sro_model;
     endtask
 
     // GAIN WINDOW
-    // Small-signal gain from the crossing to the clock, and the seed at the crossing that brings the
-    // detector exactly to the decision level, by bisection in log seed.
+    // Small-signal gain from the crossing to the envelope's peak, as sro_growth measures it, and the seed
+    // at the crossing that brings the detector exactly to the decision level, by bisection in log seed.
     task automatic growth_db(input real factor, output real gain);
+        real total;
         set_factor(factor);
+        total = 0.0;
         gain = 0.0;
-        for (int k = crossing_step; k < CLOCK_STEP; k++) gain += sigma_per_ns(k, 0.0) * STEP_NS;
+        for (int k = crossing_step; k < TAIL_POINTS; k++) begin
+            total += sigma_per_ns(k, 0.0) * STEP_NS;
+            if (total > gain) gain = total;
+        end
         gain = 20.0 * gain / $ln(10.0);
     endtask
 

@@ -126,13 +126,15 @@ module rx_model_bench;
 
         // GAIN WINDOW
         // Small-signal moments of the seed at the crossing for each factor on the peak tail current.
-        for (int k = 0; k < WINDOW_FACTORS; k++) begin
+        // The first row is the nominal current.
+        for (int k = -1; k < WINDOW_FACTORS; k++) begin
             real factor, mean_re, mean_im, variance, threshold, gain;
-            factor = WINDOW_FACTOR_LOW * (WINDOW_FACTOR_HIGH / WINDOW_FACTOR_LOW) ** (real'(k) / (WINDOW_FACTORS - 1));
+            if (k < 0) factor = 1.0;
+            else factor = WINDOW_FACTOR_LOW * (WINDOW_FACTOR_HIGH / WINDOW_FACTOR_LOW) ** (real'(k) / (WINDOW_FACTORS - 1));
             sro.seed_moments(1'b1, factor, mean_re, mean_im, variance);
             sro.threshold_seed(factor, DECISION_V + OFFSET_V, threshold);
             sro.growth_db(factor, gain);
-            $display("window %.6e %.6e %.6e %.6e %.6e %0d", factor, gain,
+            $display("%0s %.6e %.6e %.6e %.6e %.6e %0d", (k < 0) ? "nominal" : "window", factor, gain,
                      $sqrt(mean_re * mean_re + mean_im * mean_im), $sqrt(variance), threshold, sro.crossing_step);
         end
         $display("model_finished = 1");

@@ -122,13 +122,36 @@ def test_tail_window_outside_the_record():
         model_fit.tail_window(times, times, 95e-9, last=10e-9)
 
 
-def test_pair_exponent():
-    assert model_fit.pair_exponent(4.0, 4.0, 1.0) == pytest.approx(1.0)
-    assert model_fit.pair_exponent(2.0, 4.0, 1.0) == pytest.approx(0.5)
+def test_fitted_growth_of_a_flat_tail():
+    grid = numpy.arange(-10, 20, 0.05)
+    tail = numpy.full(grid.size, 4.0)
+    assert model_fit.fitted_growth(grid, tail, 1.0, 0.5, 0.75, 2.0, 7.0) == pytest.approx(0.75, rel=1e-6)
+
+
+def test_pair_exponent_known_answer():
+    grid = numpy.arange(-10, 20, 0.05)
+    tail = numpy.where(grid > 0, 4.0, 0.0)
+    assert model_fit.pair_exponent(grid, tail, 1.0, 1.0, 1.0, 0.0) == pytest.approx(0.5, rel=1e-4)
+    assert model_fit.pair_exponent(grid, tail, 1.0, 3.0, 1.0, 0.0) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_pair_exponent_reads_the_interval_after_the_crossing():
+    grid = numpy.arange(-10, 30, 0.05)
+    tail = numpy.where(grid > 6, 4.0, numpy.where(grid > 0, 2.0, 0.0))
+    # 2 to 7 ns after a crossing at 5 ns lies on the 4 mA step, after one at -1 ns on the 2 mA step
+    assert model_fit.pair_exponent(grid, tail, 1.0, 1.0, 1.0, 5.0) == pytest.approx(0.5, rel=1e-3)
+    assert model_fit.pair_exponent(grid, tail, 1.0, 1.0, 1.0, -1.0) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_pair_exponent_garbled():
+    grid = numpy.arange(-10, 20, 0.05)
+    tail = numpy.where(grid > 0, 4.0, 0.0)
     with pytest.raises(model_fit.FitError):
-        model_fit.pair_exponent(2.0, 1.0, 4.0)
+        model_fit.pair_exponent(grid, tail, 1.0, 2000.0, 1.0, 0.0)
     with pytest.raises(model_fit.FitError):
-        model_fit.pair_exponent(0.9, 4.0, 1.0)
+        model_fit.pair_exponent(grid, tail, 0.0, 1.0, 1.0, 0.0)
+    with pytest.raises(model_fit.FitError):
+        model_fit.pair_exponent(grid, tail, 1.0, 1.0, 1.0, 30.0)
 
 
 def test_compression_amplitude():
@@ -225,7 +248,8 @@ def test_gain_window_garbled():
 # MODEL LOG
 
 def test_parse_model_log():
-    figures, rows = model_fit.parse_model_log("code = 25\npattern 0 1 1 2.5e-01\nnoisy 0 3 1e-3\nmodel_finished = 1\n")
+    figures, rows = model_fit.parse_model_log("code = 25\npattern 0 1 1 2.5e-01\nnoisy 0 3 1e-3\nnominal 1 2 3 4 5 6\n"
+                                              "model_finished = 1\n")
     assert figures["code"] == 25
     assert rows["pattern"] == [[0, 1, 1, 0.25]]
     assert rows["noisy"] == [[0, 3, 1e-3]]
