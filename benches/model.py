@@ -100,12 +100,12 @@ def noise_bench(header, netlist, vdd, folder):
     text = at_code.deck_text(ROOT / "benches" / "model_noise.sp", header, netlist, vdd, None, ROOT)
     spice.run(text, folder, "model_noise")
     table = model_fit.read_columns(os.path.join(folder, "model_noise.txt"), 4)
-    if np_any_differs(table[:, 0], table[:, 2]):
+    if columns_differ(table[:, 0], table[:, 2]):
         raise BenchError("the noise spectra do not share their frequencies")
     return model_fit.front_end(table[:, 0], table[:, 1], table[:, 3])
 
 
-def np_any_differs(first, second):
+def columns_differ(first, second):
     return any(abs(a - b) > 1e-6 * abs(a) for a, b in zip(first, second))
 
 

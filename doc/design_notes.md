@@ -436,3 +436,30 @@ Figures in this section are from a `signoff sim` run of rx_ripple at ss_hot on c
 - `.ci/run` on a clean clone of commit d317eb5 (C4) exited 0 after 26.9 minutes on 8 cores, with the receiver in SIGNOFF OPEN (20 of 39 rows met, every failed row listed) and both drawn cells in SIGNOFF PASS. Every row's figure equals C3's in the digits the README shows. Its benches printed 174.3 CPU-minutes against C3's 181.4; rx, whose figures did not change, read 26.6 against 22.1, so most of the difference is the spread between loaded runs; the ripple probe's stop saved 27 s of CPU at tt in its scratch run, and rx_ripple read 49.9 against 50.9 minutes. The noisy row took 13.0 minutes.
 - A read of the change afterwards found the probe's stop looking up the deck's run line with its own search, beside the deck builder's single_line. It now takes single_line, which also matches a keyword alone on its line; the probe deck it builds is identical, text for text, to the one before.
 - `.ci/run` on a clean clone of that commit, a0a4ef3 (C5), exited 0 after 23.7 minutes with the same verdicts and every row's figure equal to C4's. Its benches printed 163.5 CPU-minutes, rx_typ 19.0 against 22.9 and rx_noise 10.2 against 13.0 in C4 with the same figures, so a bench's CPU time moves by up to a fifth between loaded runs.
+
+## Real-number model
+
+The model (`model/rx_model.sv`, bench `model/rx_model_bench.sv`) runs the calibration logic `rtl/quench_cal.sv` in Icarus on a model ring and then decides bits from the envelope of the tank. `benches/model.py` fits its parameters from block benches at the same corner and writes them into `model_params.svh` in the run folder. The oscillator is a complex envelope A (differential, I and Q):
+
+dA/dt = sigma(t) A + eta (e(t) + n(t)),  sigma = decay (x / (1 + |A|^2 / A1^2) - 1),  x = (i_tail(t) / i_start)^alpha
+
+Here e is the EMF's complex envelope, turning at the carrier's offset from the tank, and n is white in I and Q with the input-referred density S. The LNA enters only through eta, its transconductance into the tank over twice the tank capacitance.
+
+| Parameter | Bench | Fit |
+|---|---|---|
+| f(code) | ring table, eight codes in one session (`ring_cal.ring_table`) | each bit read back as DAC units through T = t0 + a/(b + u), as the ring bench's step figure does |
+| i_tail(t), i_start, decay, A_sat, clock | `model_growth.sp`, the sro_growth deck with its growth on-phase 100 ns earlier and a 20 ps step, at the model's code | tail current every 50 ps from 10 ns before the on-phase to 1 ns after the comparator clock |
+| alpha | same | the small-signal log envelope has the bench's least-squares slope 2 to 7 ns after the crossing |
+| A1 | same | A_sat / sqrt(x_peak - 1), so the tank saturates at the measured amplitude |
+| eta, S, tank frequency | `model_noise.sp`, .noise with the tail held at 20 uA and the source at 290 K | H = onoise/inoise; eta = H_peak pi FWHM; S = integral of onoise^2 over integral of H^2 |
+| detector transfer | `model_det.sp`, 14 bursts growing at the fitted sigma to 10 to 800 mV per side, then decaying at the tank's rate | level at the clock against the peak per side, square law below the first point, clipped above the last |
+| decision level | same | the hold nodes' rest difference, (1 - r) vth times the followers' gain |
+
+A noiseless quench integrates the equation over the whole window, each 50 ps step exactly for a constant sigma. The noisy quenches use the fact that the equation is linear until the envelope nears saturation: the drive and the noise over the window are carried exactly to one complex Gaussian seed at the start-up crossing, and the seed's amplitude is grown through a table of detector level against seed. The same moments give Rayleigh and Rice estimates of the false-1 and miss probabilities at any factor on the tail current, which is how the gain window is found. The gain of the window figures is the small-signal gain from the crossing to the envelope's peak, the quantity that sro_growth's gain_db measures.
+
+The model leaves out:
+- the comparator's mismatch offset (3.72 mV sigma at tt) and its metastability; the offset is zero at a corner,
+- the pair's channel noise rising with the tail current in the on-phase, because S is taken with the tail held at x near 0.65,
+- the supply and its ripple, and the on-phase's change with the code, because the tail waveform is that of the calibrated code,
+- memory between quenches in the tank and the detector, because the tank decays by more than 60 dB in each off-phase,
+- the plateau of a saturated 1 in the detector, because the transfer is taken on growing bursts, which reads a saturated 1 about 1.6 dB low at tt.
