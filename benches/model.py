@@ -77,8 +77,8 @@ def detector_deck(header, netlist, vdd, rise_ns, fall_ns, clock_after_peak_ns, b
         at = DETECTOR_FIRST_PEAK_NS + index * DETECTOR_SPACING_NS
         terms.append(f"({peak_mv * 1e-3:g}*((time > {at - 30:g}n && time <= {at:g}n) ? exp((time-{at:g}n)/{rise_ns:.4g}n) : "
                      f"((time > {at:g}n && time < {at + 30:g}n) ? exp(-(time-{at:g}n)/{fall_ns:.4g}n) : 0)))")
-        measures += [f".meas tran before{index} find par('v(dout)-v(rout)') at={at - baseline_before_peak_ns:.4g}n",
-                     f".meas tran after{index} find par('v(dout)-v(rout)') at={at + clock_after_peak_ns:.4g}n",
+        measures += [f".meas tran before{index} find par('v(dout)-v(rout)') at={at - baseline_before_peak_ns:.3f}n",
+                     f".meas tran after{index} find par('v(dout)-v(rout)') at={at + clock_after_peak_ns:.3f}n",
                      f".meas tran level{index}_mv param='1000*(after{index}-before{index})'"]
     stop = DETECTOR_FIRST_PEAK_NS + len(DETECTOR_PEAKS_MV) * DETECTOR_SPACING_NS
     body = [*lines[1:], f"Bgrow grow 0 v = {' + '.join(terms)}", f".tran 10p {stop:g}n 0 10p", *measures]
@@ -229,6 +229,11 @@ def run(header, netlist, folder, vdd, corner):
     print(f"fail = {int(search['fail'])}")
     print(f"f_mhz = {search['f_mhz']:.4f}")
     print(f"cal_error_pct = {search['cal_error_pct']:.3f}", flush=True)
+    if int(search["fail"]):
+        # Every later figure would belong to an uncalibrated ring, so the rows that read them fail as not
+        # measured.
+        print("receiver model not run: the calibration logic raised fail, so there is no calibrated code")
+        return 0
 
     # BLOCK BENCHES AT THE CALIBRATED CODE
     growth = growth_bench(header, netlist, vdd, code, folder / "growth")
@@ -306,9 +311,6 @@ def run(header, netlist, folder, vdd, corner):
 
     # TRANSISTORS AT TYPICAL
     if corner == "tt":
-        if int(search["fail"]):
-            print("transistor comparison not run: the calibration logic raised fail, so there is no calibrated code")
-            return 0
         path, _ = rxrun.simulate(rxrun.deck_text(header, netlist, vdd, code), str(folder), "rx")
         result = rxmeasure.figures(path, vdd)
         if "ones_min_mv" not in result:

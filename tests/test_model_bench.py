@@ -1,0 +1,50 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import model  # noqa: E402
+
+
+def test_search_figures():
+    figures = model.search_figures("search_done = 1\ncode = 25\nfail = 0\ncal_error_pct = 0.50623\n$finish\n")
+    assert figures["code"] == 25
+    assert figures["cal_error_pct"] == pytest.approx(0.50623)
+
+
+@pytest.mark.parametrize("text", ["search_done = 0\n", "code = 25\n", ""])
+def test_search_figures_unfinished(text):
+    with pytest.raises(model.BenchError):
+        model.search_figures(text)
+
+
+def test_window_rows_probabilities():
+    sigma = 1e-3
+    threshold = sigma * math.sqrt(2 * math.log(1000))
+    ((factor, gain, p_false, p_miss),) = model.window_rows([(1.0, 50.0, 0.0, sigma, threshold, 250)])
+    assert (factor, gain) == (1.0, 50.0)
+    assert p_false == pytest.approx(1e-3)
+    assert p_miss == pytest.approx(1 - 1e-3, rel=1e-3)
+
+
+def test_columns_differ():
+    assert not model.columns_differ([1e9, 2e9], [1e9, 2e9])
+    assert model.columns_differ([1e9, 2e9], [1e9, 2.1e9])
+
+
+def test_detector_deck_bursts_and_measures():
+    text = model.detector_deck("h.spice", "c.spice", 1.8, 1.1, 1.35, 0.6, 16.0)
+    assert text.splitlines()[1] == ".include h.spice"
+    assert text.count(".meas tran level") == len(model.DETECTOR_PEAKS_MV)
+    # the last burst peaks at 100 + 13 x 80 ns, its clock 0.6 ns later and its baseline 16 ns before
+    assert "after13 find par('v(dout)-v(rout)') at=1140.600n" in text
+    assert "before13 find par('v(dout)-v(rout)') at=1124.000n" in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_params_text_of_the_ring():
+    text = model.params_text([100.0 + k for k in range(64)])
+    assert "63: return 1.630000000e+02;" in text
+    assert "localparam int SEED = 1;" in text
