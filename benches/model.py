@@ -30,6 +30,7 @@ SEARCH_LIMIT_NS = 200e3
 DETECTOR_PEAKS_MV = (10, 25, 50, 75, 100, 150, 200, 250, 300, 400, 500, 600, 700, 800)
 DETECTOR_SPACING_NS = 80.0
 DETECTOR_FIRST_PEAK_NS = 100.0
+SOURCE_CELSIUS = 16.85                # 290 K
 OFFSET_V = 0.0                        # systematic comparator offset at a corner; mismatch is not modelled
 
 
@@ -96,8 +97,12 @@ def detector_bench(header, netlist, vdd, growth, folder):
             "decision_v": model_fit.decision_level(baseline)}
 
 
-def noise_bench(header, netlist, vdd, folder):
+def noise_bench(header, netlist, vdd, celsius, folder):
     text = at_code.deck_text(ROOT / "benches" / "model_noise.sp", header, netlist, vdd, None, ROOT)
+    supply = f".param vdd={vdd}\n"
+    if supply not in text:
+        raise BenchError("the noise deck holds no supply line to set the source temperature after")
+    text = text.replace(supply, supply + f".param source_dtemp={SOURCE_CELSIUS - celsius:.4f}\n", 1)
     spice.run(text, folder, "model_noise")
     table = model_fit.read_columns(os.path.join(folder, "model_noise.txt"), 4)
     if columns_differ(table[:, 0], table[:, 2]):
@@ -200,13 +205,13 @@ def main():
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
+        corner, celsius = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as problem:
         print(f"model: environment incomplete: {problem}", file=sys.stderr)
         return 2
     begun = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        status = run(header, netlist, folder, vdd, corner)
+        status = run(header, netlist, folder, vdd, corner, celsius)
     except (BenchError, model_fit.FitError, ring_cal.MeasurementError, spice.SimulationError,
             rxmeasure.MeasurementError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
@@ -215,7 +220,7 @@ def main():
     return status
 
 
-def run(header, netlist, folder, vdd, corner):
+def run(header, netlist, folder, vdd, corner, celsius):
     # RING TABLE AND SEARCH
     ring = ring_cal.RingSimulator(header, netlist, folder / "ring", vdd)
     table = ring_cal.ring_table(ring)
@@ -238,7 +243,7 @@ def run(header, netlist, folder, vdd, corner):
     # BLOCK BENCHES AT THE CALIBRATED CODE
     growth = growth_bench(header, netlist, vdd, code, folder / "growth")
     detector = detector_bench(header, netlist, vdd, growth, folder / "detector")
-    front = noise_bench(header, netlist, vdd, folder / "noise")
+    front = noise_bench(header, netlist, vdd, celsius, folder / "noise")
     print(f"sigma_per_ns = {growth['sigma_per_ns']:.4f}")
     print(f"decay_per_ns = {growth['decay_per_ns']:.4f}")
     print(f"x_peak = {growth['x_peak']:.4f}")

@@ -13,8 +13,10 @@ Rvth vthsrc vth 1k
 
 * ANTENNA
 * The source resistance is held at 290 K, the reference of a noise figure, whatever the corner.
+* benches/model.py sets source_dtemp to 16.85 C less the corner's temperature. An instance temp= on
+* a resistor reads 27 C high in this ngspice (temp=16.85 gave the noise of 317 K).
 Vrf emf 0 dc 0 ac 1
-Rsource emf ant 50 temp=16.85
+Rsource emf ant 50 dtemp={source_dtemp}
 Xlg ant rfin coil_gate
 Xls src 0 coil_degen
 Xlna rfin src tankp tankn ibias vdd 0 lna

@@ -48,3 +48,17 @@ def test_params_text_of_the_ring():
     text = model.params_text([100.0 + k for k in range(64)])
     assert "63: return 1.630000000e+02;" in text
     assert "localparam int SEED = 1;" in text
+
+
+def test_noise_deck_holds_the_source_at_290_kelvin(monkeypatch):
+    decks = []
+
+    def stop(text, folder, name):
+        decks.append(text)
+        raise model.BenchError("stopped")
+
+    monkeypatch.setattr(model.spice, "run", stop)
+    with pytest.raises(model.BenchError):
+        model.noise_bench("h.spice", "c.spice", 1.62, 85.0, "unused")
+    assert ".param source_dtemp=-68.1500" in decks[0].splitlines()
+    assert "Rsource emf ant 50 dtemp={source_dtemp}" in decks[0].splitlines()

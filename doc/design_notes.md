@@ -463,3 +463,19 @@ The model leaves out:
 - the supply and its ripple, and the on-phase's change with the code, because the tail waveform is that of the calibrated code,
 - memory between quenches in the tank and the detector, because the tank decays by more than 60 dB in each off-phase,
 - the plateau of a saturated 1 in the detector, because the transfer is taken on growing bursts, which reads a saturated 1 about 1.6 dB low at tt.
+
+### First runs
+
+`signoff sim signoff/receiver.toml model --samples 0` at each corner gave the figures below. The transistor 1 levels are the rx bench's smallest 1 at the calibrated code in C5, and at tt the model bench's own receiver run. The gain window is the range of small-signal gain over which both the false-1 and the miss estimates are at most 1e-3.
+
+| Corner | Code | cal_error_pct | Smallest 1, model (mV) | Smallest 1, transistors (mV) | False-1 estimate | Gain at nominal (dB) | Gain window (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 25 | 0.51 | 207.7 | 246.2 | 0.39 | 58.7 | 33.1 to 50.0 |
+| ss_cold | 36 | 0.57 | 179.0 | 202 | 0.65 | 62.7 | 46.7 to 50.7 |
+| ss_hot | 37 | 0.52 | 103.5 | 116 | 6e-4 | 50.2 | 48.4 to 50.5 |
+| ff_cold | 17 | 0.20 | 101.4 | 135 | 0.10 | 55.5 | 47.7 to 50.8 |
+| ff_hot | 21 | 0.13 | 154.1 | 211 | 0.44 | 58.8 | empty |
+
+- The model reads every 1 low, by 1.0 to 2.7 dB. At tt most of it is the plateau of the saturated 1, which the growing bursts of the detector bench do not have.
+- Its noise 0s at tt (mean 41.3 mV, largest of nine 81.9 mV on average) lie 5.8 and 8.3 mV above the seeded noisy transistor run of C5 (35.5 and 73.6 mV), although the .noise density it uses gives the 25 dB seed-to-noise ratio of the budget. The gain to the envelope's peak, not the seed, sets the 0s.
+- The window's upper edge lies near 50 dB at every corner, while the nominal gain runs from 50 to 63 dB. ss_hot sits inside its window. ff_hot has none: its tank sits 140 MHz off the carrier, as at ff_cold, but its front end injects 1.6 dB less and its noise density is 2.2 dB higher, so the 1's seed does not clear the noise by enough at any gain. The gain calibration and the tank trim of the next mode address both.
