@@ -459,10 +459,10 @@ A noiseless quench integrates the equation over the whole window, each 50 ps ste
 
 The model leaves out:
 - the comparator's mismatch offset (3.72 mV sigma at tt) and its metastability; the offset is zero at a corner,
-- the pair's channel noise rising with the tail current in the on-phase, because S is taken with the tail held at x near 0.65,
+- the pair's channel noise rising with the tail current in the on-phase, because S is taken with about 0.16 mA in the tail (x near 0.55 to 0.6),
 - the supply and its ripple, and the on-phase's change with the code, because the tail waveform is that of the calibrated code,
 - memory between quenches in the tank and the detector, because the tank decays by more than 60 dB in each off-phase,
-- the plateau of a saturated 1 in the detector, because the transfer is taken on growing bursts, which reads a saturated 1 about 1.6 dB low at tt.
+- the plateau of a saturated 1 in the detector, because the transfer is taken on growing bursts.
 
 ### First runs
 
@@ -470,12 +470,12 @@ The model leaves out:
 
 | Corner | Code | cal_error_pct | Smallest 1, model (mV) | Smallest 1, transistors (mV) | False-1 estimate | Gain at nominal (dB) | Gain window (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 25 | 0.51 | 207.7 | 246.2 | 0.39 | 58.7 | 33.1 to 50.0 |
-| ss_cold | 36 | 0.57 | 179.0 | 202 | 0.65 | 62.7 | 46.7 to 50.7 |
-| ss_hot | 37 | 0.52 | 103.5 | 116 | 6e-4 | 50.2 | 48.4 to 50.5 |
-| ff_cold | 17 | 0.20 | 101.4 | 135 | 0.10 | 55.5 | 47.7 to 50.8 |
-| ff_hot | 21 | 0.13 | 154.1 | 211 | 0.44 | 58.8 | empty |
+| tt | 25 | 0.51 | 207.7 | 246.2 | 0.38 | 58.7 | 33.1 to 50.1 |
+| ss_cold | 36 | 0.57 | 178.0 | 202 | 0.65 | 62.7 | 46.6 to 50.7 |
+| ss_hot | 37 | 0.52 | 103.5 | 116 | 5e-4 | 50.2 | 48.3 to 50.5 |
+| ff_cold | 17 | 0.20 | 101.4 | 135 | 0.098 | 55.5 | 47.7 to 50.9 |
+| ff_hot | 21 | 0.13 | 154.5 | 211 | 0.43 | 58.8 | empty |
 
-- The model reads every 1 low, by 1.0 to 2.7 dB. At tt most of it is the plateau of the saturated 1, which the growing bursts of the detector bench do not have.
-- Its noise 0s at tt (mean 41.3 mV, largest of nine 81.9 mV on average) lie 5.8 and 8.3 mV above the seeded noisy transistor run of C5 (35.5 and 73.6 mV), although the .noise density it uses gives the 25 dB seed-to-noise ratio of the budget. The gain to the envelope's peak, not the seed, sets the 0s.
+- The model reads every 1 low, by 1.1 to 2.7 dB. At tt its tank peaks at 1.03 V against the growth bench's saturated 1.12 V, so most of the 1.5 dB lies in the detector, whose transfer has no plateau; this was not checked on its own.
+- Its noise 0s at tt (mean 40.8 mV, largest of nine 81.2 mV on average) lie 5.3 and 7.6 mV above the seeded noisy transistor run of C5 (35.5 and 73.6 mV), with a -60 dBm 1 seeding the tank 28.1 dB above the rms noise seed (the budget's estimate is 25 dB).
 - The window's upper edge lies near 50 dB at every corner, while the nominal gain runs from 50 to 63 dB. ss_hot sits inside its window. ff_hot has none: its tank sits 140 MHz off the carrier, as at ff_cold, but its front end injects 1.6 dB less and its noise density is 2.2 dB higher, so the 1's seed does not clear the noise by enough at any gain. The gain calibration and the tank trim of the next mode address both.
