@@ -20,8 +20,10 @@ Cload_p outp 0 60f
 Cload_n outn 0 60f
 
 * SEED
-* The seed bursts of sro_growth, 100 ns earlier: the last on-phase starting before 475 ns gives the
-* growth and the first after 515 ns the saturated amplitude.
+* A burst of carrier of about 1 ns as stage 5 falls, one stage delay before every on-phase, timed by
+* the ring itself. From 505 ns a steady carrier replaces the bursts, so the last on-phase starting
+* before 475 ns gives the growth and the first after 515 ns the saturated amplitude. Both lie 100 ns
+* earlier than in sro_growth, with a 20 ps step, which moved the fitted sigma by 1.3% at tt.
 .param iseed=2u isat=20u tswitch=505n
 Egate gate_copy 0 xring.gate1 0 1
 Rgate gate_copy gate_late 1k
@@ -68,7 +70,6 @@ let it = i(vtail)
 let t0 = time[0]
 let dt = time[1] - time[0]
 let half = floor(0.21e-9/dt)
-let step_ps = dt*1e12
 
 * ENVELOPE
 * Peak of |vd| over one carrier period around each grid point

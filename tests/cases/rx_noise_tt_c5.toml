@@ -1,6 +1,3 @@
-# 0 levels of the seeded noisy transistor bench, as printed in CI run C5 (.ci/run on commit a0a4ef3)
-# and recorded in signoff/pending and doc/design_notes.md. benches/model.py compares its own noisy 0s
-# with them at tt.
 run = "C5, rx_noise at tt, commit a0a4ef3, tail-edge filter"
 bench = "rx_noise"
 corner = "tt"
