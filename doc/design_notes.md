@@ -525,3 +525,46 @@ Scaled from C5 by the ratios of CPU after to before in this note (rx_ripple by 2
 | all | 163.5 | | 131.3 |
 
 If the stops save only their share of simulated time, the total is about 135 minutes. On a loaded run that is up to 162 minutes, and with the model, the logic and its flow (about 54 minutes loaded) it comes to about 210 to 216 against the 180-minute budget, so the existing benches need another 26 to 30 minutes cut. The largest share left is the calibration search, about 25 s in each of 49 runs in CI. An exact end after each code's fifth rising edge past 420 ns would cut 17% of its simulated time (recomputed from the tt search records), but it needs an edge count in the ring deck or control-language measures whose failures ngspice prints as errors, so it was not made here.
+
+## Real-number model
+
+The model (`model/rx_model.sv`, bench `model/rx_model_bench.sv`) runs the calibration logic `rtl/quench_cal.sv` in Icarus on a model ring and then decides bits from the envelope of the tank. `benches/model.py` fits its parameters from block benches at the same corner and writes them into `model_params.svh` in the run folder. The oscillator is a complex envelope A (differential, I and Q):
+
+dA/dt = sigma(t) A + eta (e(t) + n(t)),  sigma = decay (x / (1 + |A|^2 / A1^2) - 1),  x = (i_tail(t) / i_start)^alpha
+
+Here e is the EMF's complex envelope, turning at the carrier's offset from the tank, and n is white in I and Q with the input-referred density S. The LNA enters only through eta, its transconductance into the tank over twice the tank capacitance.
+
+| Parameter | Bench | Fit |
+|---|---|---|
+| f(code) | ring table, eight codes in one session (`ring_cal.ring_table`) | each bit read back as DAC units through T = t0 + a/(b + u), as the ring bench's step figure does |
+| i_tail(t), i_start, decay, A_sat, clock | `model_growth.sp`, the sro_growth deck with its growth on-phase 100 ns earlier and a 20 ps step, at the model's code | tail current every 50 ps from 10 ns before the on-phase to 1 ns after the comparator clock |
+| alpha | same | the small-signal log envelope has the bench's least-squares slope 2 to 7 ns after the crossing |
+| A1 | same | A_sat / sqrt(x_peak - 1), so the tank saturates at the measured amplitude |
+| eta, S, tank frequency | `model_noise.sp`, .noise with the tail held at 20 uA and the source at 290 K | H = onoise/inoise; eta = H_peak pi FWHM; S = integral of onoise^2 over integral of H^2 |
+| detector transfer | `model_det.sp`, 14 bursts growing at the fitted sigma to 10 to 800 mV per side, then decaying at the tank's rate | level at the clock against the peak per side, square law below the first point, clipped above the last |
+| decision level | same | the hold nodes' rest difference, (1 - r) vth times the followers' gain |
+
+A noiseless quench integrates the equation over the whole window, each 50 ps step exactly for a constant sigma. The noisy quenches use the fact that the equation is linear until the envelope nears saturation: the drive and the noise over the window are carried exactly to one complex Gaussian seed at the start-up crossing, and the seed's amplitude is grown through a table of detector level against seed. The same moments give Rayleigh and Rice estimates of the false-1 and miss probabilities at any factor on the tail current, which is how the gain window is found. The gain of the window figures is the small-signal gain from the crossing to the envelope's peak, the quantity that sro_growth's gain_db measures.
+
+The model leaves out:
+- the comparator's mismatch offset (3.72 mV sigma at tt) and its metastability; the offset is zero at a corner,
+- the pair's channel noise rising with the tail current in the on-phase, because S is taken with about 0.16 mA in the tail (x near 0.55 to 0.6),
+- the supply and its ripple, and the on-phase's change with the code, because the tail waveform is that of the calibrated code,
+- memory between quenches in the tank and the detector, because the tank decays by more than 60 dB in each off-phase,
+- the plateau of a saturated 1 in the detector, because the transfer is taken on growing bursts.
+
+### First runs
+
+`signoff sim signoff/receiver.toml model --samples 0` at each corner gave the figures below. The transistor 1 levels are the rx bench's smallest 1 at the calibrated code in C5, and at tt the model bench's own receiver run. The gain window is the range of small-signal gain over which both the false-1 and the miss estimates are at most 1e-3.
+
+| Corner | Code | cal_error_pct | Smallest 1, model (mV) | Smallest 1, transistors (mV) | False-1 estimate | Gain at nominal (dB) | Gain window (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 25 | 0.51 | 207.7 | 246.2 | 0.38 | 58.7 | 33.1 to 50.1 |
+| ss_cold | 36 | 0.57 | 178.0 | 202 | 0.65 | 62.7 | 46.6 to 50.7 |
+| ss_hot | 37 | 0.52 | 103.5 | 116 | 5e-4 | 50.2 | 48.3 to 50.5 |
+| ff_cold | 17 | 0.20 | 101.4 | 135 | 0.098 | 55.5 | 47.7 to 50.9 |
+| ff_hot | 21 | 0.13 | 154.5 | 211 | 0.43 | 58.8 | empty |
+
+- The model reads every 1 low, by 1.1 to 2.7 dB. At tt its tank peaks at 1.03 V against the growth bench's saturated 1.12 V, so most of the 1.5 dB lies in the detector, whose transfer has no plateau; this was not checked on its own.
+- Its noise 0s at tt (mean 40.8 mV, largest of nine 81.2 mV on average) lie 5.3 and 7.6 mV above the seeded noisy transistor run of C5 (35.5 and 73.6 mV), with a -60 dBm 1 seeding the tank 28.1 dB above the rms noise seed (the budget's estimate is 25 dB).
+- The window's upper edge lies near 50 dB at every corner, while the nominal gain runs from 50 to 63 dB. ss_hot sits inside its window. ff_hot has none: its tank sits 140 MHz off the carrier, as at ff_cold, but its front end injects 1.6 dB less and its noise density is 2.2 dB higher, so the 1's seed does not clear the noise by enough at any gain. The gain calibration and the tank trim of the next mode address both.
