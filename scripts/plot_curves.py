@@ -1,7 +1,8 @@
 """Datasheet curves from a signoff run's spec folder: python3 scripts/plot_curves.py KIND SPEC_FOLDER PNG.
 
-KIND is s11 (reruns each corner's LNA deck with a wider sweep), ring (f(code) from ring_cal), or
-detune (gain against carrier from sro_detune).
+KIND is s11 (reruns each corner's LNA deck with a wider sweep), ring (f(code) from ring_cal), detune
+(gain against carrier from sro_detune), or model (the model's noisy 0 and 1 levels against its
+decision level).
 """
 
 import os
@@ -100,11 +101,42 @@ def plot_detune(spec, target):
     return figure
 
 
+# MODEL LEVEL DISTRIBUTIONS
+
+def plot_model(spec, target):
+    folders = corner_folders(spec, "model")
+    figure, axes = pyplot.subplots(1, len(folders), figsize=(2.2 * len(folders), 2.8), sharey=True, squeeze=False)
+    for axis, (corner, folder) in zip(axes[0], folders):
+        decision = re.search(rf"^decision_mv = {NUMBER}$", read_log(folder), re.M)
+        path = os.path.join(folder, "model", "model.log")
+        if not decision or not os.path.isfile(path):
+            raise SystemExit(f"{folder}: no decision level or no model log")
+        levels = {0: [], 1: []}
+        for line in open(path):
+            fields = line.split()
+            if len(fields) == 4 and fields[0] == "noisy":
+                levels[int(fields[1])].append(1e3 * float(fields[3]))
+        if not levels[0] or not levels[1]:
+            raise SystemExit(f"{path}: no noisy levels")
+        top = max(max(levels[0]), max(levels[1]))
+        bins = [top * k / 60 for k in range(61)]
+        axis.hist(levels[0], bins=bins, alpha=0.6, label="0", log=True)
+        axis.hist(levels[1], bins=bins, alpha=0.6, label="1", log=True)
+        axis.axvline(float(decision.group(1)), color="red", linewidth=0.8)
+        axis.set_title(corner, fontsize=8)
+        axis.set_xlabel("level (mV)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0][0].set_ylabel("quenches")
+    axes[0][0].legend(fontsize=7)
+    return figure
+
+
 def main():
-    if len(sys.argv) != 4 or sys.argv[1] not in ("s11", "ring", "detune"):
+    kinds = {"s11": plot_s11, "ring": plot_ring, "detune": plot_detune, "model": plot_model}
+    if len(sys.argv) != 4 or sys.argv[1] not in kinds:
         raise SystemExit(__doc__)
     kind, spec, target = sys.argv[1:]
-    figure = {"s11": plot_s11, "ring": plot_ring, "detune": plot_detune}[kind](spec, target)
+    figure = kinds[kind](spec, target)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
