@@ -93,8 +93,8 @@ These cases were found by reading the plan and the specification, with nothing s
    * - S4
      - The ripple bench could pass without a supply edge reaching a silent bit's sensitive window, because the 24 MHz edges step 4.17 ns a bit and repeat every five bits.
      - major
-     - rx_ripple first runs the receiver without ripple to find the start-up crossing of the pattern's first silent bit, then runs twice with the ripple timed so that a rising edge, and then a falling edge, meets that crossing. Errors and false 1s are counted over both runs.
-     - ``rx_ripple_errors``, ``ripple_false_ones``, ``ripple_zero_level``; ss_hot loses a 1 on the falling-edge run (case F7), listed in ``signoff/pending``
+     - rx_ripple first ran the receiver without ripple to find the start-up crossing of the pattern's first silent bit, then ran twice with the ripple timed so that a rising edge, and then a falling edge, met that crossing. It now runs once, and the ring times the square wave inside the run: a falling edge lands on the start-up crossing of silent bit 1 and a rising edge on that of silent bit 7, each placed at the bit's tapa rise plus the tapa-to-tail delay of the on-phase before. The wave's phase is re-aligned before each target edge, which leaves one gap of 10 to 52 ns instead of 20.83 ns there, and the bench checks every other edge and gap.
+     - ``rx_ripple_errors``, ``ripple_false_ones``, ``ripple_zero_level``; ss_hot loses the 1 after the falling edge's silent bit (case F7), listed in ``signoff/pending``
 
 Cases found in the circuits
 ---------------------------

@@ -89,14 +89,17 @@ def plot_ring(spec, target):
 def plot_detune(spec, target):
     figure, axes = pyplot.subplots(figsize=(5, 3.2))
     for corner, folder in corner_folders(spec, "sro_detune"):
-        points = re.findall(rf"^carrier {NUMBER} GHz: {NUMBER} dB$", read_log(folder), re.M)
+        path = os.path.join(folder, "sro_detune.log")
+        if not os.path.isfile(path):
+            raise SystemExit(f"{path} is missing")
+        points = re.findall(rf"^carrier {NUMBER} GHz: {NUMBER} dB$", open(path).read(), re.M)
         if not points:
             raise SystemExit(f"{folder}: no carrier lines")
         axes.plot([float(ghz) for ghz, _ in points], [float(db) for _, db in points], marker="o", markersize=3,
                   label=corner, linewidth=1)
     axes.axvspan(2.40, 2.48, color="grey", alpha=0.15)
     axes.set_xlabel("carrier (GHz)")
-    axes.set_ylabel("regenerative gain (dB)")
+    axes.set_ylabel("level against the best carrier (dB)")
     axes.legend(fontsize=7)
     return figure
 

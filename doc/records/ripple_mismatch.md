@@ -13,3 +13,15 @@ row rx_ripple_errors, met on the schematic: 0 bits (at most 0) at tt
 row ripple_zero_level, met on the schematic: 8.29207 mV (at most 23) at tt
 row ripple_false_ones, met on the schematic: 0 bits (at most 0) at tt
 ```
+
+## 2026-12-21T12:55Z, commit 019ac5a
+
+Command: `signoff sim signoff/receiver.toml rx_ripple --corner tt --samples 3`, exit status 0.
+
+```
+rx_ripple tt: code=25, errors=0, false_ones=0, zeros_max_mv=6.8231, ones_min_mv=153.19, fall_edge_bit=1, fall_edge_ns=371.1, fall_edge_gap_ns=12.218, fall_edge_offset_ns=-0.029, rise_edge_bit=7, rise_edge_ns=979.9, rise_edge_gap_ns=25.516, rise_edge_offset_ns=-0.017, cpu_s=199.2
+rx_ripple tt mismatch: code=23..29(sigma 3.06), errors=0..1(sigma 0.577), false_ones=0..1(sigma 0.577), zeros_max_mv=6.1067..237.31(sigma 133), ones_min_mv=85.675..311.35(sigma 118), fall_edge_bit=1, fall_edge_ns=315.3..400.1(sigma 48.3), fall_edge_gap_ns=39.769..42.252(sigma 1.25), fall_edge_offset_ns=-0.049..-0.004(sigma 0.0242), rise_edge_bit=7, rise_edge_ns=904.4..1015(sigma 59.5), rise_edge_gap_ns=23.33..44.97(sigma 10.9), rise_edge_offset_ns=-0.031..0.011(sigma 0.0225), cpu_s=172.4..184.4(sigma 6.17)
+row rx_ripple_errors, met on the schematic: 0 bits (at most 0) at tt
+row ripple_zero_level, met on the schematic: 6.82309 mV (at most 23) at tt
+row ripple_false_ones, met on the schematic: 0 bits (at most 0) at tt
+```
