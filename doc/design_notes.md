@@ -555,7 +555,7 @@ The model leaves out:
 
 ### First runs
 
-`signoff sim signoff/receiver.toml model --samples 0` at each corner gave the figures below. The transistor 1 levels are the rx bench's smallest 1 at the calibrated code in C5, and at tt the model bench's own receiver run. The gain window is the range of small-signal gain over which both the false-1 and the miss estimates are at most 1e-3.
+`signoff sim signoff/receiver.toml model --samples 0` at each corner, on commit 9881002 (the logic then opened its windows two cycles early), gave the figures below. C6 (commit bab7126, the logic with its full settling) read codes one lower at ss_cold and ss_hot, where the figures moved with the code (at ss_hot the false-1 estimate from 5e-4 to 0.0024 and the gain from 50.2 to 51.0 dB), and the same figures at tt, ff_cold and ff_hot. C6's figures are in the datasheet. The transistor 1 levels are the rx bench's smallest 1 at the calibrated code in C5, and at tt the model bench's own receiver run. The gain window is the range of small-signal gain over which both the false-1 and the miss estimates are at most 1e-3.
 
 | Corner | Code | cal_error_pct | Smallest 1, model (mV) | Smallest 1, transistors (mV) | False-1 estimate | Gain at nominal (dB) | Gain window (dB) |
 |---|---|---|---|---|---|---|---|
@@ -567,4 +567,10 @@ The model leaves out:
 
 - The model reads every 1 low, by 1.1 to 2.7 dB. At tt its tank peaks at 1.03 V against the growth bench's saturated 1.12 V, so most of the 1.5 dB lies in the detector, whose transfer has no plateau; this was not checked on its own.
 - Its noise 0s at tt (mean 40.8 mV, largest of nine 81.2 mV on average) lie 5.3 and 7.6 mV above the seeded noisy transistor run of C5 (35.5 and 73.6 mV), with a -60 dBm 1 seeding the tank 28.1 dB above the rms noise seed (the budget's estimate is 25 dB).
-- The window's upper edge lies near 50 dB at every corner, while the nominal gain runs from 50 to 63 dB. ss_hot sits inside its window. ff_hot has none: its tank sits 140 MHz off the carrier, as at ff_cold, but its front end injects 1.6 dB less and its noise density is 2.2 dB higher, so the 1's seed does not clear the noise by enough at any gain. The gain calibration and the tank trim of the next mode address both.
+- The window's upper edge lies near 50 dB at every corner, while the nominal gain runs from 50 to 63 dB. On that commit ss_hot sat inside its window; in C6, at code 36, its gain (51.0 dB) lies just above it. ff_hot has none: its tank sits 140 MHz off the carrier, as at ff_cold, but its front end injects 1.6 dB less and its noise density is 2.2 dB higher, so the 1's seed does not clear the noise by enough at any gain. The gain calibration and the tank trim of the next mode address both.
+
+## CI run C6
+
+- `.ci/run` on a clean clone of commit bab7126 (C6) exited 0 after 17.2 minutes on 8 cores, with the receiver in SIGNOFF OPEN (34 of 40 rows met, every failed row listed) and both drawn cells in SIGNOFF PASS. Every row of the model, the logic and the flow was met, and the four planted faults of the receiver configuration failed their rows.
+- Its benches printed 114.0 CPU-minutes. The benches that did not change since C5 (ring_cal, sro_growth, bias, sro_detune) took 0.63 to 0.73 of their C5 time, so this machine ran faster than C5's, and C5's machine would have printed about 160 for the same work. The model bench took 11.7 CPU-minutes over its five corners (4.8 of them at tt, with the transistor receiver), the ring base-ratio faults 6.1 and the flow 4.1.
+- Every figure that C5 also had equals C5's in the digits the README shows, except the two moved on purpose: the sens figures (the repaired rms noise, the source at 290 K) and the ripple figures (one run a corner, edges timed by the ring, ss_hot still losing bit 2).
