@@ -44,12 +44,12 @@ Plan review
      - The calibration handshake could hang on a slow or stopped ring.
      - major
      - A free-running Gray counter on qclk sampled in the reference domain, with no handshake.
-     - the calibration logic and its bench, not built yet (``signoff/pending``)
+     - ``logic_icarus``, ``logic_verilator`` and ``logic_reset`` (stopped ring, 5 and 20 MHz rings, rings exactly at 10 MHz at codes 0, 30 and 63, the corner tables, a reset mid-search), ``search_time``
    * - R7
      - A fault in one DAC weight was absorbed by the search.
      - major
      - The planted ring fault slips the base-mirror ratio instead, and the model gets its own calibrated-frequency row.
-     - that fault and the model, not built yet (``signoff/pending``)
+     - the ring base-ratio fault (f(0) of 11.5 to 14.1 MHz), which fails ``ring_cal_error`` and ``model_cal_error``
    * - R8
      - An off dummy cascode left the tank unbalanced, so a supply edge seeded about 20 uV differential.
      - major
@@ -166,8 +166,8 @@ The first cut was read against the specification and the plan, and its cases wer
    * - F4
      - The landed CI took about 388 CPU-minutes on a loaded machine, over the 120-minute limit on 2 cores.
      - major
-     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Then the detuning sweep in one run, the noise sources gated to the on-phases, and only the written vectors saved. Then the ripple probe stopped at the silent bit's count, and the longest project rows started first. Every bench prints its CPU time, the receiver benches now with their search. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes without rx's and rx_ripple's searches and that of c4d578a 181.4 with them. Runs C4 (commit d317eb5) and C5 (commit a0a4ef3) printed 174.3 and 163.5 CPU-minutes and took 26.9 and 23.7 minutes on 8 cores, within the budget; the noisy row alone took 13.0 and 10.2 minutes against the ten planned.
-     - ``cpu_s`` of every bench, in the README's results; ``noise_cpu_time`` in ``signoff/pending``
+     - One device per DAC bit (a search from 72 to 29 s), fingers of the extracted core merged into one instance a group, no ring table in mismatch samples, shorter searches, one run of the growth bench at a 10 ps step, a 50 ps step in the comparator-offset bench, and the ripple mismatch samples, the crossings and the noisy bench's own checks as recorded make targets. Then the detuning sweep in one run, the noise sources gated to the on-phases, and only the written vectors saved. Then the ripple probe stopped at the silent bit's count, and the longest project rows started first. Every bench prints its CPU time, the receiver benches now with their search. The clean-clone CI run of commit c77b2b9 printed 200.4 CPU-minutes without rx's and rx_ripple's searches and that of c4d578a 181.4 with them. Runs C4 (commit d317eb5) and C5 (commit a0a4ef3) printed 174.3 and 163.5 CPU-minutes and took 26.9 and 23.7 minutes on 8 cores, within the budget; the noisy row alone took 13.0 and 10.2 minutes against the ten planned. Then rx_ripple ran one transient a corner with its supply edges timed by the ring, and the receiver benches stopped once the last bit was decided. With the model, the logic and the flow added, C7 (commit ce4ae41) printed 110.8 CPU-minutes and took 16.2 minutes; scaled to C5's slower machine and loaded by a fifth it would be about 183.
+     - ``cpu_s`` of every bench, in the README's results; ``ci_cpu_margin`` in ``signoff/pending``
    * - F5
      - A receiver run at tt with a 2.48 GHz carrier stopped with 'timestep too small' at a code source, and under ``method=gear`` the bench's bit counter sent a wrong pattern.
      - major

@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. Run C6 is `.ci/run` on a clean clone of commit bab7126. It ended in SIGNOFF OPEN for the receiver (34 of 40 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 17.2 minutes on 8 cores. The figures below are C6's, labelled by reading its report (`values.csv`) and the benches' logs. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, lna_s11 is the schematic LNA by its definition, and the model rows run the model with parameters from benches on the extracted core.
+Limits are the specification's, or the project's own where a row says so. Run C7 is `.ci/run` on a clean clone of commit ce4ae41. It ended in SIGNOFF OPEN for the receiver (34 of 40 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 16.2 minutes on 8 cores. Run C6, the same on commit bab7126, wrote a `values.csv` identical to C7's, line for line; the commits between them change documents and plot scripts only. The figures below are C7's, labelled by reading its report (`values.csv`) and the benches' logs. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, lna_s11 is the schematic LNA by its definition, and the model rows run the model with parameters from benches on the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -60,36 +60,36 @@ Limits are the specification's, or the project's own where a row says so. Run C6
 | rx_mismatch_margin (project, 5 samples) | 10 dB min | 25.6 to 47.6 | | | | |
 | noise_false_ones_estimate (project, estimate) | 1e-3 | **0.30** | | | | |
 
-Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. In C6 the drawn cells alone pass Magic and KLayout DRC and netgen LVS, the layout's planted fault fails LVS, and the four planted faults of the receiver configuration (LNA degeneration coil, ring base ratio against ring_cal and against the model, a 127-cycle window in the logic) each fail their row. The model's own noise estimates, at each corner, are in the datasheet and in `signoff/pending` (model_noise_estimates): its false-1 probability over 10,000 quenches is 0.0024 to 0.64, and at every corner but ss_hot the gain lies above the window where false-1 and miss probabilities are both at most 1e-3.
+Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`. In C7 the drawn cells alone pass Magic and KLayout DRC and netgen LVS, the layout's planted fault fails LVS, and the four planted faults of the receiver configuration (LNA degeneration coil, ring base ratio against ring_cal and against the model, a 127-cycle window in the logic) each fail their row. The model's own noise estimates, at each corner, are in the datasheet and in `signoff/pending` (model_noise_estimates): its false-1 probability over 10,000 quenches is 0.0024 to 0.64, and at every corner but ss_hot the gain lies above the window where false-1 and miss probabilities are both at most 1e-3.
 
-Between C5 (commit a0a4ef3) and C6 the sens bench was repaired (its rms noise had been the square root of an rms figure), which moved noise_window_estimate from -0.7 to 30.2 dB at tt and sensitivity_estimate by up to 0.9 dB with the source at 290 K. rx_ripple now runs one transient a corner, whose supply edges the ring times onto silent bits 1 (falling) and 7 (rising), so ripple_zero_level moved by up to 1.5 mV. Every other figure that C5 had equals C6's in the digits shown. `make ripple-mismatch` on the one-run bench (commit 019ac5a, `doc/records/ripple_mismatch.md`) decided a false 1 in mismatch sample 1.
+Between C5 (commit a0a4ef3) and C6 the sens bench was repaired (its rms noise had been the square root of an rms figure), which moved noise_window_estimate from -0.7 to 30.2 dB at tt and sensitivity_estimate by up to 0.9 dB with the source at 290 K. rx_ripple now runs one transient a corner, whose supply edges the ring times onto silent bits 1 (falling) and 7 (rising), so ripple_zero_level moved by up to 1.5 mV. Every other figure that C5 had equals C6's and C7's in the digits shown. `make ripple-mismatch` on the one-run bench (commit 019ac5a, `doc/records/ripple_mismatch.md`) decided a false 1 in mismatch sample 1.
 
 The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make crossings` ran each block's shortest bench at five crossings of the ranges, last on commit a5e5b24. ring_cal, lna_s11, bias_startup, det_grow_level and qbuf_off_ratio held there, while the gain reached 67.1 and 67.7 dB at the two ss crossings and the reference took 414.4 ns to settle at ff, 1.98 V, -20 C with res and cap high, both listed in `signoff/pending`.
 
 ### CPU time
 
-| Bench | Runs in C6 | CPU minutes in C6 | CPU minutes in C5 |
-|---|---|---|---|
-| rx_ripple | 5 | 16.1 | 49.1 |
-| rx | 5 | 14.3 | 24.9 |
-| rx_typ | 6 | 13.3 | 19.0 |
-| ring_cal | 26 | 12.0 | 17.0 |
-| model | 5 | 11.7 | |
-| sro_growth | 5 | 9.9 | 13.6 |
-| comp_offset | 20 | 7.3 | 11.4 |
-| bias | 5 | 6.8 | 9.9 |
-| rx_noise | 1 | 6.2 | 10.2 |
-| faults: ring base ratio, for ring_cal and for the model | 10 | 6.1 | |
-| sro_detune | 2 | 4.2 | 6.7 |
-| flow | 1 | 4.1 | |
-| det, lna, sens, logic, logic_verilator, faults of the LNA and the logic | 23 | 2.0 | 1.8 |
-| all | | 114.0 | 163.5 |
+| Bench | Runs | CPU minutes in C7 | CPU minutes in C6 | CPU minutes in C5 |
+|---|---|---|---|---|
+| rx_ripple | 5 | 14.9 | 16.1 | 49.1 |
+| rx | 5 | 12.9 | 14.3 | 24.9 |
+| rx_typ | 6 | 12.7 | 13.3 | 19.0 |
+| model | 5 | 11.9 | 11.7 | |
+| ring_cal | 26 | 11.7 | 12.0 | 17.0 |
+| sro_growth | 5 | 10.4 | 9.9 | 13.6 |
+| comp_offset | 20 | 7.6 | 7.3 | 11.4 |
+| bias | 5 | 7.6 | 6.8 | 9.9 |
+| rx_noise | 1 | 6.2 | 6.2 | 10.2 |
+| faults: ring base ratio, for ring_cal and for the model | 10 | 4.8 | 6.1 | |
+| sro_detune | 2 | 4.5 | 4.2 | 6.7 |
+| flow | 1 | 3.8 | 4.1 | |
+| det, lna, sens, logic, logic_verilator, faults of the LNA and the logic | 23 | 1.8 | 2.0 | 1.8 |
+| all | | 110.8 | 114.0 | 163.5 |
 
-C6 ran 8 benches at a time on 8 cores, on a machine that ran nothing else. Its whole `.ci/run` took 17.2 minutes. The benches that did not change between the two runs (ring_cal, sro_growth, bias, sro_detune) took about 0.7 of their C5 time in C6, so part of the difference is the machine. Scaled to C5's machine, C6 would print about 160 CPU-minutes, and a fifth more on a loaded machine would still be 137 for C6 as run. The ripple bench's one run a corner and the receiver benches' stop once the last bit is decided are what changed (`doc/design_notes.md`, Bench cost). `signoff run -j 2` has not been run on this commit.
+C7 and C6 ran 8 benches at a time on 8 cores, on a machine that ran nothing else, and took 16.2 and 17.2 minutes in all. With a fifth more CPU for a loaded machine, C7 would print 133 CPU-minutes. The benches that did not change since C5 (ring_cal, sro_growth, bias, sro_detune) took 0.67 to 0.77 of their C5 time in C7 (34.2 against 47.2 minutes together), so this machine is faster than C5's. Scaled by that ratio to C5's machine, C7 would print about 153 CPU-minutes, and a fifth more on top about 183, over the 180-minute budget (listed in `signoff/pending` as ci_cpu_margin). The ripple bench's one run a corner and the receiver benches' stop once the last bit is decided are what changed (`doc/design_notes.md`, Bench cost).
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 
-The plot (made by `scripts/plot_rx.py` from C6's rx_typ waveform) shows the OOK source, the detector level against the replica and the decisions. The datasheet's other curves come from `scripts/plot_curves.py`.
+The plot (made by `scripts/plot_rx.py` from C6's rx_typ waveform, whose figures C7 repeated) shows the OOK source, the detector level against the replica and the decisions. The datasheet's other curves come from `scripts/plot_curves.py`.
 
 ## Cells
 

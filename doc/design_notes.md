@@ -574,3 +574,7 @@ The model leaves out:
 - `.ci/run` on a clean clone of commit bab7126 (C6) exited 0 after 17.2 minutes on 8 cores, with the receiver in SIGNOFF OPEN (34 of 40 rows met, every failed row listed) and both drawn cells in SIGNOFF PASS. Every row of the model, the logic and the flow was met, and the four planted faults of the receiver configuration failed their rows.
 - Its benches printed 114.0 CPU-minutes. The benches that did not change since C5 (ring_cal, sro_growth, bias, sro_detune) took 0.63 to 0.73 of their C5 time, so this machine ran faster than C5's, and C5's machine would have printed about 160 for the same work. The model bench took 11.7 CPU-minutes over its five corners (4.8 of them at tt, with the transistor receiver), the ring base-ratio faults 6.1 and the flow 4.1.
 - Every figure that C5 also had equals C5's in the digits the README shows, except the two moved on purpose: the sens figures (the repaired rms noise, the source at 290 K) and the ripple figures (one run a corner, edges timed by the ring, ss_hot still losing bit 2).
+
+### CI run C7
+
+- `.ci/run` on a clean clone of commit ce4ae41 (C7) exited 0 after 16.2 minutes on 8 cores with the same verdicts as C6, and its `values.csv` is identical to C6's, line for line. Its benches printed 110.8 CPU-minutes. The benches unchanged since C5 took 34.2 CPU-minutes against C5's 47.2, so on C5's machine C7 would print about 153, and about 183 with a fifth more for load, which stays listed as ci_cpu_margin.
