@@ -74,7 +74,7 @@ The calibration logic's ports:
 
 ## Performance
 
-Figures are from run C6, `.ci/run` on a clean clone of commit bab7126 (values.csv of its receiver configuration), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with res and cap high, ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C) with res and cap low. Receiver rows simulate the drawn oscillator core and ring from their extraction (capacitance only), with the LNA, quench buffer, detector, replica and comparator as schematics. Mismatch runs use fixed seeds at tt. Bold figures miss their limit.
+Figures are from run C7, `.ci/run` on a clean clone of commit ce4ae41 (values.csv of its receiver configuration, which is identical to that of run C6 on commit bab7126), at the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with res and cap high, ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C) with res and cap low. Receiver rows simulate the drawn oscillator core and ring from their extraction (capacitance only), with the LNA, quench buffer, detector, replica and comparator as schematics. Mismatch runs use fixed seeds at tt. Bold figures miss their limit.
 
 | Figure | Limit | tt | Worst (corner) | Mismatch | Netlist |
 |---|---|---|---|---|---|
@@ -114,6 +114,8 @@ The calibration logic passes its self-checking bench in Icarus and in Verilator 
 
 ## Curves
 
+The curves are drawn from the run folders of C6, whose figures C7 repeated.
+
 S11 of the schematic LNA at the five corners (C6's LNA decks rerun on a sweep from 2.2 to 2.7 GHz), and the quench frequency against the DAC code from ring_cal's eight-code tables, with the calibrated code of each corner:
 
 ![S11](lna_s11.png) ![f(code)](ring_fcode.png)
@@ -151,7 +153,7 @@ ngspice transients are noiseless, so the silent bits in silicon are judged by es
 | Model, gain window where both are at most 1e-3 | 33.1 to 50.1 dB | 46.9 to 50.9 dB | 48.3 to 50.5 dB | 47.7 to 50.9 dB | empty |
 | .noise, seed of a 1 over the rms noise seed | 30.2 dB | 18.5 dB | 18.1 dB | 6.6 dB | 14.2 dB |
 
-All figures are from C6. The model's 0 levels at tt lie 5.3 mV (mean) and 7.6 mV (largest of nine) above those of the seeded noisy transistor run, whose figures C5 and C6 printed alike (a mean of 35.5 mV and a largest of 73.6 mV). At every corner but ss_hot the regenerative gain lies above the window, so noise alone decides a large share of the silent bits as 1s. A -60 dBm 1 seeds the tank at about 25 dB above the noise at tt, so the fix is the gain's operating point, a gain calibration at start-up against the rate at which noise alone triggers the comparator, with the tank trim for the detuned corners. It is not part of this release.
+All figures are from C7 and equal C6's. The model's 0 levels at tt lie 5.3 mV (mean) and 7.6 mV (largest of nine) above those of the seeded noisy transistor run, whose figures C5 and C6 printed alike (a mean of 35.5 mV and a largest of 73.6 mV). At every corner but ss_hot the regenerative gain lies above the window, so noise alone decides a large share of the silent bits as 1s. A -60 dBm 1 seeds the tank at about 25 dB above the noise at tt, so the fix is the gain's operating point, a gain calibration at start-up against the rate at which noise alone triggers the comparator, with the tank trim for the detuned corners. It is not part of this release.
 
 ## Known limits
 
