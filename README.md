@@ -85,7 +85,7 @@ The long records outside CI are in `doc/records/` and `doc/noise_runs.md`. `make
 | det, lna, sens, logic, logic_verilator, faults of the LNA and the logic | 23 | 1.8 | 2.0 | 1.8 |
 | all | | 110.8 | 114.0 | 163.5 |
 
-C7 and C6 ran 8 benches at a time on 8 cores, on a machine that ran nothing else, and took 16.2 and 17.2 minutes in all. With a fifth more CPU for a loaded machine, C7 would print 133 CPU-minutes. The benches that did not change since C5 (ring_cal, sro_growth, bias, sro_detune) took 0.67 to 0.77 of their C5 time in C7 (34.2 against 47.2 minutes together), so this machine is faster than C5's. Scaled by that ratio to C5's machine, C7 would print about 153 CPU-minutes, and a fifth more on top about 183, over the 180-minute budget (listed in `signoff/pending` as ci_cpu_margin). The ripple bench's one run a corner and the receiver benches' stop once the last bit is decided are what changed (`doc/design_notes.md`, Bench cost).
+C7 and C6 ran 8 benches at a time on 8 cores, on a machine that ran nothing else, and took 16.2 and 17.2 minutes in all. With a fifth more CPU for a loaded machine, C7 would print 133 CPU-minutes. The benches that did not change since C5 (ring_cal, sro_growth, bias, sro_detune) took 0.67 to 0.77 of their C5 time in C7 (34.2 against 47.2 minutes together), so this machine is faster than C5's. Scaled by that ratio to C5's machine, C7 would print about 153 CPU-minutes, and a fifth more on top about 183, over the 180-minute budget (listed in `signoff/pending` as ci_cpu_margin). The ripple bench's one run a corner and the receiver benches' stop once the last bit is decided are what changed (`doc/design_notes.md`, Bench cost). `signoff run signoff/receiver.toml -j 2` on C7's clone, two runs at a time as on a 2-core machine, took 50.2 minutes and wrote the same `values.csv` (its benches printed 99.0 CPU-minutes). The rest of `.ci/run` (tests, layouts, the two drawn cells' configurations) was not run with two jobs and took about a minute in C7.
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 

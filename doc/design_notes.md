@@ -578,3 +578,4 @@ The model leaves out:
 ### CI run C7
 
 - `.ci/run` on a clean clone of commit ce4ae41 (C7) exited 0 after 16.2 minutes on 8 cores with the same verdicts as C6, and its `values.csv` is identical to C6's, line for line. Its benches printed 110.8 CPU-minutes. The benches unchanged since C5 took 34.2 CPU-minutes against C5's 47.2, so on C5's machine C7 would print about 153, and about 183 with a fifth more for load, which stays listed as ci_cpu_margin.
+- `signoff run signoff/receiver.toml -j 2` on C7's clone took 50.2 minutes, wrote a `values.csv` identical to C7's, and its benches printed 99.0 CPU-minutes, so a 2-core machine fits the 100-minute aim for the receiver configuration with about half to spare.
