@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic  # noqa: E402
 import ring_corner_table  # noqa: E402
 
-CSV_HEAD = "# made by hand\ncorner,code,f_mhz\n"
+CSV_HEAD = "# test table\ncorner,code,f_mhz\n"
 
 
 # RING TABLES
