@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ring_cal  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "quench_cal.sdc"
@@ -161,13 +164,9 @@ def main():
         print(f"setup_slack_{corner}_ns = {timing[corner]['setup']:.3f}")
         print(f"hold_slack_{corner}_ns = {timing[corner]['hold']:.3f}")
     print(f"derate_pct = {DERATE_PCT}")
-    print(f"flow_cpu_s = {cpu_seconds(before, middle):.1f}")
-    print(f"cpu_s = {cpu_seconds(before, after):.1f}")
+    print(f"flow_cpu_s = {ring_cal.cpu_seconds(before, middle):.1f}")
+    print(f"cpu_s = {ring_cal.cpu_seconds(before, after):.1f}")
     return 0
-
-
-def cpu_seconds(before, after):
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ring_cal  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["rtl/quench_cal.sv"]
 BENCH = ["benches/logic/quench_cal_tb.sv"]
@@ -209,13 +212,9 @@ def main(argv):
     print(f"cases = {len(found)}")
     for name in names:
         print(f"{name} = {figures[name]:g}")
-    print(f"build_cpu_s = {cpu_seconds(before, middle):.1f}")
-    print(f"cpu_s = {cpu_seconds(before, after):.1f}")
+    print(f"build_cpu_s = {ring_cal.cpu_seconds(before, middle):.1f}")
+    print(f"cpu_s = {ring_cal.cpu_seconds(before, after):.1f}")
     return 0
-
-
-def cpu_seconds(before, after):
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 if __name__ == "__main__":
