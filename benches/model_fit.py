@@ -63,7 +63,7 @@ def ring_periods_ns(f_by_code_mhz):
     if fit is None:
         raise FitError("the ring table does not fit T = t0 + a / (b + code)")
     t0, a, b = fit
-    units = {code: a / (1 / f_by_code_mhz[code] - t0) - b for code in needed}
+    units = ring_cal.dac_units({code: f_by_code_mhz[code] for code in needed}, t0, a, b)
     periods = []
     for code in range(1 << BITS):
         if code in f_by_code_mhz:

@@ -155,6 +155,11 @@ def transfer(f_by_code):
     return t0, a, b
 
 
+def dac_units(f_by_code, t0, a, b):
+    """Each code's DAC current in units, read back through the transfer T = t0 + a / (b + units)."""
+    return {code: a / (1 / f_by_code[code] - t0) - b for code in f_by_code}
+
+
 def max_step_pct(f_by_code):
     # The ring is not linear in its current (its detectors add a fixed delay), so
     # each bit weight is read back as DAC units through the fitted transfer before
@@ -165,7 +170,7 @@ def max_step_pct(f_by_code):
         t0, a, b = 0.0, 1 / DF_MHZ, F0_MHZ / DF_MHZ
     else:
         t0, a, b = fit
-    units = {code: a / (1 / f_by_code[code] - t0) - b for code in f_by_code}
+    units = dac_units(f_by_code, t0, a, b)
     steps = [f_by_code[1] - f_by_code[0]]
     for bit in range(1, BITS):
         below = sum(units[1 << j] for j in range(bit))
