@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. Run C7 is `.ci/run` on a clean clone of commit ce4ae41. It ended in SIGNOFF OPEN for the receiver (34 of 40 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 16.2 minutes on 8 cores. Run C6, the same on commit bab7126, wrote a `values.csv` identical to C7's, line for line; the commits between them change documents and plot scripts only. The commits after C7 change documents, one test's comment line, and where the logic and flow benches take their CPU-time helper from (commit a07b141); signoff sim of logic, logic_verilator and flow on that commit printed C7's figures. The figures below are C7's, labelled by reading its report (`values.csv`) and the benches' logs. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, lna_s11 is the schematic LNA by its definition, and the model rows run the model with parameters from benches on the extracted core.
+Limits are the specification's, or the project's own where a row says so. Run C7 is `.ci/run` on a clean clone of commit ce4ae41. It ended in SIGNOFF OPEN for the receiver (34 of 40 rows met, every failed row in `signoff/pending`) and SIGNOFF PASS for `signoff/sro.toml` and `signoff/ring.toml`, and exited 0 after 16.2 minutes on 8 cores. Run C6, the same on commit bab7126, wrote a `values.csv` identical to C7's, line for line; the commits between them change documents and plot scripts only. The commits after C7 change documents, one test's comment line, where the logic and flow benches take their CPU-time helper from (commit a07b141), and one DAC-unit read-back shared by ring_cal and the model (commit 50450b1). signoff sim of logic, logic_verilator and flow on a07b141, and of ring_cal at tt and the model at ff_hot on 50450b1, printed C7's figures. The figures below are C7's, labelled by reading its report (`values.csv`) and the benches' logs. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics (signoff calls this "met on the schematic"). The ring_cal rows are fully extracted, lna_s11 is the schematic LNA by its definition, and the model rows run the model with parameters from benches on the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
