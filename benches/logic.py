@@ -21,6 +21,9 @@ REFERENCE_HZ = 10e6
 
 PHASES = 4
 K_VALUES = [round(0.80 + 0.02 * step, 2) for step in range(25)]  # 0.80 to 1.28
+WINDOW_S = 12.8e-6
+BAND_LOW, BAND_HIGH = 126, 130     # final counts inside the 2% band
+SETTLE_CASE_CYCLES = 3
 
 FIGURES = {
     "icarus": ["failures", "unknown_outputs", "searches", "search_us_max",
@@ -91,8 +94,13 @@ def interpolate(measured_mhz):
     return table
 
 
+def counting_hz(count):
+    """A flat ring frequency whose floor count over a window is count and whose plus-one count is count + 1."""
+    return (count + 0.5) / WINDOW_S
+
+
 def cases(corner_tables):
-    """(name, phases, f(code) in Hz) for every case of the bench."""
+    """(name, phases, f(code) in Hz, step in which the ring stops or -1, settling cycles) for every case."""
     found = [(f"k{k:.2f}", PHASES, linear_table(k)) for k in K_VALUES]
 
     # The exact boundaries: 10 MHz counts exactly 128 in a window, which passes with the floor
@@ -116,19 +124,32 @@ def cases(corner_tables):
 
     for corner in sorted(corner_tables):
         found.append((f"corner_{corner}", PHASES, interpolate(corner_tables[corner])))
+    found = [(name, phases, table, -1, 0) for name, phases, table in found]
+
+    # The final count's band: flat rings whose two readings lie below, across and above each end.
+    for count in (BAND_LOW - 2, BAND_LOW - 1, BAND_LOW, BAND_HIGH - 1, BAND_HIGH, BAND_HIGH + 1):
+        found.append((f"band_count{count}", 2, flat_table(counting_hz(count)), -1, 0))
+
+    # A ring that stops for good in each of the six trials and in the last window.
+    for step in range(7):
+        found.append((f"stops_in_step{step}", 2, linear_table(1.0), step, 0))
+
+    # A ring that is stopped for three reference cycles after each change of code.
+    for k in (0.90, 1.00, 1.10):
+        found.append((f"settles_3_cycles_k{k:.2f}", PHASES, linear_table(k), -1, SETTLE_CASE_CYCLES))
     return found
 
 
 def write_cases(path, found):
     with open(path, "w") as out:
-        for name, phases, table in found:
-            out.write(f"{name} {phases}\n")
+        for name, phases, table, stop_step, settle in found:
+            out.write(f"{name} {phases} {stop_step} {settle}\n")
             out.write(" ".join(f"{hz:.6f}" for hz in table) + "\n")
 
 
 def expected_searches(found):
     # one search a phase, and a restart after the last
-    return sum(phases + 1 for _, phases, _ in found)
+    return sum(case[1] + 1 for case in found)
 
 
 # OUTPUT

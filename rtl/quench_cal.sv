@@ -5,7 +5,8 @@ module quench_cal #(
     parameter int WINDOW = 128,     // reference cycles counted in a step
     parameter int SETTLE = 4,       // reference cycles for the DAC to settle
     parameter int TOO_FAST = 129,   // the count can be one above the floor, so 128 still passes
-    parameter int TOO_SLOW = 127    // at code 63, a count at or below this cannot reach 10 MHz
+    parameter int BAND_LOW = 126,   // 2% band of the final count, 128 x 0.98 = 125.44
+    parameter int BAND_HIGH = 130   // and 128 x 1.02 = 130.56
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -77,21 +78,22 @@ module quench_cal #(
     end
 
     // SUCCESSIVE APPROXIMATION
+    // Six trials MSB first, then a last window at the final code. Its count decides fail, so a ring
+    // that stops or drifts out of reach during the search is caught whatever the trials read.
     typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, FINISHED} state_t;
 
     state_t                state;
     logic                  start_q;
     logic [5:0]            kept;        // bits decided so far
-    logic [5:0]            trial_bit;   // one-hot bit under test, zero for the final check of code 0
-    logic                  final_check;
+    logic [5:0]            trial_bit;   // one-hot bit under test, zero in the last window
     logic [TIMER_BITS-1:0] timer;
     logic [COUNT_BITS-1:0] window_start;
     logic [COUNT_BITS-1:0] count;
-    logic                  too_fast, too_slow;
+    logic                  too_fast, outside_band;
 
-    assign count    = sampled - window_start;
-    assign too_fast = count >= COUNT_BITS'(TOO_FAST);
-    assign too_slow = count <= COUNT_BITS'(TOO_SLOW);
+    assign count        = sampled - window_start;
+    assign too_fast     = count >= COUNT_BITS'(TOO_FAST);
+    assign outside_band = (count < COUNT_BITS'(BAND_LOW)) || (count > COUNT_BITS'(BAND_HIGH));
 
     always_ff @(posedge clk_ref or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
@@ -99,7 +101,6 @@ module quench_cal #(
             start_q      <= 1'b0;
             kept         <= '0;
             trial_bit    <= '0;
-            final_check  <= 1'b0;
             timer        <= '0;
             window_start <= '0;
             code         <= '0;
@@ -107,66 +108,53 @@ module quench_cal #(
             fail         <= 1'b0;
         end else begin
             start_q <= start;
-            case (state)
-                IDLE, FINISHED: begin
-                    if (start && !start_q) begin
-                        kept        <= '0;
-                        trial_bit   <= 6'b100000;
-                        final_check <= 1'b0;
-                        code        <= 6'b100000;
-                        timer       <= '0;
-                        done        <= 1'b0;
-                        fail        <= 1'b0;
-                        state       <= SETTLING;
-                    end
-                end
 
-                // The samples lag the ring by the synchroniser, so the window's first sample is
-                // taken SYNC_STAGES cycles late to give the DAC its full SETTLE cycles.
-                SETTLING: begin
-                    timer <= timer + 1'b1;
-                    if (timer == TIMER_BITS'(SETTLE + SYNC_STAGES - 1)) begin
-                        window_start <= sampled;
-                        timer        <= '0;
-                        state        <= COUNTING;
-                    end
-                end
+            // A start edge begins a new search from code 32 in any state.
+            if (start && !start_q) begin
+                kept      <= '0;
+                trial_bit <= 6'b100000;
+                code      <= 6'b100000;
+                timer     <= '0;
+                done      <= 1'b0;
+                fail      <= 1'b0;
+                state     <= SETTLING;
+            end else begin
+                case (state)
+                    IDLE, FINISHED: ;
 
-                COUNTING: begin
-                    timer <= timer + 1'b1;
-                    if (timer == TIMER_BITS'(WINDOW - 1)) begin
-                        timer <= '0;
-                        if (final_check) begin
-                            // code 0 was measured because every trial was too fast
-                            fail  <= too_fast;
-                            done  <= 1'b1;
-                            state <= FINISHED;
-                        end else begin
-                            logic [5:0] decided;
-                            decided = too_fast ? kept : (kept | trial_bit);
-                            kept <= decided;
-                            if (trial_bit[0]) begin
-                                if (decided == '0) begin
-                                    final_check <= 1'b1;
-                                    code        <= '0;
-                                    state       <= SETTLING;
-                                end else begin
-                                    code  <= decided;
-                                    fail  <= (decided == 6'b111111) && too_slow;
-                                    done  <= 1'b1;
-                                    state <= FINISHED;
-                                end
+                    // The samples lag the ring by the synchroniser, so the window's first sample is
+                    // taken SYNC_STAGES cycles late to give the DAC its full SETTLE cycles.
+                    SETTLING: begin
+                        timer <= timer + 1'b1;
+                        if (timer == TIMER_BITS'(SETTLE + SYNC_STAGES - 1)) begin
+                            window_start <= sampled;
+                            timer        <= '0;
+                            state        <= COUNTING;
+                        end
+                    end
+
+                    COUNTING: begin
+                        timer <= timer + 1'b1;
+                        if (timer == TIMER_BITS'(WINDOW - 1)) begin
+                            timer <= '0;
+                            if (trial_bit == '0) begin
+                                fail  <= outside_band;
+                                done  <= 1'b1;
+                                state <= FINISHED;
                             end else begin
+                                logic [5:0] decided;
+                                decided = too_fast ? kept : (kept | trial_bit);
+                                kept      <= decided;
                                 trial_bit <= trial_bit >> 1;
                                 code      <= decided | (trial_bit >> 1);
                                 state     <= SETTLING;
                             end
                         end
                     end
-                end
 
-                default: state <= IDLE;
-            endcase
+                    default: state <= IDLE;
+                endcase
+            end
         end
     end
 

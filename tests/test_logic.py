@@ -28,7 +28,7 @@ def test_k_range():
 
 
 def test_boundaries_are_exactly_10mhz():
-    found = {name: table for name, _, table in logic.cases({})}
+    found = {case[0]: case[2] for case in logic.cases({})}
     assert found["boundary_code30"][30] == 10e6
     assert found["boundary_code0"][0] == 10e6
     assert found["boundary_code63"][63] == 10e6
@@ -39,10 +39,29 @@ def test_boundaries_are_exactly_10mhz():
 
 
 def test_out_of_range_cases_are_present():
-    found = {name: table for name, _, table in logic.cases({})}
+    found = {case[0]: case[2] for case in logic.cases({})}
     assert set(found["stopped"]) == {0.0}
     assert set(found["flat_5mhz"]) == {5e6}
     assert set(found["flat_20mhz"]) == {20e6}
+
+
+def test_band_cases_read_their_counts():
+    # each flat ring reads its named count as the floor and one more as the plus-one count
+    found = {case[0]: case for case in logic.cases({})}
+    for count in (124, 125, 126, 129, 130, 131):
+        name, _, table, stop_step, settle = found[f"band_count{count}"]
+        assert max(table) == min(table)
+        assert int(table[0] * logic.WINDOW_S) == count
+        assert (stop_step, settle) == (-1, 0)
+    assert logic.BAND_LOW == 126 and logic.BAND_HIGH == 130
+
+
+def test_stop_and_settle_cases():
+    found = {case[0]: case for case in logic.cases({})}
+    assert [found[f"stops_in_step{step}"][3] for step in range(7)] == list(range(7))
+    assert {found[name][4] for name in found if name.startswith("settles_")} == {3}
+    assert all(found[name][3] == -1 and found[name][4] == 0 for name in found
+               if not name.startswith(("stops_", "settles_")))
 
 
 def test_interpolation_known_answer():
@@ -70,7 +89,7 @@ def test_interpolation_needs_both_ends():
 def test_corner_cases_follow_the_csv(tmp_path):
     path = tmp_path / "ring.csv"
     path.write_text(CSV_HEAD + "tt,0,7.5\ntt,63,13.8\nss_hot,63,12.0\nss_hot,0,6.9\n")
-    found = {name: table for name, _, table in logic.cases(logic.read_corner_table(path))}
+    found = {case[0]: case[2] for case in logic.cases(logic.read_corner_table(path))}
     assert found["corner_tt"][0] == pytest.approx(7.5e6)
     assert found["corner_ss_hot"][63] == pytest.approx(12.0e6)
     assert found["corner_ss_hot"][0] == pytest.approx(6.9e6)
@@ -123,13 +142,13 @@ def test_committed_corner_table_reads():
 # CASE FILE
 
 def test_case_file_round_trip(tmp_path):
-    found = [("one", 3, [float(code) for code in range(64)]), ("two", 2, [1e7] * 64)]
+    found = [("one", 3, [float(code) for code in range(64)], -1, 0), ("two", 2, [1e7] * 64, 4, 3)]
     path = tmp_path / "cases.txt"
     logic.write_cases(path, found)
     lines = path.read_text().splitlines()
-    assert lines[0] == "one 3"
+    assert lines[0] == "one 3 -1 0"
     assert [float(v) for v in lines[1].split()] == [float(code) for code in range(64)]
-    assert lines[2] == "two 2"
+    assert lines[2] == "two 2 4 3"
     assert lines[3].split()[0] == "10000000.000000"
     assert logic.expected_searches(found) == 4 + 3
 

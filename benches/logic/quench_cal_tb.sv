@@ -6,7 +6,9 @@ module quench_cal_tb;
     localparam real REFERENCE_NS = 100.0;
     localparam real WINDOW_S = 12.8e-6;
     localparam int  TOO_FAST = 129;
-    localparam int  TOO_SLOW = 127;
+    localparam int  BAND_LOW = 126;
+    localparam int  BAND_HIGH = 130;
+    localparam int  STEP_CYCLES = 134;       // settling, synchroniser lag and window of one step
     localparam real SEARCH_LIMIT_NS = 100_000.0;
     localparam real TIMEOUT_NS = 150_000.0;
     localparam int  HOLD_CYCLES = 300;       // reference cycles that start stays high after done
@@ -36,22 +38,38 @@ module quench_cal_tb;
 
     // RING MODEL
     // The frequency is read from the table at every half period, so a new code takes effect within
-    // half a ring period. A frequency of zero is a stopped ring.
+    // half a ring period. A frequency of zero is a stopped ring. A ring that settles slowly is stopped
+    // for settle_cycles reference cycles after each change of code, and a ring that stops in a step
+    // stops for good once that step's window would begin.
     real    ring_hz [64];
     real    ring_offset_ns;
     logic   ring_enabled = 1'b0;
     logic   ring_running;
+    bit     ring_stopped;
+    int     settle_cycles = 0;
+    int     stop_step = -1;
+    real    code_changed_ns;
+
+    always @(code) code_changed_ns = $realtime;
+
+    function automatic real ring_now_hz();
+        if (ring_stopped) return 0.0;
+        if ($realtime - code_changed_ns < settle_cycles * REFERENCE_NS) return 0.0;
+        return ring_hz[code];
+    endfunction
 
     always begin : ring
         real next_edge_ns;
+        real hz;
         qclk = 1'b0;
         ring_running = 1'b0;
         wait (ring_enabled);
         ring_running = 1'b1;
         next_edge_ns = $realtime + ring_offset_ns;
         while (ring_enabled) begin
-            if (ring_hz[code] > 0.0) begin
-                next_edge_ns = next_edge_ns + 0.5e9 / ring_hz[code];
+            hz = ring_now_hz();
+            if (hz > 0.0) begin
+                next_edge_ns = next_edge_ns + 0.5e9 / hz;
                 #(next_edge_ns - $realtime);
                 if (ring_enabled) qclk = ~qclk;
             end else begin
@@ -59,6 +77,23 @@ module quench_cal_tb;
                 next_edge_ns = $realtime;
             end
         end
+    end
+
+    // The stop is counted from the reference edge at which the logic takes a start edge (its start_q
+    // rises there and is read here one edge later), so every search, a restarted one too, stops in the
+    // same step. Two cycles into a step's settling the window has not opened yet.
+    int stop_countdown;
+    bit start_seen;
+
+    always @(posedge clk_ref) begin
+        if (dut.start_q === 1'b1 && !start_seen) begin
+            ring_stopped   <= 1'b0;
+            stop_countdown <= (stop_step >= 0) ? stop_step * STEP_CYCLES + 2 : 0;
+        end else if (stop_countdown > 0) begin
+            stop_countdown <= stop_countdown - 1;
+            if (stop_countdown == 1) ring_stopped <= 1'b1;
+        end
+        start_seen <= (dut.start_q === 1'b1);
     end
 
     // RULE
@@ -69,20 +104,24 @@ module quench_cal_tb;
     endfunction
 
     // Result of the search when window w reads the floor plus one where choice[w] is set. Windows
-    // 0 to 5 are the trials MSB first and window 6 the extra window at code 0. Bit 6 of the
-    // result is fail.
+    // 0 to 5 are the trials MSB first and window 6 the last window at the final code. A ring stopped
+    // from step stop_step on reads zero there. Bit 6 of the result is fail.
+    function automatic int model_count(int step, logic [5:0] trial, bit plus_one);
+        if (stop_step >= 0 && step >= stop_step) return 0;
+        return window_count(ring_hz[trial], plus_one);
+    endfunction
+
     function automatic logic [6:0] search_result(logic [6:0] choice);
         logic [5:0] kept;
         logic [5:0] trial;
-        logic       failed;
+        int         last;
         kept = '0;
         for (int step = 0; step < 6; step++) begin
             trial = kept | (6'b100000 >> step);
-            if (window_count(ring_hz[trial], choice[step]) < TOO_FAST) kept = trial;
+            if (model_count(step, trial, choice[step]) < TOO_FAST) kept = trial;
         end
-        if (kept == '0) failed = window_count(ring_hz[0], choice[6]) >= TOO_FAST;
-        else failed = (kept == 6'b111111) && window_count(ring_hz[63], choice[5]) <= TOO_SLOW;
-        return {failed, kept};
+        last = model_count(6, kept, choice[6]);
+        return {(last < BAND_LOW) || (last > BAND_HIGH), kept};
     endfunction
 
     // Each window of a search can read either count, depending on the ring's phase, so a search
@@ -180,6 +219,7 @@ module quench_cal_tb;
     task automatic run_phase(int phases, int case_index);
         real released_ns;
         real reset_after_ns;
+        real restart_after_ns;
 
         start = 1'b0;
         ring_enabled = 1'b0;
@@ -205,6 +245,20 @@ module quench_cal_tb;
             check_known("after a reset in mid-search");
             @(negedge clk_ref);
             start = 1'b1;
+            end
+
+        // a second start edge in the middle of the second phase's search begins it again
+        if (phase == 1) begin
+            restart_after_ns = 30_000.0 + 1_511.0 * (case_index % 30);
+            #(restart_after_ns);
+            if (done === 1'b1) report_failure("done before the second start edge");
+            @(negedge clk_ref) start = 1'b0;
+            @(negedge clk_ref) start = 1'b1;
+                released_ns = $realtime;
+            repeat (2) @(posedge clk_ref);
+            #1;
+            if (code !== 6'b100000 || done !== 1'b0)
+                report_failure($sformatf("a start edge in mid-search left code %0d done %b", code, done));
         end
         finish_search(released_ns, "search");
 
@@ -213,7 +267,7 @@ module quench_cal_tb;
             start = 1'b0;
             repeat (3) @(negedge clk_ref);
             start = 1'b1;
-            released_ns = $realtime;
+                released_ns = $realtime;
             repeat (2) @(posedge clk_ref);
             #1;
             if (done !== 1'b0) report_failure("done still high after a new start");
@@ -222,7 +276,9 @@ module quench_cal_tb;
     endtask
 
     // CASES
-    // Each record is a name, a count of phases and the ring's frequency in Hz at codes 0 to 63.
+    // Each record is a name, a count of phases, the step in which the ring stops (-1 for none), the
+    // reference cycles the ring takes to settle after a change of code, and its frequency in Hz at
+    // codes 0 to 63.
     initial begin
         string path;
         int file;
@@ -239,9 +295,10 @@ module quench_cal_tb;
 
         case_index = 0;
         while (!$feof(file)) begin
-            fields = $fscanf(file, " %s %d", case_name, phases);
+            fields = $fscanf(file, " %s %d %d %d", case_name, phases, stop_step, settle_cycles);
             if (fields <= 0) break;
-            if (fields != 2 || phases < 1) $fatal(1, "%s: record %0d has no name and phase count", path, case_index);
+            if (fields != 4 || phases < 1 || stop_step > 6 || settle_cycles < 0)
+                $fatal(1, "%s: record %0d has no name, phase count, stop step and settling", path, case_index);
             for (int table_code = 0; table_code < 64; table_code++) begin
                 if ($fscanf(file, " %f", ring_hz[table_code]) != 1)
                     $fatal(1, "%s: record %0d (%s) ends at code %0d", path, case_index, case_name, table_code);
