@@ -13,7 +13,10 @@ V1 ant 0 dc 0 ac 1 portnum 1 z0 50
 Xlg ant rfin coil_gate
 Xls src 0 coil_degen
 
-Xlna rfin src out dummy ibias vdd 0 lna
+Xlna rfin src out dummy ibias mute vdd 0 lna
+
+* MUTE OPEN
+Vmute mute 0 0
 
 * TANK STAND-IN
 Xtank out dummy vdd coil_tank

@@ -16,7 +16,8 @@ Vrf emf 0 dc 0 ac 1
 Rsource emf ant 50
 Xlg ant rfin coil_gate
 Xls src 0 coil_degen
-Xlna rfin src tankp tankn ibias vdd 0 lna
+Vmute mute 0 0
+Xlna rfin src tankp tankn ibias mute vdd 0 lna
 
 * TANK, OSCILLATOR AND DETECTOR LOAD
 Xtank tankp tankn vdd coil_tank
@@ -35,7 +36,8 @@ XMdiode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.5
 .control
 op
 let kelvin = v(celsius) + 273.15
-noise v(tankp, tankn) vrf lin 4001 1g 5g
+* The 1 at the end keeps each device's own spectrum, which the dummy's share needs.
+noise v(tankp, tankn) vrf lin 4001 1g 5g 1
 setplot noise1
 
 * SOURCE AT 290 K
@@ -58,6 +60,15 @@ let carrier = frequency[1440]
 * integral of the output spectrum, and a second sweep on twice as many points must agree within 1%.
 let cumulative = integ(out_power)
 let noise_uv = 1e6*sqrt(cumulative[4000])
+
+* DUMMY HALF'S SHARE
+let dummy_power = onoise.m.xlna.xm3.msky130_fd_pr__nfet_01v8^2 + onoise.m.xlna.xm4.msky130_fd_pr__nfet_01v8^2
+let dummy_power = dummy_power + onoise_r.xlna.xrs.rbody^2 + onoise_r.xlna.xrs.rhead^2
+let dummy_power = dummy_power + onoise_r.xlna.xrd.rbody^2 + onoise_r.xlna.xrd.rhead^2
+let dummy_power = dummy_power + onoise_r.xlna.xrx.rbody^2 + onoise_r.xlna.xrx.rhead^2
+let dummy_cumulative = integ(dummy_power)
+let dummy_share_pct = 100*dummy_cumulative[4000]/cumulative[4000]
+
 noise v(tankp, tankn) vrf lin 8001 1g 5g
 setplot noise3
 let fine_power = onoise_spectrum^2 - noise1.excess*(onoise_spectrum/inoise_spectrum)^2
@@ -87,5 +98,6 @@ echo "seed_uv = $&seed_uv"
 echo "noise_uv = $&noise_uv"
 echo "grid_error_pct = $&noise3.grid_error_pct"
 echo "seed_snr_db = $&seed_snr_db"
+echo "dummy_share_pct = $&dummy_share_pct"
 .endc
 .end

@@ -14,7 +14,8 @@ Rth vthsrc vth 1k
 Rant ant 0 50
 Xlg ant rfin coil_gate
 Xls src 0 coil_degen
-Xlna rfin src out dummy ibias vdd 0 lna
+Vmute mute 0 0
+Xlna rfin src out dummy ibias mute vdd 0 lna
 Vout vdd out dc 0 ac 1
 Vdummy vdd dummy dc 0 ac 1
 
@@ -32,6 +33,16 @@ XCload data 0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 .control
 save vout#branch vdummy#branch vinp#branch vinn#branch
 let w = 2*pi*2.44e9
+
+* DC BALANCE OF THE TWO HALVES
+op
+let lna_out_ma = 1e3*i(Vout)
+let lna_dummy_ma = 1e3*i(Vdummy)
+let lna_dc_diff_pct = 100*abs(lna_dummy_ma - lna_out_ma)/abs(lna_out_ma)
+echo "lna_out_ma = $&lna_out_ma"
+echo "lna_dummy_ma = $&lna_dummy_ma"
+echo "lna_dc_diff_pct = $&lna_dc_diff_pct"
+
 alter Vdummy acmag = 0
 alter Vinn acmag = 0
 ac lin 1 2.44g 2.44g
@@ -57,5 +68,11 @@ echo "lna_dummy_ff = $&lna_dummy_ff"
 echo "lna_dummy_us = $&lna_dummy_us"
 echo "det_inn_ff = $&det_inn_ff"
 echo "det_inn_us = $&det_inn_us"
+
+* DUMMY AGAINST LNA
+let lna_g_diff_pct = 100*abs(lna_dummy_us - ac1.lna_out_us)/ac1.lna_out_us
+let lna_c_diff_pct = 100*abs(lna_dummy_ff - ac1.lna_out_ff)/ac1.lna_out_ff
+echo "lna_g_diff_pct = $&lna_g_diff_pct"
+echo "lna_c_diff_pct = $&lna_c_diff_pct"
 .endc
 .end
