@@ -579,3 +579,44 @@ The model leaves out:
 
 - `.ci/run` on a clean clone of commit ce4ae41 (C7) exited 0 after 16.2 minutes on 8 cores with the same verdicts as C6, and its `values.csv` is identical to C6's, line for line. Its benches printed 110.8 CPU-minutes. The benches unchanged since C5 took 34.2 CPU-minutes against C5's 47.2, so on C5's machine C7 would print about 153, and about 183 with a fifth more for load, which stays listed as ci_cpu_margin.
 - `signoff run signoff/receiver.toml -j 2` on C7's clone took 50.2 minutes, wrote a `values.csv` identical to C7's, and its benches printed 99.0 CPU-minutes, so a 2-core machine fits the 100-minute aim for the receiver configuration with about half to spare.
+
+## LNA, quiet dummy half and input mute
+
+The dummy half on tank N is now a cascode M4 on a copy of M1 (M3) whose source sits on Rs, 184 ohm made of 14 units of the bias chain's resistor. M3's gate comes through Rd and Cd from a tap in the bias chain, one resistor above nbias, so Vgs of M3 plus the drop on Rs equals Vgs of MB1 plus the tap's drop, and the dummy mirrors the reference as the LNA half does. The degeneration divides the channel noise of M3 by about (1 + gm Rs)^2, and Rs itself leaves about 4kT/Rs. It also takes about a third of the conductance off tank N, which Rx (89 kohm behind a 20 fF MIM) puts back with almost no noise. M4 is 68.7 um wide, 1.5 fF of drain less than M2, because Rx and its MIM add that much to tank N.
+
+Rs needs headroom under M3, so the chain now lifts the cascode gates by two resistors (about 5.3 kohm) in place of one 4 kohm. The cascode gate sits at 1.34 V at tt (1.22 V before) and 1.44 V at ss_cold, which leaves the reference current source 0.18 V below a 1.62 V supply. M1 gains the same 0.12 V of drain voltage.
+
+The mute switch (240 um, gate on the mute pin) grounds rfin, the antenna side of Cblock. The gate then sits on Cblock to ground, and because rfin carries no DC the bias current does not change. The switch's off capacitance (0.15 pF at tt) is part of the match: Cex went from 0.39 to 0.25 pF and Cblock from 4.0 to 4.5 pF. The coils are unchanged.
+
+Figures from `signoff sim signoff/receiver.toml lna lna_mute tank_load sens --samples 0` on commit de54f02. The earlier figures are the same benches on commit 6164c18, except the dummy's share there, which comes from the sens deck's share lines run outside signoff on that commit's cell (M3, M4 and Rd as the dummy's devices).
+
+| Corner | S11 worst (dB) | mute_isolation_db | nf_db (before) | Dummy share % (before) | G tank P / N (uS) | C tank P / N (fF) | LNA supply (mA) | seed_snr_db | sens_dbm |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -15.4 | 36.0 | 5.75 (7.25) | 11.9 (34.0) | 27.8 / 27.4 | 55.0 / 54.9 | 2.35 | 31.7 | -68.4 |
+| ss_cold | -14.3 | 34.9 | 5.10 (6.87) | 9.9 (34.2) | 26.3 / 24.6 | 57.5 / 57.7 | 2.38 | 20.2 | -69.0 |
+| ss_hot | -12.7 | 32.5 | 6.89 (8.75) | 12.1 (36.4) | 28.2 / 28.1 | 58.0 / 58.1 | 2.38 | 19.9 | -67.3 |
+| ff_cold | -13.7 | 40.7 | 4.55 (5.92) | 11.3 (30.8) | 33.9 / 32.3 | 52.2 / 52.0 | 2.30 | 7.9 | -69.6 |
+| ff_hot | -12.6 | 36.0 | 6.66 (8.07) | 14.4 (33.4) | 32.1 / 33.8 | 52.4 / 52.2 | 2.31 | 15.7 | -67.5 |
+
+- The dummy's short-circuit noise current into tank N at 2.44 GHz fell from 3.2e-22 to 9.4e-23 A^2/Hz at tt (scratch .noise of the front end with tank N held at VDD). What is left is Rs (4.3e-23), M4 (3.0e-23), which leaks through the capacitance at its source as M2 does on tank P, and M3 (2.2e-23).
+- The dummy's DC current is within 0.7% of the LNA half's at four corners and 2.6% low at ff_hot. The static difference across the tank fell from 147 uV to 32 uV at tt.
+- A 100 mV, 1 ns supply step with the tail at 40 uA rang the tank differentially at 1.7, 2.1, 1.7, 8.8 and 2.2 uV peak (tt, ss_cold, ss_hot, ff_cold, ff_hot), against 3.5, 2.1, 1.7, 14.2 and 5.0 uV with the old dummy. These are scratch transients of the sens front end, read after removing the slow part with a one-period average.
+- Doubling the input device's current buys noise figure. A scratch copy with MB1 and MB2 narrowed to 3.4 um and Rs to 26 units ran each half at 2.29 mA: nf_db 4.65 against 5.75 at tt, seed_snr_db 32.8 against 31.7, S11 -21 dB without retuning. Both halves then draw 4.50 mA, about 3.9 mW more, which puts the receiver near 9.3 mW at tt. It is not spent.
+
+### Failures met
+
+- A separate reference branch for the dummy, fed through a PMOS mirror into a degenerated replica of M3, ran the dummy 7% short at ss_cold (1.11 against 1.19 mA). The pfet_01v8 diode needed about 1.2 V of Vsg at 100 uA there, which left no room for the cascode of the NMOS copy. The tap in the existing chain replaced it. Its error from M3's body effect is nearly constant over the corners (5 to 7% low with Rs equal to a twelfth of the tap resistor), so the tap resistor is 6% longer than an Rs unit.
+- With the cascode gate left at 1.22 V, M3 came within 30 mV of triode at ff_hot with only 0.17 V on Rs, and at most two thirds of the noise went. The lift described above fixed it.
+- A wider M3 (144 um) for a lower vdsat doubled the capacitance under M4, which raised M4's noise and put the dummy's conductance at 1.34 times the LNA's at ff_hot.
+- A mute from the gate to ground through a switch and a MIM reached only 33 dB at tt with 40 pF and a 400 um switch, because the MIM's reactance adds to the switch's on resistance. At rfin no MIM is needed.
+- The switch's off capacitance at rfin first took S11 to -6.5 dB at tt and -5.7 dB at ss_hot. Cex and Cblock were retuned for the worst corner (-12.6 dB at ff_hot). A 300 um switch gained 2 dB of isolation but left S11 at -11.6 dB.
+- The make-up's own 1.5 fF on tank N tripled the supply-step ring at tt (1.7 to 10.2 uV), so a capacitance difference of 3% matters far more than the 10% that the rows allow. M4 was narrowed to take it back.
+
+### Crossings
+
+The four benches ran once at the crossings of `scripts/crossings.sh`, through a copy of its configuration on commit de54f02. S11 was -12.6 dB or better, mute_isolation_db 33.7 dB or more, the dummy's share 9.2 to 14.6% and the DC difference at most 2.5%. The conductance balance missed at the two passive crossings, where Rs, the chain and Rx follow the resistor corner while the LNA half follows the transistors: tank N read 37.7 against 30.2 uS (+25%) at ss_passives_low and 23.9 against 30.3 uS (-21%) at ff_passives_high. The supply step rang 3.5 and 4.8 uV there, against 3.7 and 4.0 uV with the old dummy, so the case is listed and not mended.
+
+### Open points
+
+- While muted the LNA's conductance on tank P falls from 27.8 to 20.2 uS at tt (33.9 to 27.7 uS at ff_cold), because M1 then sees Cblock to ground at its gate. The tank's loss during the gain search is about 0.5% lower than while receiving, and tank P and N differ by a quarter while muted.
+- The receiver benches, the noisy bench's generator and the model's decks still instantiate the LNA without its mute pin and were not run here.
