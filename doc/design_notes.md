@@ -598,15 +598,15 @@ Figures from `signoff sim signoff/receiver.toml lna lna_mute tank_load sens --sa
 | ff_cold | -13.7 | 40.7 | 4.55 (5.92) | 11.3 (30.8) | 33.9 / 32.3 | 52.2 / 52.0 | 2.30 | 7.9 | -69.6 |
 | ff_hot | -12.6 | 36.0 | 6.66 (8.07) | 14.4 (33.4) | 32.1 / 33.8 | 52.4 / 52.2 | 2.31 | 15.7 | -67.5 |
 
-- The dummy's short-circuit noise current into tank N at 2.44 GHz fell from 3.2e-22 to 9.4e-23 A^2/Hz at tt (scratch .noise of the front end with tank N held at VDD). What is left is Rs (4.3e-23), M4 (3.0e-23), which leaks through the capacitance at its source as M2 does on tank P, and M3 (2.2e-23).
-- The dummy's DC current is within 0.7% of the LNA half's at four corners and 2.6% low at ff_hot. The static difference across the tank fell from 147 uV to 32 uV at tt.
+- The dummy's short-circuit noise current into tank N at 2.44 GHz fell from 3.2e-22 to 9.4e-23 A^2/Hz at tt (scratch .noise of the front end with tank N held at VDD). What is left is Rs (4.3e-23), M4 (2.9e-23), which leaks through the capacitance at its source as M2 does on tank P, and M3 (2.2e-23).
+- The dummy's DC current is within 0.7% of the LNA half's at four corners and 2.6% low at ff_hot. The static difference across the tank, with the tail at 40 uA, fell from 147 uV to 31 uV at tt.
 - A 100 mV, 1 ns supply step with the tail at 40 uA rang the tank differentially at 1.7, 2.1, 1.7, 8.8 and 2.2 uV peak (tt, ss_cold, ss_hot, ff_cold, ff_hot), against 3.5, 2.1, 1.7, 14.2 and 5.0 uV with the old dummy. These are scratch transients of the sens front end, read after removing the slow part with a one-period average.
 - Doubling the input device's current buys noise figure. A scratch copy with MB1 and MB2 narrowed to 3.4 um and Rs to 26 units ran each half at 2.29 mA: nf_db 4.65 against 5.75 at tt, seed_snr_db 32.8 against 31.7, S11 -21 dB without retuning. Both halves then draw 4.50 mA, about 3.9 mW more, which puts the receiver near 9.3 mW at tt. It is not spent.
 
 ### Failures met
 
-- A separate reference branch for the dummy, fed through a PMOS mirror into a degenerated replica of M3, ran the dummy 7% short at ss_cold (1.11 against 1.19 mA). The pfet_01v8 diode needed about 1.2 V of Vsg at 100 uA there, which left no room for the cascode of the NMOS copy. The tap in the existing chain replaced it. Its error from M3's body effect is nearly constant over the corners (5 to 7% low with Rs equal to a twelfth of the tap resistor), so the tap resistor is 6% longer than an Rs unit.
-- With the cascode gate left at 1.22 V, M3 came within 30 mV of triode at ff_hot with only 0.17 V on Rs, and at most two thirds of the noise went. The lift described above fixed it.
+- A separate reference branch for the dummy, fed through a PMOS mirror into a degenerated replica of M3, ran the dummy 7% short at ss_cold (1.11 against 1.19 mA). The pfet_01v8 diode needed about 1.2 V of Vsg at 100 uA there, which left no room for the cascode of the NMOS copy. The tap in the existing chain replaced it. Its error from M3's body effect is nearly constant over the corners (one trial sizing ran the dummy 5.2 to 7.2% low at all five), so the tap resistor is made 6% longer than an Rs unit to take it out.
+- With the cascode gate left at 1.22 V, M3 fell into triode at the fast and hot corners (0.11 V across it against a vdsat of 0.14 V at ff_hot). The noise was as low, but without Rx the dummy's conductance ran from 23% under the LNA's (ss_cold) to 2% over (ff_hot), which no fixed make-up brings within 10%, and its current fell 6% short at ff_hot. The lift described above fixed both.
 - A wider M3 (144 um) for a lower vdsat doubled the capacitance under M4, which raised M4's noise and put the dummy's conductance at 1.34 times the LNA's at ff_hot.
 - A mute from the gate to ground through a switch and a MIM reached only 33 dB at tt with 40 pF and a 400 um switch, because the MIM's reactance adds to the switch's on resistance. At rfin no MIM is needed.
 - The switch's off capacitance at rfin first took S11 to -6.5 dB at tt and -5.7 dB at ss_hot. Cex and Cblock were retuned for the worst corner (-12.6 dB at ff_hot). A 300 um switch gained 2 dB of isolation but left S11 at -11.6 dB.
