@@ -599,7 +599,7 @@ Figures from `signoff sim signoff/receiver.toml lna lna_mute tank_load sens --sa
 | ff_hot | -12.6 | 36.0 | 6.66 (8.07) | 14.4 (33.4) | 32.1 / 33.8 | 52.4 / 52.2 | 2.31 | 15.7 | -67.5 |
 
 - The dummy's short-circuit noise current into tank N at 2.44 GHz fell from 3.2e-22 to 9.4e-23 A^2/Hz at tt (scratch .noise of the front end with tank N held at VDD). What is left is Rs (4.3e-23), M4 (2.9e-23), which leaks through the capacitance at its source as M2 does on tank P, and M3 (2.2e-23).
-- The dummy's DC current is within 0.7% of the LNA half's at four corners and 2.6% low at ff_hot. The static difference across the tank, with the tail at 40 uA, fell from 147 uV to 31 uV at tt.
+- The dummy's DC current is within 0.7% of the LNA half's at four corners and 2.6% low at ff_hot. The static difference across the tank, with the tail at 40 uA, fell from 147 uV to 25 uV at tt.
 - A 100 mV, 1 ns supply step with the tail at 40 uA rang the tank differentially at 1.7, 2.1, 1.7, 8.8 and 2.2 uV peak (tt, ss_cold, ss_hot, ff_cold, ff_hot), against 3.5, 2.1, 1.7, 14.2 and 5.0 uV with the old dummy. These are scratch transients of the sens front end, read after removing the slow part with a one-period average.
 - Doubling the input device's current buys noise figure. A scratch copy with MB1 and MB2 narrowed to 3.4 um and Rs to 26 units ran each half at 2.29 mA: nf_db 4.65 against 5.75 at tt, seed_snr_db 32.8 against 31.7, S11 -21 dB without retuning. Both halves then draw 4.50 mA, about 3.9 mW more, which puts the receiver near 9.3 mW at tt. It is not spent.
 
