@@ -609,7 +609,7 @@ Figures from `signoff sim signoff/receiver.toml lna lna_mute tank_load sens --sa
 - With the cascode gate left at 1.22 V, M3 fell into triode at the fast and hot corners (0.11 V across it against a vdsat of 0.14 V at ff_hot). The noise was as low, but without Rx the dummy's conductance ran from 23% under the LNA's (ss_cold) to 2% over (ff_hot), which no fixed make-up brings within 10%, and its current fell 6% short at ff_hot. The lift described above fixed both.
 - A wider M3 (144 um) for a lower vdsat doubled the capacitance under M4, which raised M4's noise and put the dummy's conductance at 1.34 times the LNA's at ff_hot.
 - A mute from the gate to ground through a switch and a MIM reached only 33 dB at tt with 40 pF and a 400 um switch, because the MIM's reactance adds to the switch's on resistance. At rfin no MIM is needed.
-- The switch's off capacitance at rfin first took S11 to -6.5 dB at tt and -5.7 dB at ss_hot. Cex and Cblock were retuned for the worst corner (-12.6 dB at ff_hot). A 300 um switch gained 2 dB of isolation but left S11 at -11.6 dB.
+- A 300 um switch at rfin first took S11 to -6.5 dB at tt and -5.7 dB at ss_hot with its off capacitance. Cex and Cblock were retuned for the worst corner (-12.6 dB at ff_hot). A 300 um switch gained 2 dB of isolation but left S11 at -11.6 dB.
 - The make-up's own 1.5 fF on tank N tripled the supply-step ring at tt (1.7 to 10.2 uV), so a capacitance difference of 3% matters far more than the 10% that the rows allow. M4 was narrowed to take it back.
 
 ### Crossings
