@@ -13,10 +13,20 @@ from collections import OrderedDict
 
 MOSFET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$", re.IGNORECASE)
 AREAS = ("ad", "as", "pd", "ps")
+NUMBER = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(ValueError):
     pass
+
+
+def number(text, word):
+    """A SPICE number; Magic writes large perimeters with a suffix (1.1396k)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"parameter {word!r} is not a number")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
 def parameters(text):
@@ -25,10 +35,7 @@ def parameters(text):
         if "=" not in word:
             raise NetlistError(f"unexpected word {word!r} among the parameters")
         name, value = word.split("=", 1)
-        try:
-            found[name.lower()] = float(value)
-        except ValueError:
-            raise NetlistError(f"parameter {word!r} is not a number") from None
+        found[name.lower()] = number(value, word)
     for name in ("w", "l"):
         if name not in found:
             raise NetlistError(f"a device has no {name}")

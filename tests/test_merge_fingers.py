@@ -44,9 +44,19 @@ def test_shorted_dummy_is_dropped():
     assert len(devices) == 1 and devices[0].startswith("X8 a g vss vss")
 
 
+def test_scale_suffixes_are_read():
+    lines = [f"X1 a g s vss {FET} ad=2 pd=1.5k as=250m ps=4 w=1 l=0.15",
+             f"X2 a g s vss {FET} ad=4 pd=500 as=0.75 ps=2 w=1 l=0.15"]
+    devices = merge_fingers.merge(lines)
+    assert devices == [f"X1 a g s vss {FET} w=1 l=0.15 ad=3 as=0.5 pd=1000 ps=3 m=2 mult=2"]
+    assert merge_fingers.number("2meg", "w=2meg") == 2e6
+
+
 @pytest.mark.parametrize("line", [
     f"X1 a g s vss {FET} ad=1 w=1",
     f"X1 a g s vss {FET} ad=x w=1 l=1",
+    f"X1 a g s vss {FET} ad=1.2x w=1 l=1",
+    f"X1 a g s vss {FET} ad=1k5 w=1 l=1",
     f"X1 a g s vss {FET} w=1 l=1 m=2",
     f"X1 a g s vss {FET} w=1 l=1 junk",
 ])
