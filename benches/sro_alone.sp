@@ -7,8 +7,14 @@ Vsup vdd 0 {vdd}
 Ibias vdd tail 200u
 XMD tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
+* TRIM CODE 8, THE MIDDLE OF THE RANGE
+Vtank0 tank0 0 0
+Vtank1 tank1 0 0
+Vtank2 tank2 0 0
+Vtank3 tank3 0 {vdd}
+
 * CORE WITH TANK COILS AND STAND-IN LOADS
-Xs outp outn tail 0 sro
+Xs outp outn tail tank0 tank1 tank2 tank3 0 sro
 Xtank outp outn vdd coil_tank
 Cload_p outp 0 60f
 Cload_n outn 0 60f

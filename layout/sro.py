@@ -7,7 +7,7 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44),
+    "met4": (71, 20), "capm": (89, 44), "nwell": (64, 20),
 }
 GRID = 0.005
 
@@ -31,9 +31,38 @@ STRAP_X = 7.25                  # met3 cross straps, 1 um wide
 TAIL_X, SRC_X = 5.4, 6.6        # met2 verticals joining the halves
 
 # TANK MIM
-MIM = 14.2
+MIM = 12.49                     # fixed tank capacitors
 MIM_Y = 18.6
 
+# TRIM BANK
+UNIT = 4.15                     # unit MIM of the trim bank
+UNIT_GAP = 1.5                  # capm.2b keeps bottom-plate regions 1.2 um apart
+PITCH = UNIT + UNIT_GAP
+ARRAY_X0 = -(4 * UNIT + 3 * UNIT_GAP) / 2
+ARRAY_Y0 = MIM_Y + MIM + 1.6
+ARRAY_TOP = ARRAY_Y0 + 3 * PITCH + UNIT
+SLOTS = {(0, 0): 3, (1, 0): 3, (2, 0): 3, (3, 0): 3, (0, 1): 3, (1, 1): 3, (2, 1): 3, (3, 1): 3,
+         (0, 2): 2, (1, 2): 2, (2, 2): 2, (3, 2): 2, (0, 3): 1, (1, 3): 1, (2, 3): 0}   # (column, row): bit
+STRIP_X = {3: ARRAY_X0 - 0.9, 1: ARRAY_X0 + PITCH + UNIT / 2, 0: ARRAY_X0 + 2 * PITCH + UNIT / 2,
+           2: -ARRAY_X0 + 0.9}                                                        # node strips in met4
+OUTP_RISER = (ARRAY_X0 + 3 * PITCH + 1.65, ARRAY_X0 + 3 * PITCH + 2.45)               # met3 from the sheet
+SWITCH_W, SWITCH_L = 11.5, 0.15
+SWITCH_TRIM = {0: 1.1, 2: 0.7}  # fingers grown downwards, to trim a bit's weight against its wiring
+SWITCH_ORDER = (3, 1, 0, 2)     # bits left to right, each on its own diffusion
+SWITCH_FINGERS = {3: 16, 2: 8, 1: 4, 0: 2}
+ISLAND_GAP = 0.8
+SWITCH_Y = ARRAY_TOP + 5.0
+SWITCH_TOP = SWITCH_Y + SWITCH_W
+VSS_BUS = (ARRAY_TOP + 0.8, ARRAY_TOP + 1.2)                                          # met1
+NODE_BUS = {bit: (ARRAY_TOP + 1.6 + 0.8 * bit, ARRAY_TOP + 2.1 + 0.8 * bit) for bit in range(4)}
+CODE_BUS = {bit: (SWITCH_TOP + 1.0 + 0.8 * bit, SWITCH_TOP + 1.5 + 0.8 * bit) for bit in range(4)}
+PULL_W, PULL_L, PULL_STRIPE = 0.42, 0.5, 0.76
+PULL_Y = SWITCH_TOP + 5.0
+PULL_PAIRS = ((-4.4, 3, 1), (3.2, 0, 2))  # first gate near x, on a switch source, then its left and right bit
+
+# EDGE VERTICALS (met2): code nets cross to the lower half, vss joins the centre bus
+CODE_X = {bit: 12.3 + 0.6 * bit for bit in range(4)}
+VSS_X = 14.9
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -191,18 +220,210 @@ def tail_half(half):
 
 
 def tank(half):
-    """XC1, top plate on net x through the left strap and met4, bottom plate on net y."""
+    """XC1 and the trim units share one met3 bottom plate, on net x. XC1's top plate is net y."""
     left, right = -MIM / 2, MIM / 2
     half.box("capm", left, MIM_Y, right, MIM_Y + MIM)
-    half.box("met3", left - 0.5, MIM_Y - 0.5, right + 0.5, MIM_Y + MIM + 0.5)
+    half.box("met3", left - 0.5, MIM_Y - 0.5, right + 0.5, ARRAY_Y0)
     half.box("met4", left + 0.1, MIM_Y + 0.1, right - 0.1, MIM_Y + MIM - 0.1)
     half.cuts("via3", left, MIM_Y, right, MIM_Y + MIM, 0.6, 0.6, pitch=0.8)
 
-    # left strap: from the lower plate, past both x buses, up to a met4 tab from the top plate
-    strap_top = MIM_Y - 1.5
-    half.box("met3", -STRAP_X - 0.5, -(MIM_Y - 0.5) - 0.5, -STRAP_X + 0.5, strap_top)
-    half.via("via3", -STRAP_X, strap_top - 0.3)
-    half.box("met4", -STRAP_X - 0.5, strap_top - 0.6, -STRAP_X + 0.5, MIM_Y + 0.6)
+    # left strap: from the sheet, past both x buses, down to a met4 tab on the lower top plate
+    strap_bottom = -(MIM_Y - 1.5)
+    half.box("met3", -STRAP_X - 0.5, strap_bottom, -STRAP_X + 0.5, MIM_Y + 0.5)
+    half.box("met3", -STRAP_X - 0.5, MIM_Y - 0.5, left, MIM_Y + 0.5)
+    half.via("via3", -STRAP_X, strap_bottom + 0.3)
+    half.box("met4", -STRAP_X - 0.5, -(MIM_Y + 0.6), -STRAP_X + 0.5, strap_bottom + 0.6)
+    half.box("met4", -STRAP_X - 0.5, -(MIM_Y + 0.6), left + 1.0, -(MIM_Y + 0.1))
+
+
+def unit_origin(column, row):
+    return ARRAY_X0 + column * PITCH, ARRAY_Y0 + row * PITCH
+
+
+def trim_units(half):
+    """Unit MIMs on the sheet; each bit's top plates joined in met4 and led up as one strip."""
+    half.box("met3", ARRAY_X0 - 0.15, ARRAY_Y0 - 0.5, -ARRAY_X0 + 0.15, ARRAY_TOP + 0.5)
+    for (column, row), bit in SLOTS.items():
+        x, y = unit_origin(column, row)
+        half.box("capm", x, y, x + UNIT, y + UNIT)
+        half.box("met4", x + 0.1, y + 0.1, x + UNIT - 0.1, y + UNIT - 0.1)
+        half.cuts("via3", x, y, x + UNIT, y + UNIT, 0.6, 0.6, pitch=0.8)
+
+        # bridges to the right and upper neighbour of the same bit
+        if SLOTS.get((column + 1, row)) == bit:
+            middle = y + UNIT / 2
+            half.box("met4", x + UNIT - 0.2, middle - 0.3, x + PITCH + 0.2, middle + 0.3)
+        if column == 0 and SLOTS.get((column, row + 1)) == bit:
+            half.box("met4", x + UNIT / 2 - 0.3, y + UNIT - 0.2, x + UNIT / 2 + 0.3, y + PITCH + 0.2)
+
+    # strips up to the pull-up row: bit 3 from the left edge, bit 2 from the right edge
+    strip_top = PULL_Y + PULL_W / 2
+    x, y = unit_origin(0, 1)
+    half.box("met4", STRIP_X[3] - 0.3, y + UNIT / 2 - 0.3, x + 0.2, y + UNIT / 2 + 0.3)
+    half.box("met4", STRIP_X[3] - 0.3, y + UNIT / 2 - 0.3, STRIP_X[3] + 0.3, strip_top + 0.3)
+    x, y = unit_origin(3, 2)
+    half.box("met4", x + UNIT - 0.2, y + UNIT / 2 - 0.3, STRIP_X[2] + 0.3, y + UNIT / 2 + 0.3)
+    half.box("met4", STRIP_X[2] - 0.3, y + UNIT / 2 - 0.3, STRIP_X[2] + 0.3, strip_top + 0.3)
+
+    # Bits 1 and 0 leave the array over bit 3's and bit 1's switches. Their strips move over their own
+    # switches on their own node bus, so that no strip runs along another bit's drains.
+    for bit in (1, 0):
+        middle = sum(NODE_BUS[bit]) / 2
+        half.box("met4", STRIP_X[bit] - 0.3, ARRAY_TOP - 0.2, STRIP_X[bit] + 0.3, middle + 0.3)
+        upper = strip_above(bit)
+        half.box("met4", min(STRIP_X[bit], upper) - 0.3, middle - 0.3, max(STRIP_X[bit], upper) + 0.3, middle + 0.3)
+        half.box("met4", upper - 0.3, middle - 0.3, upper + 0.3, strip_top + 0.3)
+
+    # landings on the node buses
+    for bit, x in STRIP_X.items():
+        low, high = NODE_BUS[bit]
+        middle = (low + high) / 2
+        half.box("met3", x - 0.35, low - 0.05, x + 0.35, high + 0.05)
+        half.via("via3", x, middle)
+        half.via("via2", x, middle)
+
+    # outp riser from the sheet, through the empty slot, to the pull-up row
+    half.box("met3", OUTP_RISER[0], ARRAY_TOP, OUTP_RISER[1], PULL_Y + 1.45)
+
+
+def switch_stripes():
+    """Stripe centres of the switch row, each with its bit and whether it is a drain."""
+    width = sum(SWITCH_FINGERS[bit] * (SWITCH_L + STRIPE) + STRIPE for bit in SWITCH_ORDER) + 3 * ISLAND_GAP
+    left = -width / 2
+    stripes = []
+    for bit in SWITCH_ORDER:
+        fingers = SWITCH_FINGERS[bit]
+        for k in range(fingers + 1):
+            stripes.append((left + STRIPE / 2 + k * (SWITCH_L + STRIPE), bit, k % 2 == 1))
+        left += fingers * (SWITCH_L + STRIPE) + STRIPE + ISLAND_GAP
+    return stripes
+
+
+def strip_above(bit):
+    """Where a bit's strip crosses the switch row: over its own diffusion."""
+    if bit in (3, 2):
+        return STRIP_X[bit]
+    own = [x for x, owner, _ in switch_stripes() if owner == bit]
+    return (own[0] + own[-1]) / 2
+
+
+def switch_row(half):
+    """Trim switches, one diffusion a bit: drains down to the node buses, sources down to vss, gates up."""
+    stripes = switch_stripes()
+    vss_middle = sum(VSS_BUS) / 2
+    for bit in SWITCH_ORDER:
+        own = [x for x, owner, _ in stripes if owner == bit]
+        left, bottom = own[0] - STRIPE / 2, SWITCH_Y - SWITCH_TRIM.get(bit, 0.0)
+        half.mos(left, bottom, SWITCH_TOP - bottom, SWITCH_L, SWITCH_FINGERS[bit])
+        half.box("poly", left + STRIPE, SWITCH_TOP + 0.15, own[-1] - STRIPE / 2, SWITCH_TOP + 0.65)
+
+    contact_y = SWITCH_TOP + 0.45
+    for x, bit, drain in stripes:
+        bottom = SWITCH_Y - SWITCH_TRIM.get(bit, 0.0)
+        if not drain:
+            half.stripe(x, bottom, SWITCH_TOP, vss_middle - 0.2, SWITCH_TOP - 0.04)
+            continue
+        low, high = NODE_BUS[bit]
+        half.stripe(x, bottom, SWITCH_TOP, (low + high) / 2 - 0.16, SWITCH_TOP - 0.04)
+        half.via("via", x, (low + high) / 2)
+
+        # gate contact above the drain, up to the code bus
+        half.poly_contact(x, contact_y)
+        half.box("mcon", x - 0.085, contact_y - 0.085, x + 0.085, contact_y + 0.085)
+        low, high = CODE_BUS[bit]
+        half.box("met1", x - 0.13, contact_y - 0.145, x + 0.13, (low + high) / 2 + 0.16)
+        half.via("via", x, (low + high) / 2)
+
+    # node buses, vss bus and end taps
+    for bit, (low, high) in NODE_BUS.items():
+        ends = [x for x, owner, drain in stripes if owner == bit and drain] + [STRIP_X[bit]]
+        half.box("met2", min(ends) - 0.35, low, max(ends) + 0.35, high)
+    first, last = stripes[0][0], stripes[-1][0]
+    half.box("met1", -VSS_X - 0.15, VSS_BUS[0], last + 0.13, VSS_BUS[1])
+    half.via("via", -VSS_X, vss_middle)
+    for side, end in ((-1, first), (1, last)):
+        inner = end + side * (STRIPE / 2 + 0.4)
+        outer = inner + side * 0.5
+        half.tap(min(inner, outer), SWITCH_Y, max(inner, outer), SWITCH_TOP)
+        half.box("li", min(end, inner + side * 0.3), SWITCH_Y + 0.5, max(end, inner + side * 0.3), SWITCH_Y + 1.0)
+
+
+def pull_gates():
+    """Gate centres of the pull-up pairs, on switch sources so that their lines miss the gate contacts."""
+    sources = [x for x, _, drain in switch_stripes() if not drain]
+    gates = []
+    for near, left_bit, right_bit in PULL_PAIRS:
+        pitch = PULL_STRIPE + PULL_L
+        usable = [x for x in sources if any(abs(x + pitch - other) < 1e-6 for other in sources)]
+        gates.append((min(usable, key=lambda x: abs(x - near)), left_bit, right_bit))
+    return gates
+
+
+def pull_ups(half):
+    """PMOS from the tank node to each node bus, gates on the code, in one well on the tank node."""
+    top = PULL_Y + PULL_W
+    tap_low, tap_high = top + 0.4, top + 0.9
+    lefts = []
+    for gate, left_bit, right_bit in pull_gates():
+        left = gate - PULL_L / 2 - PULL_STRIPE
+        lefts.append(left)
+        right = left + 3 * PULL_STRIPE + 2 * PULL_L
+        half.box("diff", left, PULL_Y, right, top)
+        half.box("psdm", left - 0.125, PULL_Y - 0.125, right + 0.125, top + 0.125)
+        for index, bit in enumerate((left_bit, right_bit)):
+            gate_x = gate + index * (PULL_STRIPE + PULL_L)
+            half.box("poly", gate_x - PULL_L / 2, PULL_Y - 0.8, gate_x + PULL_L / 2, top + 0.13)
+            contact_y = PULL_Y - 0.6
+            half.poly_contact(gate_x, contact_y)
+            half.box("mcon", gate_x - 0.085, contact_y - 0.085, gate_x + 0.085, contact_y + 0.085)
+            low, high = CODE_BUS[bit]
+            half.box("met1", gate_x - 0.13, (low + high) / 2 - 0.16, gate_x + 0.13, contact_y + 0.145)
+            half.via("via", gate_x, (low + high) / 2)
+
+            # drain: via stack up to the bit's met4 strip
+            drain = left + PULL_STRIPE / 2 + index * 2 * (PULL_STRIPE + PULL_L)
+            middle = PULL_Y + PULL_W / 2
+            half.box("licon", drain - 0.085, middle - 0.085, drain + 0.085, middle + 0.085)
+            half.box("li", drain - 0.165, PULL_Y + 0.02, drain + 0.165, top - 0.02)
+            half.box("mcon", drain - 0.085, middle - 0.085, drain + 0.085, middle + 0.085)
+            half.box("met1", drain - 0.17, middle - 0.17, drain + 0.17, middle + 0.17)
+            half.via("via", drain, middle)
+            half.box("met2", drain - 0.2, middle - 0.2, drain + 0.2, middle + 0.2)
+            half.via("via2", drain, middle)
+            half.box("met3", drain - 0.3, middle - 0.3, drain + 0.3, middle + 0.3)
+            half.via("via3", drain, middle)
+            strip = strip_above(bit)
+            half.box("met4", min(strip, drain) - 0.3, middle - 0.3, max(strip, drain) + 0.3, middle + 0.3)
+
+        # shared source, tied to the well tap
+        source = left + 1.5 * PULL_STRIPE + PULL_L
+        half.box("licon", source - 0.085, PULL_Y + PULL_W / 2 - 0.085, source + 0.085, PULL_Y + PULL_W / 2 + 0.085)
+        half.box("li", source - 0.165, PULL_Y + 0.02, source + 0.165, tap_high - 0.04)
+
+    # well tap and outp bus
+    left, right = lefts[0], lefts[-1] + 3 * PULL_STRIPE + 2 * PULL_L
+    half.box("tap", left, tap_low, right, tap_high)
+    half.box("nsdm", left - 0.125, tap_low - 0.125, right + 0.125, tap_high + 0.125)
+    half.cuts("licon", left, tap_low, right, tap_high, 0.12, 0.12)
+    half.box("li", left + 0.04, tap_low + 0.04, right - 0.04, tap_high - 0.04)
+    half.cuts("mcon", left, tap_low, right, tap_high, 0.12, 0.12)
+    half.box("met1", left - 0.3, tap_low, OUTP_RISER[1], tap_high)
+    half.box("nwell", left - 0.4, PULL_Y - 0.4, right + 0.4, tap_high + 0.3)
+    riser = sum(OUTP_RISER) / 2
+    half.via("via", riser, (tap_low + tap_high) / 2)
+    half.box("met2", riser - 0.25, tap_low, riser + 0.25, tap_high)
+    half.via("via2", riser, (tap_low + tap_high) / 2)
+
+
+def edges(half):
+    """Code buses to their edge verticals, and vss from the centre bus to the switch row."""
+    for bit, (low, high) in CODE_BUS.items():
+        x = CODE_X[bit]
+        half.box("met2", -x - 0.15, low, x + 0.15, high)
+        half.box("met2", -x - 0.15, -high, -x + 0.15, high)
+    half.box("met1", -VSS_X - 0.15, -0.35, -5.0, 0.35)
+    half.via("via", -VSS_X, 0.0)
+    half.box("met2", -VSS_X - 0.15, -0.3, -VSS_X + 0.15, VSS_BUS[1])
 
 
 def build(path):
@@ -213,6 +434,10 @@ def build(path):
     pair_row(upper)
     tail_half(upper)
     tank(upper)
+    trim_units(upper)
+    switch_row(upper)
+    pull_ups(upper)
+    edges(upper)
 
     # shared substrate tap and vss bus on the axis
     middle = Half()
@@ -229,7 +454,8 @@ def build(path):
 
     # PORT LABELS
     for text, (number, _), x, y in (("outp", LAYERS["met3"], -STRAP_X, 5.0), ("outn", LAYERS["met3"], STRAP_X, -5.0),
-                                    ("tail", LAYERS["met2"], -TAIL_X, 0.0), ("vss", LAYERS["met1"], 0.0, 0.0)):
+                                    ("tail", LAYERS["met2"], -TAIL_X, 0.0), ("vss", LAYERS["met1"], 0.0, 0.0),
+                                    *((f"tank{bit}", LAYERS["met2"], -CODE_X[bit], 0.0) for bit in range(4))):
         top.shapes(layout.layer(number, 5)).insert(db.DText(text, db.DTrans(x, y)))
 
     os.makedirs(os.path.dirname(path), exist_ok=True)
