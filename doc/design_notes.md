@@ -579,3 +579,83 @@ The model leaves out:
 
 - `.ci/run` on a clean clone of commit ce4ae41 (C7) exited 0 after 16.2 minutes on 8 cores with the same verdicts as C6, and its `values.csv` is identical to C6's, line for line. Its benches printed 110.8 CPU-minutes. The benches unchanged since C5 took 34.2 CPU-minutes against C5's 47.2, so on C5's machine C7 would print about 153, and about 183 with a fifth more for load, which stays listed as ci_cpu_margin.
 - `signoff run signoff/receiver.toml -j 2` on C7's clone took 50.2 minutes, wrote a `values.csv` identical to C7's, and its benches printed 99.0 CPU-minutes, so a 2-core machine fits the 100-minute aim for the receiver configuration with about half to spare.
+
+## Tank trim
+
+Each tank node carries a 4-bit binary-weighted bank of switched MIMs. Every bit is built from one unit capacitor (4.15 um square), so bit 3 has eight units, bit 2 four, bit 1 two and bit 0 one on each side. A unit's bottom plate is the tank node's met3 sheet, which it shares with the fixed tank capacitor, and its top plate is the bit's own node. An NMOS switch takes that node to vss when the bit's pin is at VDD, so a higher code lowers the frequency. The tank nodes sit at VDD through the coil's centre tap, and a weak PMOS from the tank node, gated by the same pin, holds an off node at VDD. The core therefore needs no supply pin, an off switch sees 1.8 V of reverse bias on its drain, and the tank swing cannot turn it on. In a transient of the drawn core at tt with 0.8 V of differential swing, the off nodes stayed between 1.54 and 2.10 V and the on nodes within 5 mV of ground.
+
+| Port | Meaning |
+|---|---|
+| outp, outn | tank nodes |
+| tail | tail mirror gate |
+| tank0 to tank3 | trim code, tank0 the LSB; at VDD a bit's units are switched in |
+| vss | ground |
+
+| Bit | Units a side | Switch a side | Pull-up |
+|---|---|---|---|
+| 0 | 1 | 2 x 12.6/0.15 um | 0.42/0.5 um PMOS |
+| 1 | 2 | 4 x 11.5/0.15 um | same |
+| 2 | 4 | 8 x 12.2/0.15 um | same |
+| 3 | 8 | 16 x 11.5/0.15 um | same |
+
+The fixed capacitors went from 14.2 to 12.49 um, which centres the range.
+
+### Range and step
+
+We measured where the untrimmed tank sits first: with the real loads and the pair at 0.9 of its start-up current, the small-signal resonance of the extracted core moved from 2.437 GHz at tt to 2.310 GHz at ss and 2.575 GHz at ff. With the bank in place, code 0 at ss sits at 0.950 of its tt value and code 15 at ff_hot at 1.062 of its tt value, so for every corner to reach 2.44 GHz within 10 MHz the bank must span at least 2.307 to 2.558 GHz at tt. The ff end needs more than the fixed capacitors alone suggest, because the bank's own steps move by +20% and -18% over the cap corners: the small unit gains 4.6% from the MIM's edge term on top of the 11.5% of its area term, and the off capacitance of the switch (about a third of the branch) amplifies that by 1.35.
+
+A step in frequency goes as f^3 times the step in capacitance, so equal capacitance steps are 1.41 times larger at 2.58 GHz than at 2.30 GHz. A bank that covered 2.30 to 2.58 GHz at tt would have a top step of 22 MHz, so the span rows hold what the corners need (code 0 at least 2.55 GHz, code 15 at most 2.31 GHz at tt) and the error row checks the coverage at every corner. The largest step is then the top step at ss_cold, 19.74 MHz, and the largest error 9.32 MHz at ff_hot. Both hold with little margin, and a fifth bit is the way to gain some.
+
+### Search
+
+`benches/tank_cal.py` runs the tank as `benches/sens.sp` loads it: the LNA with its input network and a 50 ohm source on tank P and its dummy half on tank N, the detector on both nodes, the coil of `cells/coils.spice`, and the tail held by the qbuf diode (one eighth of the tail device) at a fixed current. A differential AC current drives the tank, and the resonance is where the tank's susceptance rises through zero. A 5 MHz grid reads it within 1.2 kHz of a 1 MHz grid.
+
+- Start-up current: the tail current at which the pair's negative conductance cancels the loaded tank's at its resonance, at code 8. One session sweeps the diode from 5 to 200 uA, reads the tail current at each operating point and interpolates the zero of the conductance.
+- Hold: 0.9 of the start-up current. Between half and nine tenths of it the resonance falls by 1.4 MHz (ss_cold) to 2.3 MHz (ff_hot). A fixed current would sit at 0.4 of start-up at ss_hot and near it at ff_cold, a skew of about 2 MHz between the corners, so the hold follows each corner's own start-up current.
+- Codes: one session runs all 16 codes by altering the code sources, each with the tail off and then held.
+- Loss: with the tail off, the core's own conductance, read through 0 V probes at its tank pins, over the tank's at the tank's resonance. This is the share by which the core lowers the tank's differential parallel resistance. The old core without the bank read 0.06%, so the figure is the bank's: its on-resistance, and at the off bits the pull-up and the switch junctions.
+
+`calibrate()` returns the code, its resonance and every code's resonance, and raises `MeasurementError` when a simulation or a measurement fails.
+
+| Corner | Code 0 (GHz) | Code 15 (GHz) | Code | Resonance (GHz) | Error (MHz) | Largest step (MHz) | Worst loss (%) | Start-up tail (mA) | Pull, 0.5 to 0.9 (MHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.5589 | 2.3060 | 6 | 2.4478 | 7.81 | 19.45 | 4.72 (code 14) | 0.515 | 1.84 | 1.7 |
+| ss_cold | 2.4311 | 2.1760 | 0 | 2.4311 | 8.87 | 19.74 | 5.16 (code 15) | 0.541 | 1.40 | 1.9 |
+| ss_hot | 2.4315 | 2.1771 | 0 | 2.4315 | 8.54 | 19.68 | 6.79 (code 15) | 0.802 | 1.64 | 1.7 |
+| ff_cold | 2.6977 | 2.4473 | 15 | 2.4473 | 7.25 | 19.32 | 3.03 (code 14) | 0.355 | 2.03 | 9.1 |
+| ff_hot | 2.6995 | 2.4493 | 15 | 2.4493 | 9.32 | 19.37 | 5.01 (code 14) | 0.491 | 2.31 | 1.8 |
+
+The figures are from `signoff sim signoff/receiver.toml tank_cal --samples 0` on commit c2ffe88, extracted core with the LNA and detector as schematics. The codes land at 0 and 15 at the slow and fast corners, so those corners use the ends of the bank. At ff_cold every operating point with a switch on needs gmin stepping (a lone on switch whose node reaches ground only through it does too), which makes that search 9 s of CPU against under 2 s elsewhere.
+
+The same bench at the crossings of `make crossings` (a scratch copy of its configuration, same commit) found the code within 7.6 MHz everywhere, but the top step reached 20.03 MHz at ss, 1.98 V, -20 C and 20.76 MHz at ff, -20 C with res and cap high. Those crossings are not rows.
+
+### Layout
+
+`layout/sro.py` draws the bank above the fixed capacitor of each half, so the rotation that makes outn from outp carries it too.
+
+- The unit array is 4 x 4 with one empty slot: bit 3 in the two lower rows, bit 2 above, bits 1 and 0 in the top row. The units sit 1.5 um apart, because KLayout's capm.2b keeps bottom-plate regions 1.2 um apart even on one sheet.
+- Each bit's top plates are joined by narrow met4 bridges and led up as one met4 strip: bit 3 along the left edge, bit 2 along the right, bits 1 and 0 from the top row. The strips of bits 1 and 0 move over their own switches on their own node bus, so that no strip runs along another bit's drains.
+- The switches form one row, one diffusion a bit (bits 3, 1, 0, 2 from the left). Drains go down to a met2 node bus a bit and sources to a vss bus, and the gates go up to met2 code buses. The code buses reach the lower half through met2 verticals at the cell's edges, and a further vertical joins the vss bus to the centre.
+- The four pull-ups share one n-well on the tank node, fed by a met3 riser from the sheet through the empty slot.
+
+`signoff run signoff/sro.toml` on commit c2ffe88 ended in SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched, the planted cross-gate fault caught by LVS, and sro_alone at code 8 ran at 2.440 GHz (tt), 2.308 GHz (ss_cold) and 2.584 GHz (ff_hot). The cell is 4630 um2, against 1032 um2 before, with 526 fF of extracted wiring. `scripts/merge_fingers.py` merges the 144 extracted devices into 48 lines (the 32 MIMs stay separate, so every unit keeps its own mismatch).
+
+### Failures met on the way
+
+- A switch written as one 184 um finger lost seven times more in the off state than the same width as 5.75 um fingers in the kit's model. The switches are written with m on the finger width that the layout draws, as the merged extraction has them.
+- One pull-up a unit (15 a side, 0.42/1 um) took 1.7% of the tank's conductance at code 0. One a bit (0.42/0.5 um) takes 0.8%. Its fixed capacitance makes the small bits a little light, which the step trims below use.
+- The first merge stopped on `ps=1.1396k`: Magic writes large perimeters with a suffix, here the pair row's dummy whose source is the whole vss net. `merge_fingers.py` now reads SPICE suffixes.
+- KLayout found li.3 at both ends of the switch row, where the li from the end source stopped 0.04 um short of the tap's li. It now runs into the tap.
+- With equal switches, bit 2 weighed 1.5% a unit more than bit 1, from its wiring and the empty slot next to it, and the 3 to 4 and 11 to 12 steps were 8 to 9% above their neighbours (20.0 MHz at four corners). Bit 2's fingers are 0.7 um longer, which takes that out. The LSB's fingers are 1.1 um longer, which makes it 2% light and evens out the three top steps (ss_cold from 20.0 to 19.7 MHz).
+- Strips that crossed another bit's drains coupled the nodes (bits 1 and 3 by 1.07 fF), and the LSB's step moved by 2% with the state of bits 1 and 2. Moving the strips of bits 1 and 0 over their own switches took bits 1 and 3 to 0.57 fF.
+- Moving the side strips 0.5 um outwards shorted the node buses of bits 3 and 2 to the tank0 vertical (LVS). They stay 0.9 um outside the array.
+- With 4.1 um units the range was short: ff_hot ended 14.8 MHz above 2.44 GHz while ss ended 7.7 MHz below it. The units went to 4.15 um and the fixed capacitors were recentred.
+
+These were scratch runs of layout and schematic variants, extracted and run through `benches/tank_cal.py` outside signoff.
+
+### Open items
+
+- `cells/receiver.spice` and the decks that place the core with four ports (sens, sro_growth, sro_detune, bias and the receiver benches) must take the new ports before they run again. They were not run on this change.
+- The margins are thin: 0.26 MHz on the step at ss_cold and 0.68 MHz on the error at ff_hot. A change of the loads on the tank moves both.
+- The code comes from the small-signal resonance. The large-signal frequency and the divider's load, which the logic's count will see, are not measured here, and neither is the channel loss at the found code.
+- `doc/sro_layout.png` still shows the core without the bank.
