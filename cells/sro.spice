@@ -20,13 +20,13 @@ XCP0 p0 outp sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 m=1 mult=1 ; unit, sized f
 XCP1 p1 outp sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 m=2 mult=2
 XCP2 p2 outp sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 m=4 mult=4
 XCP3 p3 outp sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 m=8 mult=8
-XSP0 p0 tank0 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 m=2 ad=3.02 as=3.02 pd=13.08 ps=13.08 ; the extra 1.1 um of off capacitance makes the top step 2% light, which evens out the top three steps
+XSP0 p0 tank0 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 m=2 ad=3.02 as=3.02 pd=13.08 ps=13.08 ; fingers 1.1 um wider than the others, so the LSB is 2% light and the three top steps come out even
 XSP1 p1 tank1 vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 m=4 ad=2.76 as=2.76 pd=11.98 ps=11.98 ; 23 um a unit keeps the bank's loss under 7% of the tank's at ss_hot
-XSP2 p2 tank2 vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.15 m=8 ad=2.93 as=2.93 pd=12.68 ps=12.68 ; 0.7 um more off capacitance takes out the 1.5% that bit 2's wiring adds to its weight
+XSP2 p2 tank2 vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.15 m=8 ad=2.93 as=2.93 pd=12.68 ps=12.68 ; fingers 0.7 um wider, which takes out the 1.5% that bit 2's wiring adds to its weight
 XSP3 p3 tank3 vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 m=16 ad=2.76 as=2.76 pd=11.98 ps=11.98
 * An off switch leaves its node floating, and the tank swing would then forward-bias the drain and turn
 * the switch on at the negative peaks. A weak PMOS from the tank node holds the node at VDD instead.
-XUP0 p0 tank0 outp outp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.32 as=0.16 pd=1.94 ps=1.18 ; about 20 kohm, one per bit, 0.2% of the tank's loss
+XUP0 p0 tank0 outp outp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.32 as=0.16 pd=1.94 ps=1.18 ; about 20 kohm; the four cost 0.6% of the tank's conductance at code 0, and the reverse bias adds 26 MHz at the top
 XUP1 p1 tank1 outp outp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.32 as=0.16 pd=1.94 ps=1.18
 XUP2 p2 tank2 outp outp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.32 as=0.16 pd=1.94 ps=1.18
 XUP3 p3 tank3 outp outp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.32 as=0.16 pd=1.94 ps=1.18

@@ -643,10 +643,10 @@ The same bench at the crossings of `make crossings` (a scratch copy of its confi
 ### Failures met on the way
 
 - A switch written as one 184 um finger lost seven times more in the off state than the same width as 5.75 um fingers in the kit's model. The switches are written with m on the finger width that the layout draws, as the merged extraction has them.
-- One pull-up a unit (15 a side, 0.42/1 um) took 1.7% of the tank's conductance at code 0. One a bit (0.42/0.5 um) takes 0.8%. Its fixed capacitance makes the small bits a little light, which the step trims below use.
+- One pull-up a unit (15 a side, 0.42/1 um) took 1.7% of the tank's conductance at code 0. One a bit (0.42/0.5 um) takes 0.6% (0.84% with the off switches, against 0.23% with no pull-up), and the 1.8 V that it puts across the off drains adds 26 MHz at the top of the range. Its fixed capacitance makes the small bits a little light, which the step trims below use.
 - The first merge stopped on `ps=1.1396k`: Magic writes large perimeters with a suffix, here the pair row's dummy whose source is the whole vss net. `merge_fingers.py` now reads SPICE suffixes.
 - KLayout found li.3 at both ends of the switch row, where the li from the end source stopped 0.04 um short of the tap's li. It now runs into the tap.
-- With equal switches, bit 2 weighed 1.5% a unit more than bit 1, from its wiring and the empty slot next to it, and the 3 to 4 and 11 to 12 steps were 8 to 9% above their neighbours (20.0 MHz at four corners). Bit 2's fingers are 0.7 um longer, which takes that out. The LSB's fingers are 1.1 um longer, which makes it 2% light and evens out the three top steps (ss_cold from 20.0 to 19.7 MHz).
+- With equal switches, bit 2 weighed 1.5% a unit more than bit 1, from its wiring and the empty slot next to it, and the 3 to 4 and 11 to 12 steps were 8 to 9% above their neighbours (20.0 MHz at four corners). Bit 2's fingers are 0.7 um wider, which takes that out. The LSB's fingers are 1.1 um wider, which makes it 2% light and evens out the three top steps (ss_cold from 20.0 to 19.7 MHz).
 - Strips that crossed another bit's drains coupled the nodes (bits 1 and 3 by 1.07 fF), and the LSB's step moved by 2% with the state of bits 1 and 2. Moving the strips of bits 1 and 0 over their own switches took bits 1 and 3 to 0.57 fF.
 - Moving the side strips 0.5 um outwards shorted the node buses of bits 3 and 2 to the tank0 vertical (LVS). They stay 0.9 um outside the array.
 - With 4.1 um units the range was short: ff_hot ended 14.8 MHz above 2.44 GHz while ss ended 7.7 MHz below it. The units went to 4.15 um and the fixed capacitors were recentred.
