@@ -197,3 +197,9 @@ def test_search_on_a_known_tank(tmp_path):
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(tank_cal.MeasurementError):
         simulator(tmp_path, fail=True).startup()
+
+
+def test_bench_without_its_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert tank_cal.main() == 2
