@@ -9,8 +9,10 @@ Rsup vsup vdd 0.5
 .include benches/ring_at_code.spice
 
 * QUENCH BUFFER WITH ITS SRO LOAD
-Xq tapa tapb tail vdd 0 qbuf
-Xs vdd vdd tail sro_vss sro
+* The tail trim sits at code 32, near the middle of its range, and the tank trim at code 0.
+Xq tapa tapb tail 0 0 0 0 0 trim5 vdd 0 qbuf
+Rtrim5 vdd trim5 1k
+Xs vdd vdd tail 0 0 0 0 sro_vss sro
 Vtail sro_vss 0 0
 
 * KLU: the ring's operating point needs it, as in the receiver benches.

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 
 import numpy
 
@@ -169,6 +168,79 @@ def pair_exponent(grid_ns, tail_ma, start_ma, sigma_per_ns, decay_per_ns, crossi
     return (low + high) / 2
 
 
+def small_signal_gain_db(grid_ns, tail_ma, start_ma, alpha, decay_per_ns, clock_ns):
+    """Small-signal gain from the first point before the clock where x passes 1 to the envelope's peak, as the
+    model's growth_db sums it."""
+    grid_ns = numpy.asarray(grid_ns, dtype=float)
+    tail_ma = numpy.asarray(tail_ma, dtype=float)
+    x = numpy.where(tail_ma > 0, numpy.maximum(tail_ma, 0.0) / start_ma, 0.0) ** alpha
+    above = numpy.nonzero((x > 1.0) & (grid_ns < clock_ns))[0]
+    if not above.size:
+        raise FitError(f"the pair never passes start-up before the clock with exponent {alpha}")
+    step = grid_ns[1] - grid_ns[0]
+    total = numpy.cumsum(decay_per_ns * (x[above[0]:] - 1.0) * step)
+    return float(20 / math.log(10) * max(total.max(), 0.0))
+
+
+def gain_exponent(grid_ns, tail_ma, start_ma, decay_per_ns, clock_ns, gain_db):
+    """alpha in x = (i / i_start)^alpha, chosen so that the small-signal gain from the crossing to the peak
+    equals the bench's gain. Levels below clipping follow that gain, which the slope of a part of the
+    growth misses by a dB or more at the gains of the trimmed tail."""
+    if not (start_ma > 0 and decay_per_ns > 0 and gain_db > 0):
+        raise FitError(f"no growth law from i_start {start_ma} mA, decay {decay_per_ns}/ns and {gain_db} dB")
+
+    def excess(alpha):
+        return small_signal_gain_db(grid_ns, tail_ma, start_ma, alpha, decay_per_ns, clock_ns) - gain_db
+
+    low, high = 0.02, 5.0
+    if excess(low) * excess(high) > 0:
+        raise FitError(f"no exponent from {low} to {high} gives the bench's gain of {gain_db} dB")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if excess(low) * excess(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def envelope(grid_ns, tail_ma, start_ma, alpha, decay_per_ns, a1_v, clock_ns, seed_v, after_ns=20.0):
+    """Differential envelope that grows from a seed at the crossing as the model grows it, with compression,
+    and decays at the tank's rate after the tail window. Returns times from the window's start (ns) and
+    amplitudes; before the crossing the envelope holds the seed."""
+    grid_ns = numpy.asarray(grid_ns, dtype=float)
+    tail_ma = numpy.asarray(tail_ma, dtype=float)
+    if not (seed_v > 0 and a1_v > 0):
+        raise FitError(f"an envelope needs a positive seed and compression amplitude, not {seed_v}, {a1_v}")
+    x = numpy.where(tail_ma > 0, numpy.maximum(tail_ma, 0.0) / start_ma, 0.0) ** alpha
+    above = numpy.nonzero((x > 1.0) & (grid_ns < clock_ns))[0]
+    if not above.size:
+        raise FitError("the pair never passes start-up before the clock")
+    step = grid_ns[1] - grid_ns[0]
+    tail_steps = int(round(after_ns / step))
+    amplitude = numpy.full(grid_ns.size + tail_steps, seed_v)
+    value = seed_v
+    for k in range(above[0], grid_ns.size + tail_steps):
+        ratio = x[k] if k < grid_ns.size else 0.0
+        amplitude[k] = value
+        value *= math.exp(decay_per_ns * (ratio / (1 + (value / a1_v) ** 2) - 1) * step)
+    times = grid_ns[0] + step * numpy.arange(amplitude.size)
+    return times, amplitude
+
+
+def seed_for_peak(peak_v, grow, low=1e-9, high=10.0):
+    """Seed whose envelope, from grow(seed), peaks at peak_v, by bisection in log seed."""
+    if not grow(low).max() < peak_v < grow(high).max():
+        raise FitError(f"no seed from {low} to {high} V gives a peak of {peak_v} V")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if grow(middle).max() < peak_v:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def compression_amplitude(saturated_v, x_peak):
     """A1 in x / (1 + (A/A1)^2), so that the tank saturates at the measured amplitude at x_peak."""
     if not (saturated_v > 0 and x_peak > 1):
@@ -274,7 +346,7 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+0-9.eE]+)$")
 
 def parse_model_log(text):
     """Figures and the rows of pattern, PRBS, noisy quenches and gain window from the model's output."""
-    figures, rows = {}, {"prbs": [], "pattern": [], "noisy": [], "nominal": [], "window": []}
+    figures, rows = {}, {"prbs": [], "pattern": [], "carrier": [], "noisy": [], "nominal": [], "window": []}
     for line in text.splitlines():
         line = line.strip()
         match = FIGURE.match(line)
@@ -295,33 +367,3 @@ def parse_model_log(text):
     if len(rows["nominal"]) != 1:
         raise FitError("the model printed no single nominal row")
     return figures, rows
-
-
-# REFERENCE RUN
-
-REFERENCE_KEYS = ("run", "bench", "corner", "silent_bits", "zero_mean_mv", "zero_max_mv")
-
-
-def read_reference(path):
-    """The recorded figures of a seeded noisy transistor run that the model is compared with."""
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FitError(f"unreadable reference {os.path.basename(path)}: {error}") from None
-    missing = [key for key in REFERENCE_KEYS if key not in data]
-    if missing:
-        raise FitError(f"the reference lacks {', '.join(missing)}")
-    for key in ("silent_bits", "zero_mean_mv", "zero_max_mv"):
-        if not isinstance(data[key], (int, float)) or not data[key] > 0:
-            raise FitError(f"the reference's {key} must be a positive number")
-    return data
-
-
-def largest_of_groups(values, size):
-    """Mean over disjoint groups of size of each group's largest value."""
-    values = list(values)
-    groups = len(values) // size
-    if groups < 1:
-        raise FitError(f"{len(values)} values make no group of {size}")
-    return float(numpy.mean([max(values[k * size:(k + 1) * size]) for k in range(groups)]))

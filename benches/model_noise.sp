@@ -2,7 +2,7 @@
 
 .include cells/coils.spice
 
-.param tail_current=20u vth_level=1.2
+.param tail_current=20u vth_level=1.2 tank_code=7
 
 * SUPPLY, REFERENCE AND THRESHOLD
 Vdd vdd 0 {vdd}
@@ -19,11 +19,15 @@ Vrf emf 0 dc 0 ac 1
 Rsource emf ant 50 dtemp={source_dtemp}
 Xlg ant rfin coil_gate
 Xls src 0 coil_degen
-Xlna rfin src tankp tankn ibias vdd 0 lna
+Xlna rfin src tankp tankn ibias 0 vdd 0 lna
 
-* TANK, OSCILLATOR, DETECTOR AND REPLICA
+* TANK AT ITS TRIM CODE, OSCILLATOR, DETECTOR AND REPLICA
 Xtank tankp tankn vdd coil_tank
-Xsro tankp tankn tail 0 sro
+Xsro tankp tankn tail tank0 tank1 tank2 tank3 0 sro
+Vk0 tank0 0 {(floor(tank_code/1)-2*floor(tank_code/2))*vdd}
+Vk1 tank1 0 {(floor(tank_code/2)-2*floor(tank_code/4))*vdd}
+Vk2 tank2 0 {(floor(tank_code/4)-2*floor(tank_code/8))*vdd}
+Vk3 tank3 0 {(floor(tank_code/8)-2*floor(tank_code/16))*vdd}
 Xdet tankp tankn vth det_out vdd 0 det
 Xrep vth rep_out vdd 0 rep
 

@@ -90,7 +90,7 @@ def generator_check(folder):
 TANK = """\
 Vdd vdd 0 {vdd}
 Xltank tankp tankn vdd coil_tank
-Xsro tankp tankn tail 0 sro
+Xsro tankp tankn tail 0 0 0 0 0 sro
 Vtail tail 0 0
 Iprobe tankn tankp dc 0 ac 1
 """
@@ -147,7 +147,8 @@ def tank_check(header, netlist, folder, vdd, kelvin):
 
 # FRONT END WITH THE TAIL BELOW START-UP
 
-INJECTED_RESISTORS = ("onoise_rsource", "onoise_r.xlg.r1", "onoise_r.xls.r1", "onoise_r.xltank.r1", "onoise_r.xltank.r2")
+INJECTED_RESISTORS = ("onoise_rsource", "onoise_r.xlg.r1", "onoise_r.xls.r1", "onoise_r.xltank.r1", "onoise_r.xltank.r2",
+                      "onoise_r.xlna.xrs.rbody")
 LNA_INJECTED = ("xlna.xm1", "xlna.xm2", "xlna.xm3", "xlna.xm4")
 
 

@@ -184,11 +184,11 @@ Vrf emf 0 dc 0 ac 1
 Rsource emf ant 50
 Xlg ant rfin coil_gate
 Xls src 0 coil_degen
-Xlna rfin src tankp tankn ibias vdd 0 lna
+Xlna rfin src tankp tankn ibias 0 vdd 0 lna
 
 * TANK, OSCILLATOR AND DETECTOR LOAD
 Xltank tankp tankn vdd coil_tank
-Xsro tankp tankn tail 0 sro
+Xsro tankp tankn tail 0 0 0 0 0 sro
 Xdet tankp tankn vth det_out vdd 0 det
 
 * TAIL HELD BELOW START-UP
@@ -199,7 +199,7 @@ XMdiode tail tail 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.5
 LNA_DEVICES = {  # name: (instance, drain, gate, source) in the front end
     "lna_input": ("XM1", "xlna.mid1", "xlna.gate", "src"),
     "lna_cascode": ("XM2", "tankp", "ibias", "xlna.mid1"),
-    "dummy_input": ("XM3", "xlna.mid2", "xlna.gdum", "0"),
+    "dummy_input": ("XM3", "xlna.mid2", "xlna.gdum", "xlna.sdum"),
     "dummy_cascode": ("XM4", "tankn", "ibias", "xlna.mid2"),
 }
 
@@ -301,6 +301,8 @@ def characterise(header, netlist, folder, vdd, kelvin):
         found[name] = sid
         found[f"{name}_id"] = current
         found[f"{name}_gamma"] = sid / (4 * BOLTZMANN * kelvin * gm) if gm > 0 else float("nan")
+    # The dummy's degeneration resistor carries the dummy input device's current.
+    found["dummy_degeneration_ohm"] = voltages["xlna.sdum"] / found["dummy_input_id"]
     table = [(vgs, found[f"pair_{vgs:.2f}"]) for vgs in PAIR_VGS]
     found["pair_table"] = table + [(PAIR_VGS_TOP, table[-1][1])]
     return found
@@ -319,13 +321,14 @@ def front_end_sources(found, prefix="xrx.", seed=1, coils=None, ground="0", ct="
         ("degen_coil", f"{p}xls.mid", ground, coils[("coil_degen", "r1")]),
         ("tank_coil_p", f"{p}xltank.mid_p", ct, coils[("coil_tank", "r1")]),
         ("tank_coil_n", f"{p}xltank.mid_n", ct, coils[("coil_tank", "r2")]),
+        ("dummy_degeneration", f"{p}xlna.sdum", ground, found["dummy_degeneration_ohm"]),
     ]
     for offset, (name, plus, minus, ohms) in enumerate(resistors, start=1):
         lines.append(source_line(name, plus, minus, thermal(ohms, kelvin), seed + offset, window=window))
     channels = [
         ("lna_input", f"{p}xlna.mid1", f"{p}src"),
         ("lna_cascode", f"{p}tankp", f"{p}xlna.mid1"),
-        ("dummy_input", f"{p}xlna.mid2", ground),
+        ("dummy_input", f"{p}xlna.mid2", f"{p}xlna.sdum"),
         ("dummy_cascode", f"{p}tankn", f"{p}xlna.mid2"),
     ]
     for offset, (name, plus, minus) in enumerate(channels, start=len(resistors) + 1):

@@ -1,28 +1,34 @@
-"""Receiver at the corner's calibrated code: ring search first, then the 12-bit pattern at -60 dBm."""
+"""Receiver at the corner's codes: the ring, tank and tail searches first, then the 12-bit pattern at -60 dBm."""
 
 import os
 import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import codes  # noqa: E402
 import ring_cal  # noqa: E402
 import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 
 def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        print(f"rx: environment incomplete: {problem}", file=sys.stderr)
+        return 2
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
-        text = rxrun.deck_text(header, netlist, vdd, code, stop_count=rxrun.decided_count())
+        found = codes.find(header, netlist, folder, vdd, carriers=True)
+        codes.report(found)
+        text = rxrun.deck_text(header, netlist, vdd, found.ring_code, found.tank_code, found.tail_code,
+                               stop_count=rxrun.decided_count())
         path, _ = rxrun.simulate(text, folder, "rx")
         result = rxmeasure.figures(path, vdd)
-    except (ring_cal.MeasurementError, OSError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
+    except (*codes.ERRORS, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
         print(f"rx: {error}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
     rxmeasure.report(result)
     print(f"cpu_s = {ring_cal.cpu_seconds(start, resource.getrusage(resource.RUSAGE_CHILDREN)):.1f}")
     return 0

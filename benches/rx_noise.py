@@ -1,4 +1,4 @@
-"""Receiver at the corner's calibrated code with seeded thermal and channel noise: false 1s and misses at -60 dBm."""
+"""Receiver at the corner's codes with seeded thermal and channel noise: false 1s and misses at -60 dBm."""
 
 import argparse
 import os
@@ -7,15 +7,13 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import codes  # noqa: E402
 import noisegen  # noqa: E402
-import ring_cal  # noqa: E402
 import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 DECISION_LEVEL = 46e-3      # 60 mV at the detector gates times a follower gain of 0.78
 SHORT = (9, 3)              # silent bits and 1s of the CI run
-TEMPLATE_BITS = 12
-TEMPLATE_STOP = 1.5e-6
 SEED = 1
 
 # The sources are on only while gate1 and gate4 of the ring are both low, from one stage delay before
@@ -98,6 +96,39 @@ def statistics(pattern, decided, found):
     }
 
 
+def noisy_run(header, netlist, folder, vdd, kelvin, found_codes, pattern):
+    """The seeded noisy receiver at the codes; returns the decisions, the statistics, the injected densities
+    and the noise window's least lead and trail."""
+    found = noisegen.characterise(header, netlist, os.path.join(folder, "devices"), vdd, kelvin)
+    stop = rxrun.stop_time(len(pattern), found_codes.ring.f_hz)
+    text = rxrun.deck_text(header, netlist, vdd, found_codes.ring_code, found_codes.tank_code, found_codes.tail_code,
+                           tstop=f"{stop:.4e}", pattern=pattern,
+                           extra=[*noisegen.include_lines(found, seed=SEED, window="noise_window"), WINDOW],
+                           written=["v(noise_window)"], stop_count=rxrun.decided_count(pattern))
+    path, _ = rxrun.simulate(text, folder, "rx_noise")
+    table = rxmeasure.read_table(path, [*rxmeasure.NEEDED, "v(xrx.tail)", "v(noise_window)"])
+    lead, trail = window_margins(table)
+    if min(lead, trail) < WINDOW_GUARD:
+        raise rxmeasure.MeasurementError(f"the noise window opens {lead * 1e9:.3g} ns before a start-up and "
+                                         f"closes {trail * 1e9:.3g} ns after an on-phase")
+    sent, decided = rxmeasure.decide(table, vdd, pattern)
+    if None in decided:
+        raise rxmeasure.MeasurementError(f"some bits were not decided: {''.join(bit or 'x' for bit in decided)}")
+    return decided, statistics(sent, decided, rxmeasure.levels(table, vdd, pattern)), found, lead, trail
+
+
+def report(pattern, decided, result, found, lead, trail, prefix=""):
+    print(f"sent: {pattern}")
+    print(f"decisions: {''.join(decided)}")
+    print(f"{prefix}lna_input_gamma = {found['lna_input_gamma']:.4g}")
+    print(f"{prefix}window_lead_ns = {lead * 1e9:.4g}")
+    print(f"{prefix}window_trail_ns = {trail * 1e9:.4g}")
+    print("Figures below ending in _estimate are estimates from one seeded noisy transient.")
+    for name, value in result.items():
+        print(f"{prefix}{name} = {value:.6g}")
+    print(f"{prefix}decision_level_mv = {1e3 * DECISION_LEVEL:.4g}")
+
+
 def main(argv=None):
     zeros, ones = lengths(argv)
     pattern = noise_pattern(zeros, ones)
@@ -106,36 +137,15 @@ def main(argv=None):
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     begun = os.times()
     try:
-        calibration = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd)
-        found = noisegen.characterise(header, netlist, os.path.join(folder, "devices"), vdd, kelvin)
-        stop = TEMPLATE_STOP + (len(pattern) - TEMPLATE_BITS) * 1.05 / calibration.f_hz
-        text = rxrun.deck_text(header, netlist, vdd, calibration.code, tstop=f"{stop:.4e}", pattern=pattern,
-                               extra=[*noisegen.include_lines(found, seed=SEED, window="noise_window"), WINDOW],
-                               written=["v(noise_window)"], stop_count=rxrun.decided_count(pattern))
-        path, _ = rxrun.simulate(text, folder, "rx_noise")
-        table = rxmeasure.read_table(path, [*rxmeasure.NEEDED, "v(xrx.tail)", "v(noise_window)"])
-        lead, trail = window_margins(table)
-        if min(lead, trail) < WINDOW_GUARD:
-            raise rxmeasure.MeasurementError(f"the noise window opens {lead * 1e9:.3g} ns before a start-up and "
-                                             f"closes {trail * 1e9:.3g} ns after an on-phase")
-        sent, decided = rxmeasure.decide(table, vdd, pattern)
-        if None in decided:
-            raise rxmeasure.MeasurementError(f"some bits were not decided: {''.join(bit or 'x' for bit in decided)}")
-        result = statistics(sent, decided, rxmeasure.levels(table, vdd, pattern))
-    except (ring_cal.MeasurementError, noisegen.NoiseError, OSError, rxrun.SimulationError,
-            rxmeasure.MeasurementError) as error:
+        found_codes = codes.find(header, netlist, folder, vdd)
+        decided, result, found, lead, trail = noisy_run(header, netlist, folder, vdd, kelvin, found_codes, pattern)
+    except (*codes.ERRORS, noisegen.NoiseError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
         print(f"rx_noise: {error}", file=sys.stderr)
         return 1
-    print(f"code = {calibration.code}")
-    print(f"sent: {pattern}")
-    print(f"decisions: {''.join(decided)}")
-    print(f"lna_input_gamma = {found['lna_input_gamma']:.4g}")
-    print(f"window_lead_ns = {lead * 1e9:.4g}")
-    print(f"window_trail_ns = {trail * 1e9:.4g}")
-    print("Figures below are estimates from one seeded noisy transient.")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    print(f"decision_level_mv = {1e3 * DECISION_LEVEL:.4g}")
+    print(f"code = {found_codes.ring_code}")
+    print(f"tank_code = {found_codes.tank_code}")
+    print(f"tail_code = {found_codes.tail_code}")
+    report(pattern, decided, result, found, lead, trail)
     ended = os.times()
     print(f"cpu_s = {ended.children_user - begun.children_user + ended.children_system - begun.children_system:.1f}")
     return 0

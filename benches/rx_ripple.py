@@ -1,10 +1,11 @@
-"""Receiver at the calibrated code, -57 dBm, with a 24 MHz square on VDD whose edges the ring times onto two silent bits."""
+"""Receiver at the corner's codes, -57 dBm, with a 24 MHz square on VDD whose edges the ring times onto two silent bits."""
 
 import os
 import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import codes  # noqa: E402
 import ring_cal  # noqa: E402
 import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
@@ -22,6 +23,30 @@ POWER_DBM = -57
 TARGETS = ((1, False), (7, True))
 NAMES = {False: "fall", True: "rise"}
 EDGE_VECTORS = [f"v(edge{number}_ns)" for number in range(1, len(TARGETS) + 1)]
+TAP_VECTORS = ["v(xrx.tapb)"]
+
+
+def on_phases(table, vdd, start=rxrun.RIPPLE_START):
+    """Lengths of the on-phases that begin after start: tapa rising through VDD/2 to tapb rising through it."""
+    time = table["time"]
+    rises_a = rxmeasure.crossings(time, table["v(xrx.tapa)"], vdd / 2)
+    rises_b = rxmeasure.crossings(time, table["v(xrx.tapb)"], vdd / 2)
+    found = []
+    for rise in rises_a[rises_a > start]:
+        later = rises_b[rises_b > rise]
+        if len(later) and later[0] - rise < 30e-9:
+            found.append(float(later[0] - rise))
+    if len(found) < 3:
+        raise rxmeasure.MeasurementError(f"{len(found)} on-phases under the square wave, at least 3 needed")
+    return found
+
+
+def spread_pct(values):
+    """Half the span of the values over their middle, in percent."""
+    low, high = min(values), max(values)
+    if not low > 0:
+        raise rxmeasure.MeasurementError("an on-phase that is not positive")
+    return 100 * (high - low) / (high + low)
 
 
 def target_edges(table, vdd):
@@ -45,24 +70,36 @@ def target_edges(table, vdd):
 
 
 def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        print(f"rx_ripple: environment incomplete: {problem}", file=sys.stderr)
+        return 2
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        code = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd).code
-        text = rxrun.deck_text(header, netlist, vdd, code, supply="\n".join(rxrun.ripple_supply(vdd, TARGETS)),
-                               power_dbm=POWER_DBM, written=EDGE_VECTORS, stop_count=rxrun.decided_count())
+        found = codes.find(header, netlist, folder, vdd)
+        text = rxrun.deck_text(header, netlist, vdd, found.ring_code, found.tank_code, found.tail_code,
+                               supply="\n".join(rxrun.ripple_supply(vdd, TARGETS)), power_dbm=POWER_DBM,
+                               written=EDGE_VECTORS + TAP_VECTORS, stop_count=rxrun.decided_count())
         path, _ = rxrun.simulate(text, folder, "ripple")
         result = rxmeasure.figures(path, vdd)
         if "zeros_max_mv" not in result:
             raise rxmeasure.MeasurementError("the run decided too few bits for levels")
-        edges = target_edges(rxmeasure.read_table(path, rxmeasure.NEEDED + ["v(xrx.tail)", *EDGE_VECTORS]), vdd)
-    except (ring_cal.MeasurementError, OSError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
+        table = rxmeasure.read_table(path, rxmeasure.NEEDED + ["v(xrx.tail)", *EDGE_VECTORS, *TAP_VECTORS])
+        edges = target_edges(table, vdd)
+        phases = on_phases(table, vdd)
+    except (*codes.ERRORS, rxrun.SimulationError, rxmeasure.MeasurementError) as error:
         print(f"rx_ripple: {error}", file=sys.stderr)
         return 1
     print(f"sent: {result['sent']}")
     print(f"decisions: {result['decisions']}")
-    print(f"code = {code}")
+    print(f"code = {found.ring_code}")
+    print(f"tank_code = {found.tank_code}")
+    print(f"tail_code = {found.tail_code}")
+    print(f"onphase_min_ns = {min(phases) * 1e9:.3f}")
+    print(f"onphase_max_ns = {max(phases) * 1e9:.3f}")
+    print(f"onphase_spread_pct = {spread_pct(phases):.3f}")
     for name in ("errors", "false_ones", "zeros_max_mv", "ones_min_mv"):
         print(f"{name} = {result[name]:.6g}")
     for (position, rising), (edge, gap, offset) in zip(TARGETS, edges):

@@ -1,4 +1,4 @@
-"""Receiver at typical with the DAC code on pins: the 12-bit pattern at -60 dBm."""
+"""Receiver at typical with the DAC and trim codes on pins: the 12-bit pattern at -60 dBm."""
 
 import os
 import sys
@@ -8,6 +8,8 @@ import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
 CODE = 27
+TANK_CODE = 6
+TAIL_CODE = 30
 
 
 def main():
@@ -18,7 +20,7 @@ def main():
         print(f"rx_typ: environment incomplete: {problem}", file=sys.stderr)
         return 2
     try:
-        text = rxrun.deck_text(header, netlist, vdd, CODE, stop_count=rxrun.decided_count())
+        text = rxrun.deck_text(header, netlist, vdd, CODE, TANK_CODE, TAIL_CODE, stop_count=rxrun.decided_count())
         path, cpu = rxrun.simulate(text, folder, "rx")
         result = rxmeasure.figures(path, vdd)
     except (OSError, rxrun.SimulationError, rxmeasure.MeasurementError) as error:

@@ -1,9 +1,9 @@
-* Receiver at typical, DAC code on pins, 12-bit pattern at 10 Mb/s
+* Receiver at typical, DAC and trim codes on pins, 12-bit pattern at 10 Mb/s
 
 .include cells/coils.spice
 .include cells/receiver.spice
 
-.param code=27 prf_dbm=-60 vth_level=1.2 fcarrier=2.44e9
+.param code=27 tank_code=6 tail_code=30 mute_level=0 prf_dbm=-60 vth_level=1.2 fcarrier=2.44e9
 .param emf_peak={2*sqrt(100*1e-3*pwr(10, prf_dbm/10))}
 .param bit_delay=39n enable_at=150n tstop=1.5u tmax=20p
 
@@ -36,8 +36,33 @@ Rc4_low code4 0 {(floor(code/16)-2*floor(code/32)) > 0.5 ? 1e12 : 1k}
 Rc5_high vdd code5 {(floor(code/32)-2*floor(code/64)) > 0.5 ? 1k : 1e12}
 Rc5_low code5 0 {(floor(code/32)-2*floor(code/64)) > 0.5 ? 1e12 : 1k}
 
+* TANK AND TAIL TRIM CODES ON PINS, MUTE OPEN
+Rk0_high vdd tank0 {(floor(tank_code/1)-2*floor(tank_code/2)) > 0.5 ? 1k : 1e12}
+Rk0_low tank0 0 {(floor(tank_code/1)-2*floor(tank_code/2)) > 0.5 ? 1e12 : 1k}
+Rk1_high vdd tank1 {(floor(tank_code/2)-2*floor(tank_code/4)) > 0.5 ? 1k : 1e12}
+Rk1_low tank1 0 {(floor(tank_code/2)-2*floor(tank_code/4)) > 0.5 ? 1e12 : 1k}
+Rk2_high vdd tank2 {(floor(tank_code/4)-2*floor(tank_code/8)) > 0.5 ? 1k : 1e12}
+Rk2_low tank2 0 {(floor(tank_code/4)-2*floor(tank_code/8)) > 0.5 ? 1e12 : 1k}
+Rk3_high vdd tank3 {(floor(tank_code/8)-2*floor(tank_code/16)) > 0.5 ? 1k : 1e12}
+Rk3_low tank3 0 {(floor(tank_code/8)-2*floor(tank_code/16)) > 0.5 ? 1e12 : 1k}
+Rt0_high vdd trim0 {(floor(tail_code/1)-2*floor(tail_code/2)) > 0.5 ? 1k : 1e12}
+Rt0_low trim0 0 {(floor(tail_code/1)-2*floor(tail_code/2)) > 0.5 ? 1e12 : 1k}
+Rt1_high vdd trim1 {(floor(tail_code/2)-2*floor(tail_code/4)) > 0.5 ? 1k : 1e12}
+Rt1_low trim1 0 {(floor(tail_code/2)-2*floor(tail_code/4)) > 0.5 ? 1e12 : 1k}
+Rt2_high vdd trim2 {(floor(tail_code/4)-2*floor(tail_code/8)) > 0.5 ? 1k : 1e12}
+Rt2_low trim2 0 {(floor(tail_code/4)-2*floor(tail_code/8)) > 0.5 ? 1e12 : 1k}
+Rt3_high vdd trim3 {(floor(tail_code/8)-2*floor(tail_code/16)) > 0.5 ? 1k : 1e12}
+Rt3_low trim3 0 {(floor(tail_code/8)-2*floor(tail_code/16)) > 0.5 ? 1e12 : 1k}
+Rt4_high vdd trim4 {(floor(tail_code/16)-2*floor(tail_code/32)) > 0.5 ? 1k : 1e12}
+Rt4_low trim4 0 {(floor(tail_code/16)-2*floor(tail_code/32)) > 0.5 ? 1e12 : 1k}
+Rt5_high vdd trim5 {(floor(tail_code/32)-2*floor(tail_code/64)) > 0.5 ? 1k : 1e12}
+Rt5_low trim5 0 {(floor(tail_code/32)-2*floor(tail_code/64)) > 0.5 ? 1e12 : 1k}
+Rmute_high vdd mute {mute_level > 0.5 ? 1k : 1e12}
+Rmute_low mute 0 {mute_level > 0.5 ? 1e12 : 1k}
+
 * RECEIVER AND ITS LOAD
-Xrx ant vth iref ibias code0 code1 code2 code3 code4 code5 data qclk vdd 0 receiver
+Xrx ant vth iref ibias code0 code1 code2 code3 code4 code5 tank0 tank1 tank2 tank3
++ trim0 trim1 trim2 trim3 trim4 trim5 mute data qclk vdd 0 receiver
 Xload data 0 0 vdd vdd data_b sky130_fd_sc_hd__inv_1
 
 * BIT CLOCK FROM THE QUENCH

@@ -23,11 +23,12 @@ TAIL_MIDDLE = 0.45   # V, middle of the tail gate's swing
 SimulationError = spice.SimulationError
 
 
-def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=None, template=DECK, pattern=None, extra=(),
-              written=(), stop_count=None):
-    """The bench deck with the corner's header and cells, the code and, if given, another supply line, RF level,
-    bit pattern, extra lines (placed ahead of the analysis), vectors written besides the template's, and a
-    bit count at which the transient ends before tstop."""
+def deck_text(header, netlist, vdd, code, tank_code=None, tail_code=None, supply=None, tstop=None, power_dbm=None,
+              template=DECK, pattern=None, amplitudes=None, background=0.0, extra=(), written=(), stop_count=None):
+    """The bench deck with the corner's header and cells, the ring code and, if given, the tank and tail trim
+    codes, another supply line, RF level, bit pattern, EMF amplitudes of the pattern's bits against the RF
+    level with the amplitude of every other bit, extra lines (placed ahead of the analysis), vectors written
+    besides the template's, and a bit count at which the transient ends before tstop."""
     with open(template) as stream:
         lines = stream.read().split("\n")
     body = spice.absolute_includes([line for line in lines[1:] if line.strip().lower() != ".end"])
@@ -35,6 +36,12 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=Non
         body[single_line(body, "vsup")] = supply
     if pattern is not None:
         body[single_line(body, "bbit")] = pattern_line(pattern)
+    if amplitudes is not None:
+        index = single_line(body, "bemf")
+        if "v(envelope)*" not in body[index]:
+            raise SimulationError("the bench deck's Bemf line does not scale the carrier by v(envelope)")
+        body[index] = "\n".join([*amplitude_lines(amplitudes, background),
+                                 body[index].replace("v(envelope)*", "v(rf_envelope)*")])
     if extra:
         body[single_line(body, ".option")] = "\n".join([*extra, body[single_line(body, ".option")]])
     if written:
@@ -47,6 +54,10 @@ def deck_text(header, netlist, vdd, code, supply=None, tstop=None, power_dbm=Non
         # The stop reads the count from the saved vectors.
         body[single_line(body, ".save")] += " v(count)"
     overrides = [f".param vdd={vdd}", f".param code={code}"]
+    if tank_code is not None:
+        overrides.append(f".param tank_code={tank_code}")
+    if tail_code is not None:
+        overrides.append(f".param tail_code={tail_code}")
     if tstop is not None:
         overrides.append(f".param tstop={tstop}")
     if power_dbm is not None:
@@ -70,6 +81,25 @@ def pattern_line(pattern):
         points += [f"{count - 0.49:g},{bit}", f"{count + 0.5:g},{bit}"]
     points += [f"{len(pattern) + 0.51:g},0", f"{len(pattern) + 100},0"]
     return f"Bbit bit 0 V=pwl(v(count), {', '.join(points)})"
+
+
+def amplitude_lines(amplitudes, background=0.0):
+    """Lines that scale the carrier of each pattern bit by its amplitude (counts 1 to N) and every other count by
+    the background, through the same 0.4 ns edge as the bit envelope."""
+    if not amplitudes or any(not 0 <= value <= 10 for value in [*amplitudes, background]):
+        raise SimulationError(f"amplitudes lie from 0 to 10, not {amplitudes} with {background}")
+    points = [f"-1,{background:g}", f"0.5,{background:g}"]
+    for count, value in enumerate(amplitudes, start=1):
+        points += [f"{count - 0.49:g},{value:g}", f"{count + 0.5:g},{value:g}"]
+    points += [f"{len(amplitudes) + 0.51:g},{background:g}", f"{len(amplitudes) + 100},{background:g}"]
+    return [f"Blevel level 0 V=pwl(v(count), {', '.join(points)})", "Rlevel level rf_envelope 1k",
+            "Clevel rf_envelope 0 0.4p"]
+
+
+def stop_time(bits, f_hz, template_bits=12, template_stop=1.5e-6):
+    """tstop for a pattern of this many bits, the template's own stop plus 5% more than a period a bit beyond
+    its twelve. The run ends earlier through its stop count."""
+    return template_stop + max(bits - template_bits, 0) * 1.05 / f_hz
 
 
 def bit_count(position):

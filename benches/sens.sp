@@ -2,7 +2,7 @@
 
 .include cells/coils.spice
 
-.param tail_current=40u vth_level=1.2
+.param tail_current=40u vth_level=1.2 tank_code=7
 
 * SUPPLY, REFERENCE AND THRESHOLD
 Vdd vdd 0 {vdd}
@@ -19,9 +19,13 @@ Xls src 0 coil_degen
 Vmute mute 0 0
 Xlna rfin src tankp tankn ibias mute vdd 0 lna
 
-* TANK, OSCILLATOR AND DETECTOR LOAD
+* TANK AT ITS TRIM CODE, OSCILLATOR AND DETECTOR LOAD
 Xtank tankp tankn vdd coil_tank
-Xsro tankp tankn tail 0 sro
+Xsro tankp tankn tail tank0 tank1 tank2 tank3 0 sro
+Vk0 tank0 0 {(floor(tank_code/1)-2*floor(tank_code/2))*vdd}
+Vk1 tank1 0 {(floor(tank_code/2)-2*floor(tank_code/4))*vdd}
+Vk2 tank2 0 {(floor(tank_code/4)-2*floor(tank_code/8))*vdd}
+Vk3 tank3 0 {(floor(tank_code/8)-2*floor(tank_code/16))*vdd}
 Xdet tankp tankn vth det_out vdd 0 det
 
 * CIRCUIT TEMPERATURE, READ BACK FOR THE SOURCE NOISE

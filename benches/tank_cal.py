@@ -186,7 +186,7 @@ def tank_deck(header, netlist, vdd, steps):
         "Rsource ant 0 50",
         "Xlg ant rfin coil_gate",
         "Xls src 0 coil_degen",
-        "Xlna rfin src tankp tankn ibias vdd 0 lna",
+        "Xlna rfin src tankp tankn ibias 0 vdd 0 lna",
         "Xtank tankp tankn vdd coil_tank",
         "Xdet tankp tankn vth det_out vdd 0 det",
         "Vprobe_p tankp corep 0",

@@ -32,11 +32,20 @@ module sro_model;
     // TABLES
     // Copied once from the parameter file, because Icarus searches a long case statement item by item.
     real tail_table[0:TAIL_POINTS-1];
+    real detune_table[0:TAIL_POINTS-1];
+    real phase_table[0:TAIL_POINTS-1];
     real amplitude_table[0:DET_POINTS-1];
     real level_table[0:DET_POINTS-1];
 
+    // The tank's frequency follows the pair's current, so the carrier's offset from it changes over
+    // the window, and the drive's phase in the tank's frame is its running integral.
     initial begin
-        for (int k = 0; k < TAIL_POINTS; k++) tail_table[k] = tail_ma(k);
+        for (int k = 0; k < TAIL_POINTS; k++) begin
+            tail_table[k] = tail_ma(k);
+            detune_table[k] = detune_per_ns(k);
+            phase_table[k] = (k == 0) ? detune_table[0] * TAIL_START_NS
+                                      : phase_table[k - 1] + detune_table[k - 1] * STEP_NS;
+        end
         for (int k = 0; k < DET_POINTS; k++) begin
             amplitude_table[k] = det_amplitude_v(k);
             level_table[k] = det_level_v(k);
@@ -47,7 +56,7 @@ module sro_model;
     // The growth table and the seed's moments hold for one factor on the tail current.
     real growth_table[0:SEED_POINTS-1];
     bit  growth_ready = 1'b0;
-    bit  noisy_one = 1'b0;
+    real noisy_drive_v = -1.0;
     real noisy_factor = -1.0, noisy_mean_re, noisy_mean_im, noisy_variance;
 
     // RANDOM NUMBERS
@@ -121,12 +130,12 @@ module sro_model;
     endfunction
 
     // ONE STEP OF THE ENVELOPE
-    // dA/dt = sigma A + eta e(t), with sigma held over the step and integrated exactly. e(t) is the EMF's
-    // complex envelope. The carrier sits detune_per_ns off the tank, so the drive turns in the tank's frame.
+    // dA/dt = sigma A + eta e(t), with sigma and the detuning held over the step and integrated exactly.
+    // e(t) is the EMF's complex envelope, which turns in the tank's frame at the carrier's offset.
     task automatic envelope_step(inout real re, inout real im, input real sigma, input int k, input real drive_v);
         real growth, omega, turn_re, turn_im, denominator, gain_re, gain_im;
         growth = $exp(sigma * STEP_NS);
-        omega = DETUNE_PER_NS;
+        omega = detune_table[k];
         denominator = omega * omega + sigma * sigma;
         if (denominator * STEP_NS * STEP_NS < 1e-12) begin
             gain_re = STEP_NS;
@@ -138,8 +147,8 @@ module sro_model;
             gain_re = (-turn_re * sigma + turn_im * omega) / denominator;
             gain_im = (-turn_im * sigma - turn_re * omega) / denominator;
         end
-        turn_re = $cos(omega * time_ns(k));
-        turn_im = $sin(omega * time_ns(k));
+        turn_re = $cos(phase_table[k]);
+        turn_im = $sin(phase_table[k]);
         re = re * growth + ETA_PER_NS * drive_v * (gain_re * turn_re - gain_im * turn_im);
         im = im * growth + ETA_PER_NS * drive_v * (gain_re * turn_im + gain_im * turn_re);
     endtask
@@ -153,11 +162,11 @@ module sro_model;
 
     // NOISELESS QUENCH
     // From the off-phase steady state, eta E exp(j w t) / (decay + j w), through the whole window to the
-    // comparator clock. Returns the detector level and the peak differential amplitude.
-    task automatic quench(input bit one, input real factor, output real level, output real peak);
-        real drive_v, re, im, amplitude;
+    // comparator clock, for an EMF of peak drive_v. Returns the detector level and the peak differential
+    // amplitude.
+    task automatic quench(input real drive_v, input real factor, output real level, output real peak);
+        real re, im, amplitude;
         set_factor(factor);
-        drive_v = one ? EMF_PEAK_V : 0.0;
         quench_start(drive_v, re, im);
         peak = 0.0;
         for (int k = 0; k < CLOCK_STEP; k++) begin
@@ -172,16 +181,15 @@ module sro_model;
     // Until the envelope nears saturation the equation is linear, so the drive and the noise over the
     // whole window act as one complex Gaussian seed at the crossing: each step's share is carried to the
     // clock on the small-signal sigma and referred back by the small-signal gain from the crossing.
-    task automatic seed_moments(input bit one, input real factor, output real mean_re, output real mean_im,
+    task automatic seed_moments(input real drive_v, input real factor, output real mean_re, output real mean_im,
                                 output real variance);
-        real drive_v, sigma, gain;
+        real sigma, gain;
         set_factor(factor);
-        drive_v = one ? EMF_PEAK_V : 0.0;
         mean_re = 0.0;
         mean_im = 0.0;
         // the steady state of the off-phase
         variance = ETA_PER_NS * ETA_PER_NS * NOISE_V2_NS / (2.0 * DECAY_PER_NS);
-        if (one) quench_start(drive_v, mean_re, mean_im);
+        if (drive_v > 0.0) quench_start(drive_v, mean_re, mean_im);
         gain = 0.0;
         for (int k = 0; k < CLOCK_STEP; k++) begin
             sigma = sigma_per_ns(k, 0.0);
@@ -196,11 +204,11 @@ module sro_model;
 
     task automatic quench_start(input real drive_v, output real re, output real im);
         real denominator;
-        denominator = DECAY_PER_NS * DECAY_PER_NS + DETUNE_PER_NS * DETUNE_PER_NS;
-        re = ETA_PER_NS * drive_v * (DECAY_PER_NS * $cos(DETUNE_PER_NS * time_ns(0))
-                                     + DETUNE_PER_NS * $sin(DETUNE_PER_NS * time_ns(0))) / denominator;
-        im = ETA_PER_NS * drive_v * (DECAY_PER_NS * $sin(DETUNE_PER_NS * time_ns(0))
-                                     - DETUNE_PER_NS * $cos(DETUNE_PER_NS * time_ns(0))) / denominator;
+        real omega;
+        omega = detune_table[0];
+        denominator = DECAY_PER_NS * DECAY_PER_NS + omega * omega;
+        re = ETA_PER_NS * drive_v * (DECAY_PER_NS * $cos(phase_table[0]) + omega * $sin(phase_table[0])) / denominator;
+        im = ETA_PER_NS * drive_v * (DECAY_PER_NS * $sin(phase_table[0]) - omega * $cos(phase_table[0])) / denominator;
     endtask
 
     // GROWTH FROM A SEED
@@ -241,11 +249,11 @@ module sro_model;
 
     // NOISY QUENCH
     // The seed is drawn from its complex Gaussian, and its amplitude is grown through the table.
-    task automatic noisy_quench(input bit one, input real factor, output real level);
+    task automatic noisy_quench(input real drive_v, input real factor, output real level);
         real re, im;
-        if (one != noisy_one || factor != noisy_factor) begin
-            seed_moments(one, factor, noisy_mean_re, noisy_mean_im, noisy_variance);
-            noisy_one = one;
+        if (drive_v != noisy_drive_v || factor != noisy_factor) begin
+            seed_moments(drive_v, factor, noisy_mean_re, noisy_mean_im, noisy_variance);
+            noisy_drive_v = drive_v;
             noisy_factor = factor;
         end
         re = noisy_mean_re + $sqrt(noisy_variance) * normal();

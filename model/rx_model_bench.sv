@@ -1,4 +1,4 @@
-// Calibration logic on the model ring, then the model receiver on PRBS, pattern and noisy quenches.
+// Calibration logic on the model ring, then the model receiver on PRBS, patterns, levels and noisy quenches.
 `timescale 1ns / 1ps
 
 module rx_model_bench;
@@ -9,6 +9,8 @@ module rx_model_bench;
     localparam int  PRBS_BITS = 32;
     localparam int  PATTERN_BITS = 12;
     localparam logic [PATTERN_BITS-1:0] PATTERN = 12'b101110001100;  // sent MSB first
+    localparam real WEAK_ONE_V = EMF_PEAK_V * 0.17782794100389228;  // a 1 at -75 dBm
+    localparam real CARRIER_V = EMF_PEAK_V * 0.1;                    // a carrier at -80 dBm in the 0s
 
     logic       clk_ref = 1'b0;
     logic       rst_n = 1'b0;
@@ -42,31 +44,24 @@ module rx_model_bench;
     endfunction
 
     // NOISY QUENCHES
-    task automatic noisy_quenches(input bit one, input int count, input real factor);
-        real sum, largest, group_largest, group_sum, value;
+    // kind 0 is a silent bit, 1 a -60 dBm 1 and 2 a 0 that carries the -80 dBm carrier.
+    task automatic noisy_quenches(input int kind, input real drive_v, input int count, input real factor);
+        real sum, largest, value;
         int  decided_ones;
         sum = 0.0;
         largest = -1.0;
-        group_sum = 0.0;
-        group_largest = -1.0;
         decided_ones = 0;
         for (int k = 0; k < count; k++) begin
-            sro.noisy_quench(one, factor, value);
+            sro.noisy_quench(drive_v, factor, value);
             sum += value;
             if (value > largest) largest = value;
-            if (value > group_largest) group_largest = value;
-            if (k % 9 == 8) begin
-                group_sum += group_largest;
-                group_largest = -1.0;
-            end
             if (sro.decide(value)) decided_ones++;
-            $display("noisy %0d %0d %.6e", one, k, value);
+            $display("noisy %0d %0d %.6e", kind, k, value);
         end
-        $display("noisy_%0s_count = %0d", one ? "one" : "zero", count);
-        $display("noisy_%0s_decided_ones = %0d", one ? "one" : "zero", decided_ones);
-        $display("noisy_%0s_mean_v = %.6e", one ? "one" : "zero", sum / count);
-        $display("noisy_%0s_max_v = %.6e", one ? "one" : "zero", largest);
-        $display("noisy_%0s_max_of_nine_mean_v = %.6e", one ? "one" : "zero", group_sum / (count / 9));
+        $display("noisy_%0d_count = %0d", kind, count);
+        $display("noisy_%0d_decided_ones = %0d", kind, decided_ones);
+        $display("noisy_%0d_mean_v = %.6e", kind, sum / count);
+        $display("noisy_%0d_max_v = %.6e", kind, largest);
     endtask
 
     initial begin
@@ -105,7 +100,7 @@ module rx_model_bench;
             bit sent;
             sent = prbs_next();
             @(posedge qclk);
-            sro.quench(sent, 1.0, level, peak);
+            sro.quench(sent ? EMF_PEAK_V : 0.0, 1.0, level, peak);
             if (sro.decide(level) != sent) errors++;
             $display("prbs %0d %0d %0d %.6e %.6e", k, sent, sro.decide(level), level, peak);
         end
@@ -116,13 +111,34 @@ module rx_model_bench;
             bit sent;
             sent = PATTERN[PATTERN_BITS - 1 - k];
             @(posedge qclk);
-            sro.quench(sent, 1.0, level, peak);
+            sro.quench(sent ? EMF_PEAK_V : 0.0, 1.0, level, peak);
             $display("pattern %0d %0d %0d %.6e %.6e", k, sent, sro.decide(level), level, peak);
         end
 
-        // NOISY QUENCHES AT THE NOMINAL TAIL CURRENT
-        noisy_quenches(1'b0, NOISY_QUENCHES, 1.0);
-        noisy_quenches(1'b1, NOISY_QUENCHES, 1.0);
+        // THE SAME PATTERN WITH A CARRIER 20 DB UNDER THE 1 IN THE 0S
+        errors = 0;
+        for (int k = 0; k < PATTERN_BITS; k++) begin
+            bit sent;
+            sent = PATTERN[PATTERN_BITS - 1 - k];
+            @(posedge qclk);
+            sro.quench(sent ? EMF_PEAK_V : CARRIER_V, 1.0, level, peak);
+            if (sro.decide(level) != sent) errors++;
+            $display("carrier %0d %0d %0d %.6e %.6e", k, sent, sro.decide(level), level, peak);
+        end
+        $display("carrier_errors = %0d", errors);
+
+        // LEVELS WHERE NO 1 CLIPS
+        sro.quench(WEAK_ONE_V, 1.0, level, peak);
+        $display("weak_one_level_v = %.6e", level);
+        $display("weak_one_peak_v = %.6e", peak);
+        sro.quench(CARRIER_V, 1.0, level, peak);
+        $display("carrier_zero_level_v = %.6e", level);
+        $display("carrier_zero_peak_v = %.6e", peak);
+
+        // NOISY QUENCHES AT THE TAIL CODE
+        noisy_quenches(0, 0.0, NOISY_QUENCHES, 1.0);
+        noisy_quenches(1, EMF_PEAK_V, NOISY_QUENCHES, 1.0);
+        noisy_quenches(2, CARRIER_V, NOISY_QUENCHES, 1.0);
 
         // GAIN WINDOW
         // Small-signal moments of the seed at the crossing for each factor on the peak tail current.
@@ -131,7 +147,7 @@ module rx_model_bench;
             real factor, mean_re, mean_im, variance, threshold, gain;
             if (k < 0) factor = 1.0;
             else factor = WINDOW_FACTOR_LOW * (WINDOW_FACTOR_HIGH / WINDOW_FACTOR_LOW) ** (real'(k) / (WINDOW_FACTORS - 1));
-            sro.seed_moments(1'b1, factor, mean_re, mean_im, variance);
+            sro.seed_moments(EMF_PEAK_V, factor, mean_re, mean_im, variance);
             sro.threshold_seed(factor, DECISION_V + OFFSET_V, threshold);
             sro.growth_db(factor, gain);
             $display("%0s %.6e %.6e %.6e %.6e %.6e %0d", (k < 0) ? "nominal" : "window", factor, gain,

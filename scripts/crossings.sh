@@ -49,4 +49,4 @@ cap = "high"
 TOML
 
 corners=ss_cold_high_supply,ff_hot_low_supply,tt_hot_low_supply,ss_passives_low,ff_passives_high
-signoff sim "$folder/receiver.toml" lna ring_cal bias sro_growth det --corner "$corners" --samples 0 -j "${JOBS:-2}" --out "$folder/out"
+signoff sim "$folder/receiver.toml" lna ring_cal bias tail_cal det --corner "$corners" --samples 0 -j "${JOBS:-2}" --out "$folder/out"

@@ -1,10 +1,11 @@
 """Datasheet curves from a signoff run's spec folder: python3 scripts/plot_curves.py KIND SPEC_FOLDER PNG.
 
 KIND is s11 (reruns each corner's LNA deck with a wider sweep), ring (f(code) from ring_cal), detune
-(gain against carrier from sro_detune), or model (the model's noisy 0 and 1 levels against its
+(gain against carrier from the small carriers of rx), or model (the model's noisy 0 and 1 levels against its
 decision level).
 """
 
+import math
 import os
 import re
 import subprocess
@@ -88,15 +89,16 @@ def plot_ring(spec, target):
 
 def plot_detune(spec, target):
     figure, axes = pyplot.subplots(figsize=(5, 3.2))
-    for corner, folder in corner_folders(spec, "sro_detune"):
-        path = os.path.join(folder, "sro_detune.log")
+    for corner, folder in corner_folders(spec, "rx"):
+        path = os.path.join(folder, "command.log")
         if not os.path.isfile(path):
             raise SystemExit(f"{path} is missing")
-        points = re.findall(rf"^carrier {NUMBER} GHz: {NUMBER} dB$", open(path).read(), re.M)
+        points = re.findall(rf"^carrier {NUMBER} GHz: {NUMBER} mV$", open(path).read(), re.M)
         if not points:
             raise SystemExit(f"{folder}: no carrier lines")
-        axes.plot([float(ghz) for ghz, _ in points], [float(db) for _, db in points], marker="o", markersize=3,
-                  label=corner, linewidth=1)
+        best = max(float(mv) for _, mv in points)
+        axes.plot([float(ghz) for ghz, _ in points], [20 * math.log10(float(mv) / best) for _, mv in points],
+                  marker="o", markersize=3, label=corner, linewidth=1)
     axes.axvspan(2.40, 2.48, color="grey", alpha=0.15)
     axes.set_xlabel("carrier (GHz)")
     axes.set_ylabel("level against the best carrier (dB)")

@@ -44,6 +44,32 @@ def test_detector_deck_bursts_and_measures():
     assert text.rstrip().endswith(".end")
 
 
+def test_sensitivity_known_answer():
+    # A seed of 6.8 sigma above a threshold of 3.72 sigma misses about 1e-3 of the time; 6 dB less
+    # seed at the same moments misses far more, so the level lies between -66 and -60 dBm.
+    sigma = 1e-4
+    threshold = sigma * math.sqrt(2 * math.log(1000)) * 1.01
+    found = model.sensitivity_dbm((1.0, 43.0, 12 * sigma, sigma, threshold, 250))
+    assert -66 < found < -60
+    louder = model.sensitivity_dbm((1.0, 43.0, 24 * sigma, sigma, threshold, 250))
+    assert louder == pytest.approx(found - 20 * math.log10(2), abs=0.01)
+
+
+def test_sensitivity_none_when_noise_alone_fails():
+    sigma = 1e-4
+    assert model.sensitivity_dbm((1.0, 43.0, 12 * sigma, sigma, 2 * sigma, 250)) is None
+
+
+def test_other_header_moves_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.param mc_mm_switch=0\n.temp -20\n")
+    path = model.other_header(str(header), 85.0, tmp_path / "drift")
+    assert open(path).read().splitlines() == ["* ss_cold", ".param mc_mm_switch=0", ".temp 85"]
+    header.write_text("* no temperature\n")
+    with pytest.raises(model.BenchError):
+        model.other_header(str(header), 85.0, tmp_path / "again")
+
+
 def test_params_text_of_the_ring():
     text = model.params_text([100.0 + k for k in range(64)])
     assert "63: return 1.630000000e+02;" in text
@@ -59,6 +85,8 @@ def test_noise_deck_holds_the_source_at_290_kelvin(monkeypatch):
 
     monkeypatch.setattr(model.spice, "run", stop)
     with pytest.raises(model.BenchError):
-        model.noise_bench("h.spice", "c.spice", 1.62, 85.0, "unused")
+        model.noise_bench("h.spice", "c.spice", 1.62, 85.0, "unused", 11)
     assert ".param source_dtemp=-68.1500" in decks[0].splitlines()
+    lines = decks[0].splitlines()
+    assert lines[-2:] == [".param tank_code=11", ".end"]
     assert "Rsource emf ant 50 dtemp={source_dtemp}" in decks[0].splitlines()

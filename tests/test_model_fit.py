@@ -260,27 +260,3 @@ def test_parse_model_log_unfinished():
         model_fit.parse_model_log("code = 25\n")
     with pytest.raises(model_fit.FitError):
         model_fit.parse_model_log("pattern 0 1 x\nmodel_finished = 1\n")
-
-
-# REFERENCE
-
-def test_reference_of_the_repository():
-    data = model_fit.read_reference(os.path.join(ROOT, "tests", "cases", "rx_noise_tt_c5.toml"))
-    assert data["zero_mean_mv"] == 35.5
-    assert data["zero_max_mv"] == 73.6
-
-
-def test_reference_garbled(tmp_path):
-    path = tmp_path / "r.toml"
-    path.write_text('run = "x"\nbench = "rx_noise"\ncorner = "tt"\nsilent_bits = 9\nzero_mean_mv = 35.5\n')
-    with pytest.raises(model_fit.FitError):
-        model_fit.read_reference(str(path))
-    path.write_text("run = \n")
-    with pytest.raises(model_fit.FitError):
-        model_fit.read_reference(str(path))
-
-
-def test_largest_of_groups():
-    assert model_fit.largest_of_groups([1, 5, 2, 7, 3, 0, 9], 3) == pytest.approx(6.0)
-    with pytest.raises(model_fit.FitError):
-        model_fit.largest_of_groups([1, 2], 3)

@@ -86,10 +86,12 @@ def test_coil_file_without_a_resistor_fails(tmp_path):
 
 def test_front_end_sources_have_their_own_seeds_and_sizes():
     found = {"kelvin": 300.0, "lna_input": 4e-22, "lna_cascode": 3e-22, "dummy_input": 4e-22, "dummy_cascode": 3e-22,
-             "pair_table": [(0.5, 1e-26), (1.0, 2e-22)]}
+             "dummy_degeneration_ohm": 184.0, "pair_table": [(0.5, 1e-26), (1.0, 2e-22)]}
     lines = noisegen.front_end_sources(found)
     seeds = [re.search(r"noise_white\(time/\S+, (\d+)\)", line).group(1) for line in lines]
-    assert len(lines) == 11 and len(set(seeds)) == 11
+    assert len(lines) == 12 and len(set(seeds)) == 12
+    degeneration = next(line for line in lines if line.startswith("Bnoise_dummy_degeneration xrx.xlna.sdum 0"))
+    assert float(re.search(r"I=(\S+?)\*", degeneration).group(1)) == pytest.approx(noisegen.sample_rms(noisegen.thermal(184, 300)))
     source = next(line for line in lines if line.startswith("Bnoise_source emf ant"))
     assert float(re.search(r"I=(\S+?)\*", source).group(1)) == pytest.approx(noisegen.sample_rms(noisegen.thermal(50, 290)))
     pair = next(line for line in lines if line.startswith("Bnoise_pair_p xrx.tankp xrx.xsro.src"))
@@ -111,7 +113,7 @@ def test_injected_names_need_every_source():
     devices = list(noise_check.LNA_INJECTED) + ["xsro.x2", "xsro.x9"]
     names = list(noise_check.INJECTED_RESISTORS) + [f"onoise.m.{device}.msky130_fd_pr__nfet_01v8" for device in devices]
     names += ["onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8.id", "onoise_r.xlna.xrg.rbody"]
-    assert len(noise_check.injected_names(names, ["x2", "x9"])) == 11
+    assert len(noise_check.injected_names(names, ["x2", "x9"])) == 12
     with pytest.raises(noisegen.NoiseError):
         noise_check.injected_names([name for name in names if name != "onoise_rsource"], ["x2", "x9"])
     with pytest.raises(noisegen.NoiseError):
@@ -164,7 +166,7 @@ def test_a_missing_pair_device_raises(tmp_path):
 # NOISE WINDOW
 
 def test_sources_carry_the_window_only_when_asked():
-    found = {"kelvin": 300.0, "lna_input": 1e-23, "lna_cascode": 1e-23, "dummy_input": 1e-23, "dummy_cascode": 1e-23,
+    found = {"kelvin": 300.0, "lna_input": 1e-23, "lna_cascode": 1e-23, "dummy_input": 1e-23, "dummy_cascode": 1e-23, "dummy_degeneration_ohm": 184.0,
              "pair_table": [(0.2, 1e-24), (1.8, 1e-22)]}
     windowed = noisegen.front_end_sources(found, window="noise_window")
     plain = noisegen.front_end_sources(found)
