@@ -340,38 +340,51 @@ def tap(width):
     return (0, width, None, None)
 
 
-def stage(k):
+def inverter(out, inp, l=150, wide=False):
+    return (mos(1680 if wide else 840, out, inp, "vdd", l), mos(840 if wide else 420, out, inp, "vss", l))
+
+
+def stage(k, extra=()):
+    # Stages 1 and 3 invert twice more; stage 2 takes its bias from ctl2.
     following = "gate%d" % (k % 5 + 1)
-    if k == 2:
-        sense = mos(840, "sense2", "ramp2", "vdd", 500)
+    bias = "ctl2" if k == 2 else "ctl"
+    columns = [(mos(4000, "high%d" % k, "gate%d" % k, "vdd", 150),
+                mos(2000, "low%d" % k, "gate%d" % k, "vss", 150)),
+               (mos(2500, "ramp%d" % k, bias, "high%d" % k, 1000, fingers=4),
+                mos(3200, "ramp%d" % k, "nctl", "low%d" % k, 1000)),
+               (mos(3000, "sense%d" % k, bias, "vdd", 1000),
+                mos(420, "sense%d" % k, "ramp%d" % k, "vss", 500))]
+    if k in (1, 3):
+        columns += [inverter("mid%d" % k, "sense%d" % k), inverter(following, "mid%d" % k)]
     else:
-        sense = mos(3000, "sense%d" % k, "ctl", "vdd", 1000)
-    return [(mos(4000, "high%d" % k, "gate%d" % k, "vdd", 150),
-             mos(2000, "low%d" % k, "gate%d" % k, "vss", 150)),
-            (mos(2500, "ramp%d" % k, "ctl", "high%d" % k, 1000, fingers=4),
-             mos(3200, "ramp%d" % k, "nctl", "low%d" % k, 1000)),
-            (sense, mos(420, "sense%d" % k, "ramp%d" % k, "vss", 500)),
-            (mos(840, following, "sense%d" % k, "vdd", 150),
-             mos(420, following, "sense%d" % k, "vss", 150)),
-            (tap(2000), tap(840))]
+        columns.append(inverter(following, "sense%d" % k))
+    return columns + list(extra) + [(tap(2000), tap(840))]
 
 
 def stage_columns():
     # The stages are interleaved (1 5 2 4 3) so that every ring net spans at most
-    # two stages, and the tap and clock inverters sit between stages 2 and 4.
+    # two stages, and the tap and clock inverters sit between stages 2 and 4. The
+    # start-up sensor sits beside the mirrors, near the iref trunk, and the ctl2
+    # filter at the right end, next to the hold capacitors.
     columns = [(tap(2000), tap(840)),
                (mos(2500, "ctl", "ctl", "vdd", 1000, fingers=8),
                 mos(1600, "nctl", "nctl", "vss", 1000, fingers=2)),
-               (mos(2500, "nctl", "ctl", "vdd", 1000, fingers=4), None)]
-    columns += stage(1) + stage(5) + stage(2)
-    columns += [(mos(840, "tapa1", "gate2", "vdd", 150), mos(420, "tapa1", "gate2", "vss", 150)),
-                (mos(840, "tapa", "tapa1", "vdd", 150), mos(420, "tapa", "tapa1", "vss", 150)),
-                (mos(840, "tapb", "gate3", "vdd", 150), mos(420, "tapb", "gate3", "vss", 150)),
-                (mos(840, "clk1", "gate3", "vdd", 150), mos(420, "clk1", "gate3", "vss", 150)),
-                (mos(840, "clk2", "clk1", "vdd", 2000), mos(420, "clk2", "clk1", "vss", 2000)),
-                (mos(1680, "qclk", "clk2", "vdd", 150), mos(840, "qclk", "clk2", "vss", 150)),
+               (mos(2500, "nctl", "ctl", "vdd", 1000, fingers=4), None),
+               (mos(3000, "sensed", "ctl", "vdd", 1000), mos(840, "sensed", "iref", "vss", 8000)),
+               inverter("start", "sensed"),
+               (None, mos(840, "ctl", "start", "vss", 150)),
+               (tap(2000), tap(840))]
+    columns += stage(1) + stage(5) + stage(2, extra=[inverter("tapb", "sense2")])
+    columns += [inverter("tapa", "gate2"),
+                inverter("clk1", "gate3"),
+                inverter("clk2", "clk1"),
+                inverter("clk3", "clk2"),
+                inverter("qclk", "clk3", wide=True),
                 (tap(2000), tap(840))]
     columns += stage(4) + stage(3)
+    columns += [(None, mos(420, "ctl2", "vdd", "ctl", 500)),
+                (None, mos(420, "ctl2", "start", "vss", 500)),
+                (tap(2000), tap(840))]
     return columns
 
 
@@ -396,29 +409,82 @@ def stage_rows(x0):
                 target.append((x,) + element[1:])
         x += max(length(e) for e in (p, n) if e is not None) + GAP
     ramps = ["ramp%d" % k for k in range(1, 6)]
-    senses = ["sense%d" % k for k in range(1, 6)]
+    senses = ["sense%d" % k for k in range(1, 6)] + ["sensed"]
     return Row("n", n_elements, joins=ramps + senses), Row("p", p_elements, joins=senses)
 
 
 # MIM CAPACITORS
-# One row above the PMOS, each capacitor over its own ramp trunk. The bottom
-# plates share one met3 sheet, which runs left to the vss trunk.
+# One row above the PMOS, each ramp capacitor over its own ramp trunk. The bottom
+# plates share one met3 sheet, which runs left to the vss trunk. Stage 2's is
+# larger, for the on-phase.
 
 MIM = 6300
+MIM_ON = 7000
 TRUNK_VSS = 500
 TRUNK_FIRST = TRUNK_VSS + TRUNK
 
 
-def mims(y0, centres):
-    right = max(centres) + MIM // 2
-    rect("met3", TRUNK_VSS - 200, y0 - 300, right + 300, y0 + MIM + 300)
-    for a, b in zip(centres, centres[1:]):
-        if b - a < MIM + 1000:
+def mims(y0, caps):
+    caps = sorted(caps)
+    right = max(x + size // 2 for x, size in caps)
+    rect("met3", TRUNK_VSS - 200, y0 - 300, right + 300, y0 + max(s for _, s in caps) + 300)
+    for (a, sa), (b, sb) in zip(caps, caps[1:]):
+        if b - a < (sa + sb) // 2 + 1000:
             sys.exit("capacitors closer than 1 um")
-    for x in centres:
-        rect("capm", x - MIM // 2, y0, x + MIM // 2, y0 + MIM)
-        rect("met4", x - MIM // 2, y0, x + MIM // 2, y0 + MIM)
-        cut_stack("via3", x - MIM // 2, x + MIM // 2, y0, y0 + MIM, 200, 800, 500)
+    for x, size in caps:
+        plate(x - size // 2, y0, x + size // 2, y0 + size)
+
+
+def plate(x1, y1, x2, y2):
+    rect("capm", x1, y1, x2, y2)
+    rect("met4", x1, y1, x2, y2)
+    cut_stack("via3", x1, x2, y1, y2, 200, 800, 500)
+
+
+# HOLD CAPACITORS
+# Right of the stage rows and above the array. The nctl capacitor sits on a vss
+# sheet, and those of ctl and ctl2 share a vdd sheet above it, so that the held
+# nodes are the top plates. Risers right of the rows carry each net up or down
+# to its plate: met3 into a sheet, met4 onto a top plate.
+
+HOLD_W = 110000
+HOLD_L = {"nctl": 4400, "ctl": 36200, "ctl2": 8900}
+RISERS = ["ctl2", "ctl", "nctl", "vdd", "vss"]
+SHEET_GAP = 1300    # bottom plates 1.2 um apart, capm 1.34 um from the other sheet
+
+
+def holds(x0, y0, risers, ends):
+    """Sheets and plates from (x0, y0); risers maps net to x, ends to the y it reaches so far."""
+    vss_top = y0 + HOLD_L["nctl"] + 280
+    rect("met3", x0, y0, x0 + HOLD_W + 280, vss_top)
+    plate(x0 + 140, y0 + 140, x0 + 140 + HOLD_W, y0 + 140 + HOLD_L["nctl"])
+    vdd_bottom = vss_top + SHEET_GAP
+    ctl_y = vdd_bottom + 140
+    ctl2_y = ctl_y + HOLD_L["ctl"] + 840
+    rect("met3", x0, vdd_bottom, x0 + HOLD_W + 280, ctl2_y + HOLD_L["ctl2"] + 140)
+    plate(x0 + 140, ctl_y, x0 + 140 + HOLD_W, ctl_y + HOLD_L["ctl"])
+    plate(x0 + 140, ctl2_y, x0 + 140 + HOLD_W, ctl2_y + HOLD_L["ctl2"])
+    bands = {"nctl": (y0 + 140, y0 + 140 + HOLD_L["nctl"]),
+             "ctl": (ctl_y, ctl_y + HOLD_L["ctl"]),
+             "ctl2": (ctl2_y, ctl2_y + HOLD_L["ctl2"])}
+
+    # vss and vdd join their sheets in met3: vss at the bottom, vdd above every
+    # point that the vss riser reaches.
+    spans = {}
+    y_vss = (y0 + vss_top) // 2
+    rect("met3", risers["vss"] - 200, y_vss - 200, x0 + 200, y_vss + 200)
+    spans["vss"] = (y_vss, y_vss)
+    low, high = ends["vss"]
+    y_vdd = max(ends["vdd"][1], high + 1100, vdd_bottom + 400)
+    rect("met3", risers["vdd"] - 200, y_vdd - 200, x0 + 200, y_vdd + 200)
+    spans["vdd"] = (y_vdd, y_vdd)
+    for net, (lo, hi) in bands.items():
+        y = min(max(ends[net][0], lo + 600), hi - 600)
+        xr = risers[net]
+        rect("via3", xr - 100, y - 100, xr + 100, y + 100)
+        rect("met4", xr - 250, y - 250, x0 + 140 + 1000, y + 250)
+        spans[net] = (y, y)
+    return spans, ctl2_y + HOLD_L["ctl2"] + 140
 
 
 # ASSEMBLY
@@ -439,6 +505,17 @@ def build():
     switches = switch_row(x_devices)
     nrow, prow = stage_rows(x_devices)
     mim_nets = ["ramp%d" % k for k in range(1, 6)]
+
+    # Risers of the hold capacitors sit right of every pin. ctl and vss keep their
+    # trunks left of the array and reach their risers on one track each.
+    drawing[0] = False
+    nrow.place(0)
+    prow.place(0)
+    drawing[0] = True
+    x_end = max(nrow.x1, prow.x1)
+    risers = {net: x_end + 1000 + i * TRUNK for i, net in enumerate(RISERS)}
+    for net in ("ctl2", "nctl", "vdd"):
+        trunk_x[net] = risers[net]
 
     # An NMOS and a PMOS gate of one net in the same column are linked by a
     # straight met1 across both gate channels. Only the PMOS gate then needs a
@@ -473,6 +550,8 @@ def build():
     median = {net: sorted(reach[net])[len(reach[net]) // 2] for net in local}
     for net in sorted(local, key=lambda n: (median[n], n)):
         trunk_x[net] = last = max(median[net] // 5 * 5, last + TRUNK)
+    if last >= risers[RISERS[0]] - TRUNK:
+        sys.exit("a stage trunk runs into the risers")
 
     tracks = {}
     y = 0
@@ -486,12 +565,14 @@ def build():
         drops = [p[1] for p in row.pins if p[0] == "vss" and p[3] == "sd"][::3]
         tap_strip(row.x0, row.x1, strip_y, "vss", drops, rail_y, tracks)
         y = strip_y + 410 + 300
+    y_array = y
     for row in (switches, nrow, prow):
         row.plan(trunk_x)
         if row is nrow:
             mirror[0] = y + row.height
             row.place(0)
             row.wire(tracks)
+            n_mirror = mirror[0]
             y = mirror[0] + row.depth
             mirror[0] = None
         else:
@@ -510,13 +591,31 @@ def build():
     # Ramp trunks end 1.8 um below the capacitors (met3 to capm 1.34 um).
     y_cap = y + 2000
     ramps = ["ramp%d" % k for k in range(1, 6)]
-    mims(y_cap, sorted(trunk_x[n] for n in ramps))
+    mims(y_cap, [(trunk_x[n], MIM_ON if n == "ramp2" else MIM) for n in ramps])
     spans = {"vss": (y_cap, y_cap)}
     for net in ramps:
         xt, yv = trunk_x[net], y - 100
         rect("met4", xt - 250, yv - 250, xt + 250, y_cap + 500)
         rect("via3", xt - 100, yv - 100, xt + 100, yv + 100)
         spans[net] = (yv, yv)
+
+    ends = {}
+    for net in ("ctl", "vss"):
+        ty = n_mirror - nrow.track_y("sd", net)
+        tracks[(net, ty)].append(risers[net])
+        rect("via2", risers[net] - 100, ty - 100, risers[net] + 100, ty + 100)
+        ends[net] = (ty, ty)
+    for (net, ty) in tracks:
+        if net in ("ctl2", "nctl", "vdd"):
+            lo, hi = ends.get(net, (ty, ty))
+            ends[net] = (min(lo, ty), max(hi, ty))
+    hold_spans, _ = holds(risers["vss"] + 1400, y_array + 800, risers, ends)
+    for net in ("ctl", "vss"):
+        lo = min(ends[net][0], hold_spans[net][0])
+        hi = max(ends[net][1], hold_spans[net][1])
+        rect("met3", risers[net] - 200, lo - 300, risers[net] + 200, hi + 300)
+    for net in ("ctl2", "nctl", "vdd"):
+        spans[net] = hold_spans[net]
 
     for (net, ty), xs in tracks.items():
         if net in trunk_x:
