@@ -579,3 +579,51 @@ The model leaves out:
 
 - `.ci/run` on a clean clone of commit ce4ae41 (C7) exited 0 after 16.2 minutes on 8 cores with the same verdicts as C6, and its `values.csv` is identical to C6's, line for line. Its benches printed 110.8 CPU-minutes. The benches unchanged since C5 took 34.2 CPU-minutes against C5's 47.2, so on C5's machine C7 would print about 153, and about 183 with a fifth more for load, which stays listed as ci_cpu_margin.
 - `signoff run signoff/receiver.toml -j 2` on C7's clone took 50.2 minutes, wrote a `values.csv` identical to C7's, and its benches printed 99.0 CPU-minutes, so a 2-core machine fits the 100-minute aim for the receiver configuration with about half to spare.
+
+## Quench ring, on-phase free of the supply
+
+The on-phase is now the rising ramp of stage 2. qbuf still forms it as tapa AND NOT tapb, with tapa the inverse of gate2 and tapb the inverse of sense2, so it runs from gate2 falling, when stage 2's source starts to charge its ramp from ground, to the moment the ramp crosses its NMOS detector's threshold. The source's gate is held to VDD and the threshold is referred to ground, so the supply enters neither end. Stages 1 and 3 invert twice more. gate1 therefore still falls one stage delay before each on-phase, and gate1 and gate4 are still low together from one stage delay before it to one stage delay after it, which the growth, model and noise benches use. The ports are unchanged.
+
+- ctl carries 8 pF to VDD and nctl 1 pF to ground. Each held node is a MIM's top plate, so the plates' substrate capacitance lands on the rails.
+- The extracted ctl still carries about 400 fF of wiring to iref, the DAC nets and vss, and more through the DAC nets of the bits that are on. A supply step therefore still moves its Vsg by a few mV for tens of ns. Stage 2's source and detector load take their gate from ctl2 instead, a 2 pF hold on VDD fed from ctl through a 0.42/0.5 NMOS with its gate on VDD (about 12 kohm).
+- Charged by the DAC current alone, the holds would take about 400 ns. A sensor (a copy of a detector load on ctl) against one reference finger raises start while ctl is short of its final Vsg, and start pulls ctl and ctl2 down. At code 0 the sensor carries about four times the finger's current, so start stays low in operation (2 mV at most, under the square wave too).
+- Stage 2's MIM is 7 x 7 um against 6.3 x 6.3 um in the other stages, for an on-phase near 11 ns at tt. qclk is four minimum inversions after gate3.
+- The drawn ring is 245.6 x 143.1 um (35144 um²). The hold MIMs sit right of the stage rows, above the array, and risers right of the rows carry ctl, ctl2, nctl, vdd and vss to their plates. The start-up sensor sits beside the mirrors, near the iref trunk, and the ctl2 filter at the right end of the rows.
+
+### Results
+
+ring_cal is `make ring-table` on commit 75fbbe5, ring_ripple is `signoff sim signoff/receiver.toml ring_ripple --samples 0 -j 2` on 85c541c, and both simulate the extracted ring of f7bdc0f. The start-up time is the time from the supply ramp after which every quench period lies within 1% of the settled one, from a scratch deck of the ring alone at the calibrated code, 0.1 ns steps.
+
+| Corner | f(0) MHz | f(63) MHz | k | Largest step | Code | Error | Quiet on-phase | Under the wave | Spread | Start-up |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.095 | 12.591 | 0.976 | 1.02% | 33 | 0.74% | 10.61 ns | 10.53 to 10.71 ns | 0.94% | 263 ns |
+| ss_cold | 6.746 | 11.719 | 0.920 | 0.99% | 41 | 0.75% | 12.27 ns | 12.12 to 12.46 ns | 1.58% | 204 ns |
+| ss_hot | 6.559 | 11.513 | 0.899 | 0.90% | 43 | 0.51% | 11.64 ns | 11.52 to 11.77 ns | 1.13% | 345 ns |
+| ff_cold | 7.642 | 13.680 | 1.055 | 1.20% | 24 | 0.56% | 9.77 ns | 9.63 to 9.90 ns | 1.42% | 229 ns |
+| ff_hot | 7.344 | 13.238 | 1.016 | 1.11% | 28 | 0.68% | 9.17 ns | 9.12 to 9.25 ns | 0.92% | 330 ns |
+
+- ring_ripple found the same codes with the floor count alone, put 18 on-phases under the wave at every corner, and had edges within 0.1 to 0.75 ns of the start, the middle and the end of some on-phase. The same bench on C7's extracted ring gave 8.46 to 13.33 ns at tt (24.5%) and 8.59 to 13.13 ns at ss_hot (22.7%).
+- ring_cal_low_supply_step (ff_cold at 1.94 V) calibrated to code 22 at 0.64%. The ring table's run also put the 1.94 V row at the other corners, where ss_hot is slowest (k = 0.838, f(63) = 10.85 MHz).
+- ring_cal_mismatch, `signoff sim ... ring_cal --corner tt --samples 20 -j 2` on f7bdc0f, gave errors from 0.011 to 0.866%.
+- `signoff run signoff/ring.toml` on 85c541c ends in SIGNOFF PASS: Magic and KLayout DRC clean, netgen LVS matched, ring_alone_f 9.99, 9.41 and 10.43 MHz at tt, ss_cold and ff_hot.
+- From scratch decks of the extracted ring at the calibrated codes: qclk rises 0.60 to 1.16 ns after tapb (0.79 ns at tt), chg lasts 36.5 to 42.3 ns and dump 34.8 to 40.6 ns, with gaps of 9.6 to 13.4 ns between them, gate1 falls 7.9 to 11.0 ns before tapa rises and gate4 rises 8.6 to 11.4 ns after tapb. C7's ring started up in 118 to 297 ns by the same measure.
+- benches/ring_cal.py at tt, run side by side for both rings on this machine, took 28.3 s of CPU for its search and 27.3 s for its table on this ring, against 24.3 and 20.0 s on C7's. In signoff runs shared with other simulations the search took 40 to 64 s at tt. ring_ripple took 63 to 76 s a corner.
+- Two receiver benches ran once, with `signoff sim` on 85c541c. rx_ripple at ss_hot made no errors and no false 1s, with the largest 0 at 8.2 mV and the smallest 1 at 223 mV. The ring-driven growth bench (sro_growth) gave 60.2, 71.0, 57.8, 50.9 and 50.9 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against C7's 60.7, 63.0, 51.7, 58.0 and 61.1 dB.
+
+### Failures met
+
+- With only a 4 pF hold on ctl the new ramp still moved by -4.0 to +3.5% under the square wave at tt (9.30 to 10.03 ns against 9.68 ns, scratch deck on the schematic with estimated wiring). The on-phase followed the supply's level, not its edges: the hold and ctl's ground capacitance divide each step, and the diode takes about 20 ns to pull Vsg back, about one half period. ctl2's filter is the fix.
+- At ss_cold the DAC current itself follows the supply, because the units sit at about 0.33 V of drain voltage there, and the on-phase moved by 3.1% per 100 mV of steady supply in a scratch deck. ctl2's filter takes most of it, and the hold on ctl went from 4 to 8 pF, which took the spread at ss_cold from 2.8 to 2.0% in scratch decks.
+- The holds delayed the start: with 4 pF on ctl and nctl and no kick, the first regular on-phase came at 450 ns at tt, while ring_cal measures from 420 ns. The sensor and kick are the fix.
+- An NMOS switch that joined ctl2 to ctl while start was high barely conducted at ss_hot (ctl near 0.5 V, gate at 1.62 V, with body effect), so ctl2 ended the kick 0.3 V behind ctl. With a 4 pF ctl2 the period was still 0.9% off at 490 ns. ctl2 is now 2 pF with a pull-down of its own, sized to follow ctl, and the switch is gone.
+- tapb three inversions after sense2 moved with the supply's level at ss_cold by ±0.1 ns, the inverters' own delays. One inversion after sense2 cut that to ±0.065 ns.
+- With tapb one inversion after sense2, the long-L clock inverter put qclk 2.6 ns after tapb at tt and 4.2 ns at ss_cold. Four minimum inverters give 0.79 and 1.16 ns.
+- Magic reported LU.2 and LU.3 (diffusion more than 15 um from a tap) at the start-up devices, whose reference finger is 8 um long. A tap column now follows them.
+- ring_ripple with a 0.2 ns step read the quiet on-phase at ff_hot with 1.4% of jitter from one period to the next (9.07 to 9.20 ns). At 0.1 ns it is stable to 0.01%, so the bench uses 0.1 ns.
+- Started from its operating point, the ring alone spent about 12 s of CPU on the operating point, more than the 500 ns of ramp-up it saves, so ring_ripple ramps the supply as ring_cal does.
+
+### Open points
+
+- The on-phase now follows the detector's threshold over the supply (Vtn over VDD) across process: 9.17 ns at ff_hot to 12.27 ns at ss_cold, against 10.62 to 11.22 ns for C7's ring. On the growth bench that is -10.2 to +8.0 dB against C7 at one corner, at most 17% of the gain, which the tail trim must take up. The falling ramps bring VDD into the period, so any on-phase referred to ground keeps this ratio. Stronger sinks would shrink it (about ±10% at three times the source current, estimated) but move f(code) and k.
+- The ring starts 50 to 130 ns later than C7's. At ff_hot the period is within 0.1% only from 529 ns, while ring_cal averages four periods from 420 ns; the error of that mean was not measured on its own.
+- Not run on this ring: rx, rx_typ, rx_noise, bias, sro_detune, the model, rx_ripple except at ss_hot, the planted faults, ripple_mismatch, the crossings and the whole receiver configuration. The base-ratio fault's patch still applies, and with its slip a scratch deck gave f(0) = 11.10 MHz at ss_cold and 11.41 MHz at ss_hot, above 10.4 MHz.
