@@ -602,7 +602,7 @@ ring_cal is `make ring-table` on commit 75fbbe5, ring_ripple is `signoff sim sig
 | ff_cold | 7.642 | 13.680 | 1.055 | 1.20% | 24 | 0.56% | 9.77 ns | 9.63 to 9.90 ns | 1.42% | 229 ns |
 | ff_hot | 7.344 | 13.238 | 1.016 | 1.11% | 28 | 0.68% | 9.17 ns | 9.12 to 9.25 ns | 0.92% | 330 ns |
 
-- ring_ripple found the same codes with the floor count alone, put 18 on-phases under the wave at every corner, and had edges within 0.1 to 0.75 ns of the start, the middle and the end of some on-phase. The same bench on C7's extracted ring gave 8.46 to 13.33 ns at tt (24.5%) and 8.59 to 13.13 ns at ss_hot (22.7%).
+- ring_ripple found the same codes with the floor count alone, put 18 on-phases under the wave at every corner, and had an edge within 0.75 ns of the start, of the middle and of the end of some on-phase at every corner. The same bench on C7's extracted ring gave 8.46 to 13.33 ns at tt (24.5%) and 8.59 to 13.13 ns at ss_hot (22.7%).
 - ring_cal_low_supply_step (ff_cold at 1.94 V) calibrated to code 22 at 0.64%. The ring table's run also put the 1.94 V row at the other corners, where ss_hot is slowest (k = 0.838, f(63) = 10.85 MHz).
 - ring_cal_mismatch, `signoff sim ... ring_cal --corner tt --samples 20 -j 2` on f7bdc0f, gave errors from 0.011 to 0.866%.
 - `signoff run signoff/ring.toml` on 85c541c ends in SIGNOFF PASS: Magic and KLayout DRC clean, netgen LVS matched, ring_alone_f 9.99, 9.41 and 10.43 MHz at tt, ss_cold and ff_hot.
