@@ -345,7 +345,7 @@ def inverter(out, inp, l=150, wide=False):
 
 
 def stage(k, extra=()):
-    # Stages 1 and 3 invert twice more; stage 2 takes its bias from ctl2.
+    # Stages 1 and 3 invert twice more, and stage 2 takes its bias from ctl2.
     following = "gate%d" % (k % 5 + 1)
     bias = "ctl2" if k == 2 else "ctl"
     columns = [(mos(4000, "high%d" % k, "gate%d" % k, "vdd", 150),
@@ -454,7 +454,7 @@ SHEET_GAP = 1300    # bottom plates 1.2 um apart, capm 1.34 um from the other sh
 
 
 def holds(x0, y0, risers, ends):
-    """Sheets and plates from (x0, y0); risers maps net to x, ends to the y it reaches so far."""
+    """Sheets, plates and straps from (x0, y0). risers gives each net's x, ends the y span of its tracks."""
     vss_top = y0 + HOLD_L["nctl"] + 280
     rect("met3", x0, y0, x0 + HOLD_W + 280, vss_top)
     plate(x0 + 140, y0 + 140, x0 + 140 + HOLD_W, y0 + 140 + HOLD_L["nctl"])
@@ -474,8 +474,7 @@ def holds(x0, y0, risers, ends):
     y_vss = (y0 + vss_top) // 2
     rect("met3", risers["vss"] - 200, y_vss - 200, x0 + 200, y_vss + 200)
     spans["vss"] = (y_vss, y_vss)
-    low, high = ends["vss"]
-    y_vdd = max(ends["vdd"][1], high + 1100, vdd_bottom + 400)
+    y_vdd = max(ends["vdd"][1], ends["vss"][1] + 1100, vdd_bottom + 400)
     rect("met3", risers["vdd"] - 200, y_vdd - 200, x0 + 200, y_vdd + 200)
     spans["vdd"] = (y_vdd, y_vdd)
     for net, (lo, hi) in bands.items():
@@ -484,7 +483,7 @@ def holds(x0, y0, risers, ends):
         rect("via3", xr - 100, y - 100, xr + 100, y + 100)
         rect("met4", xr - 250, y - 250, x0 + 140 + 1000, y + 250)
         spans[net] = (y, y)
-    return spans, ctl2_y + HOLD_L["ctl2"] + 140
+    return spans
 
 
 # ASSEMBLY
@@ -609,7 +608,7 @@ def build():
         if net in ("ctl2", "nctl", "vdd"):
             lo, hi = ends.get(net, (ty, ty))
             ends[net] = (min(lo, ty), max(hi, ty))
-    hold_spans, _ = holds(risers["vss"] + 1400, y_array + 800, risers, ends)
+    hold_spans = holds(risers["vss"] + 1400, y_array + 800, risers, ends)
     for net in ("ctl", "vss"):
         lo = min(ends[net][0], hold_spans[net][0])
         hi = max(ends[net][1], hold_spans[net][1])
