@@ -625,5 +625,5 @@ ring_cal is `make ring-table` on commit 75fbbe5, ring_ripple is `signoff sim sig
 ### Open points
 
 - The on-phase now follows the detector's threshold over the supply (Vtn over VDD) across process: 9.17 ns at ff_hot to 12.27 ns at ss_cold, against 10.62 to 11.22 ns for C7's ring. On the growth bench that is -10.2 to +8.0 dB against C7 at one corner, at most 17% of the gain, which the tail trim must take up. The falling ramps bring VDD into the period, so any on-phase referred to ground keeps this ratio. Stronger sinks would shrink it (about ±10% at three times the source current, estimated) but move f(code) and k.
-- The ring starts 50 to 130 ns later than C7's. At ff_hot the period is within 0.1% only from 529 ns, while ring_cal averages four periods from 420 ns; the error of that mean was not measured on its own.
+- The ring starts 50 to 130 ns later than C7's. At ff_hot the period is within 0.2% only from 430 ns and within 0.1% from 529 ns, while ring_cal averages four periods from the first edge after 420 ns. In the start-up decks that mean lay within 0.04% of the settled period at every corner.
 - Not run on this ring: rx, rx_typ, rx_noise, bias, sro_detune, the model, rx_ripple except at ss_hot, the planted faults, ripple_mismatch, the crossings and the whole receiver configuration. The base-ratio fault's patch still applies, and with its slip a scratch deck gave f(0) = 11.10 MHz at ss_cold and 11.41 MHz at ss_hot, above 10.4 MHz.
