@@ -61,8 +61,9 @@ def need(figures, names, bench):
     return [figures[name] for name in names]
 
 
-def growth_fit(search):
-    """The envelope law of the tail search's growth at the found code."""
+def growth_fit(search, tank_point):
+    """The envelope law of the tail search's growth at the found code. tank_point is the tank's small-signal
+    resonance near its start-up current, (tail current in mA, frequency in Hz)."""
     figures = search.figures
     sigma, decay, istart, amp, clock = (figures[name] for name in ("sigma_per_ns", "decay_per_ns", "istart_ma", "amp_v",
                                                                    "clock_ns"))
@@ -72,7 +73,10 @@ def growth_fit(search):
     grid_ns, tail_ma = grid * 1e9, current * 1e3
     alpha = model_fit.gain_exponent(grid_ns, tail_ma, istart, decay, clock, figures["gain_db"])
     x_peak = (max(tail_ma) / istart) ** alpha
+    growing = (model_fit.growth_current_ma(grid_ns, tail_ma, figures["crossing_ns"], figures["peak_ns"]),
+               figures["f_ghz"] * 1e9)
     return {
+        "detune_per_ns": model_fit.detune_table(grid_ns, tail_ma, tank_point, growing),
         "sigma_per_ns": sigma, "decay_per_ns": decay, "istart_ma": istart, "amp_v": amp, "clock_ns": clock,
         "crossing_ns": figures["crossing_ns"], "peak_ns": figures["peak_ns"], "f_ghz": figures["f_ghz"],
         "gain_db": figures["gain_db"], "tail_ma": list(tail_ma), "alpha": alpha, "x_peak": x_peak,
@@ -176,7 +180,8 @@ def params_text(periods_ns, growth=None, detector=None, front=None, offset_v=0.0
         growth = {"tail_ma": [0.0, 0.0], "decay_per_ns": 1.0, "istart_ma": 1.0, "alpha": 0.5, "a1_v": 1.0,
                   "clock_ns": WINDOW_FIRST_NS}
         detector = {"table": [(1.0, 0.0), (2.0, 1.0)], "decision_v": 0.05}
-        front = {"eta_per_s": 1e9, "density_v2_hz": 1e-18, "detune_rad_s": 0.0}
+        front = {"eta_per_s": 1e9, "density_v2_hz": 1e-18}
+        growth["detune_per_ns"] = [0.0, 0.0]
     clock_step = int(round((growth["clock_ns"] - WINDOW_FIRST_NS) / STEP_NS))
     lines += [
         f"localparam real STEP_NS = {STEP_NS};",
@@ -190,7 +195,7 @@ def params_text(periods_ns, growth=None, detector=None, front=None, offset_v=0.0
         f"localparam real A1_V = {growth['a1_v']:.9e};",
         f"localparam real ETA_PER_NS = {front['eta_per_s'] * 1e-9:.9e};",
         f"localparam real NOISE_V2_NS = {front['density_v2_hz'] * 1e9:.9e};",
-        f"localparam real DETUNE_PER_NS = {front['detune_rad_s'] * 1e-9:.9e};",
+        case_function("detune_per_ns", growth["detune_per_ns"]),
         f"localparam real EMF_PEAK_V = {EMF_PEAK_V:.9e};",
         f"localparam int DET_POINTS = {len(detector['table'])};",
         case_function("det_amplitude_v", [a for a, _ in detector["table"]]),
@@ -422,14 +427,15 @@ def transistor_comparison(header, netlist, folder, vdd, celsius, found_codes, mo
     print(f"noise_rms_error_db = {abs(20 * math.log10(model_result['zero_rms_v'] / rms)):.3f}")
 
 
-def parameters(header, netlist, vdd, celsius, folder, ring_code, tank_code, fixed_tail=None):
-    """Growth, detector, front end and comparator offset at the codes; a fixed tail code skips its search."""
+def parameters(header, netlist, vdd, celsius, folder, ring_code, tank, fixed_tail=None):
+    """Growth, detector, front end and comparator offset at the codes; a fixed tail code skips its search. tank
+    is the tank search's result, whose resonance at the found code is measured at the corner's temperature."""
     loads = tail_cal.tank_loads(header, netlist, str(folder / "loads"), vdd)
-    search = tail_cal.search(header, netlist, str(folder / "tail"), vdd, ring_code, tank_code, loads,
+    search = tail_cal.search(header, netlist, str(folder / "tail"), vdd, ring_code, tank.code, loads,
                              fixed_code=fixed_tail)
-    growth = growth_fit(search)
+    growth = growth_fit(search, (tank.hold_a * 1e3, tank.f_hz))
     detector = detector_bench(header, netlist, vdd, growth, folder / "detector")
-    front = noise_bench(header, netlist, vdd, celsius, folder / "noise", tank_code)
+    front = noise_bench(header, netlist, vdd, celsius, folder / "noise", tank.code)
     offset = comparator_offset(header, netlist, vdd, str(folder / "offset"))
     return search, growth, detector, front, offset
 
@@ -474,7 +480,7 @@ def run(header, netlist, folder, vdd, corner, celsius):
 
     # TRIM CODES AND BLOCK BENCHES AT THE CODES
     tank = tank_cal.calibrate(header, netlist, str(folder / "tank"), vdd)
-    tail, growth, detector, front, offset = parameters(header, netlist, vdd, celsius, folder, code, tank.code)
+    tail, growth, detector, front, offset = parameters(header, netlist, vdd, celsius, folder, code, tank)
     print(f"tank_code = {tank.code}")
     print(f"tank_f_ghz = {tank.f_hz / 1e9:.5f}")
     print(f"tail_code = {tail.code}")
@@ -503,8 +509,9 @@ def run(header, netlist, folder, vdd, corner, celsius):
         other = OTHER_TEMPERATURE[corner]
         drift_folder = folder / "drift"
         drift_header = other_header(header, other, drift_folder)
+        drift_tank = tank_cal.resonance_at(drift_header, netlist, str(drift_folder / "tank"), vdd, tank.code)
         drift_tail, drift_growth, drift_detector, drift_front, drift_offset = parameters(
-            drift_header, netlist, vdd, other, drift_folder, code, tank.code, fixed_tail=tail.code)
+            drift_header, netlist, vdd, other, drift_folder, code, drift_tank, fixed_tail=tail.code)
         print(f"Drift: the codes found at {celsius:g} C received at {other:g} C.")
         print(f"drift_gain_db = {drift_tail.figures['gain_db']:.3f}")
         drift = abs(drift_tail.figures["gain_db"] - tail.figures["gain_db"]) / abs(other - celsius)

@@ -134,40 +134,6 @@ def tail_window(times, current, on_start, first=-10e-9, last=30e-9, step=50e-12)
     return grid, numpy.interp(on_start + grid, times, current)
 
 
-def fitted_growth(grid_ns, tail_ma, start_ma, alpha, decay_per_ns, first_ns, last_ns):
-    """Least-squares slope of the small-signal log envelope over [first_ns, last_ns], as the bench fits it."""
-    grid_ns = numpy.asarray(grid_ns, dtype=float)
-    ratio = numpy.where(numpy.asarray(tail_ma) > 0, numpy.asarray(tail_ma) / start_ma, 0.0)
-    sigma = decay_per_ns * (ratio ** alpha - 1)
-    log_envelope = numpy.concatenate(([0.0], numpy.cumsum(sigma[:-1] * numpy.diff(grid_ns))))
-    inside = (grid_ns >= first_ns) & (grid_ns <= last_ns)
-    if inside.sum() < 3:
-        raise FitError("the growth fit's interval holds fewer than three points of the tail waveform")
-    return float(numpy.polyfit(grid_ns[inside], log_envelope[inside], 1)[0])
-
-
-def pair_exponent(grid_ns, tail_ma, start_ma, sigma_per_ns, decay_per_ns, crossing_ns, fit=(2.0, 7.0)):
-    """alpha in x = (i / i_start)^alpha, which passes 1 at the start-up current, chosen so that the
-    small-signal growth over the bench's fit interval (2 to 7 ns after the crossing) has its slope."""
-    if not (start_ma > 0 and sigma_per_ns > 0 and decay_per_ns > 0):
-        raise FitError(f"no growth law from i_start {start_ma} mA, sigma {sigma_per_ns}/ns, decay {decay_per_ns}/ns")
-    first, last = crossing_ns + fit[0], crossing_ns + fit[1]
-
-    def excess(alpha):
-        return fitted_growth(grid_ns, tail_ma, start_ma, alpha, decay_per_ns, first, last) - sigma_per_ns
-
-    low, high = 0.02, 5.0
-    if excess(low) * excess(high) > 0:
-        raise FitError(f"no exponent from {low} to {high} gives the fitted growth of {sigma_per_ns}/ns")
-    for _ in range(100):
-        middle = (low + high) / 2
-        if excess(low) * excess(middle) <= 0:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
-
-
 def small_signal_gain_db(grid_ns, tail_ma, start_ma, alpha, decay_per_ns, clock_ns):
     """Small-signal gain from the first point before the clock where x passes 1 to the envelope's peak, as the
     model's growth_db sums it."""
@@ -239,6 +205,27 @@ def seed_for_peak(peak_v, grow, low=1e-9, high=10.0):
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def detune_table(grid_ns, tail_ma, low, high, carrier=CARRIER_HZ):
+    """Carrier's offset from the tank in rad/ns at each point of the tail window. The tank's frequency moves
+    linearly with the pair's current through two measured points, low and high, each (current in mA,
+    frequency in Hz): the small-signal resonance near the start-up current and the frequency of the growth."""
+    (i_low, f_low), (i_high, f_high) = low, high
+    if not (0 <= i_low < i_high and f_low > 0 and f_high > 0):
+        raise FitError(f"no frequency law through ({i_low} mA, {f_low} Hz) and ({i_high} mA, {f_high} Hz)")
+    current = numpy.asarray(tail_ma, dtype=float)
+    frequency = f_low + (f_high - f_low) * (current - i_low) / (i_high - i_low)
+    return list(2 * math.pi * (carrier - frequency) * 1e-9)
+
+
+def growth_current_ma(grid_ns, tail_ma, crossing_ns, peak_ns, first=2.0):
+    """Mean tail current over the part of the growth whose carrier frequency the growth bench reads."""
+    grid_ns = numpy.asarray(grid_ns, dtype=float)
+    inside = (grid_ns >= crossing_ns + first) & (grid_ns <= peak_ns)
+    if inside.sum() < 2:
+        raise FitError(f"no tail current between {crossing_ns + first} and {peak_ns} ns")
+    return float(numpy.mean(numpy.asarray(tail_ma, dtype=float)[inside]))
 
 
 def compression_amplitude(saturated_v, x_peak):

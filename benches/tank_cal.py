@@ -333,6 +333,15 @@ def calibrate(header, netlist, workdir, vdd):
     return Calibration(code, f_by_code[code], f_by_code, loss_by_code, tail, HOLD_RATIO * tail, pull)
 
 
+def resonance_at(header, netlist, workdir, vdd, code):
+    """The same sweep, held at a given code: its resonance, as the code found elsewhere sees this corner."""
+    found = calibrate(header, netlist, workdir, vdd)
+    if code not in found.f_by_code:
+        raise MeasurementError(f"no tank code {code}")
+    return Calibration(code, found.f_by_code[code], found.f_by_code, found.rp_loss_by_code, found.startup_a,
+                       found.hold_a, found.pull_hz)
+
+
 def cpu_seconds(before, after):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 

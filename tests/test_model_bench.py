@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
@@ -35,13 +36,27 @@ def test_columns_differ():
 
 
 def test_detector_deck_bursts_and_measures():
-    text = model.detector_deck("h.spice", "c.spice", 1.8, 1.1, 1.35, 0.6, 16.0)
-    assert text.splitlines()[1] == ".include h.spice"
-    assert text.count(".meas tran level") == len(model.DETECTOR_PEAKS_MV)
-    # the last burst peaks at 100 + 13 x 80 ns, its clock 0.6 ns later and its baseline 16 ns before
-    assert "after13 find par('v(dout)-v(rout)') at=1140.600n" in text
-    assert "before13 find par('v(dout)-v(rout)') at=1124.000n" in text
+    bursts = [[(-10.0, 0.0), (0.0, 0.01 * k), (12.0, 0.02 * k), (30.0, 0.0)] for k in range(1, 4)]
+    text = model.detector_deck("h.spice", "c.spice", 1.8, bursts, 11.8)
+    lines = text.splitlines()
+    assert lines[1] == ".include h.spice"
+    assert text.count(".meas tran level") == 3
+    # the last burst's on-phase starts at 100 + 2 x 80 ns, its clock 11.8 ns later and its baseline 5 ns before
+    assert "after2 find par('v(dout)-v(rout)') at=271.800n" in text
+    assert "before2 find par('v(dout)-v(rout)') at=255.000n" in text
+    assert "+ 272.000n 0.06" in lines
     assert text.rstrip().endswith(".end")
+
+
+def test_detector_bursts_reach_their_peaks():
+    grid = numpy.arange(model.WINDOW_FIRST_NS, 30.0, model.STEP_NS)
+    tail = numpy.where((grid > 0) & (grid < 11), 2.0, 0.0)
+    growth = {"tail_ma": list(tail), "istart_ma": 1.0, "alpha": 1.0, "decay_per_ns": 0.75, "a1_v": 0.8,
+              "clock_ns": 11.8, "amp_v": 0.8}
+    peaks, bursts = model.detector_bursts(growth, peaks_mv=(10, 100, 500))
+    assert peaks[:2] == [10, 100] and peaks[2] == pytest.approx(0.98 * 0.4 * 1e3)
+    for peak, burst in zip(peaks, bursts):
+        assert max(v for _, v in burst) == pytest.approx(peak * 1e-3, rel=2e-2)
 
 
 def test_sensitivity_known_answer():

@@ -122,36 +122,48 @@ def test_tail_window_outside_the_record():
         model_fit.tail_window(times, times, 95e-9, last=10e-9)
 
 
-def test_fitted_growth_of_a_flat_tail():
+def test_gain_exponent_known_answer():
+    # x = 4^alpha for 10 ns from the crossing at 0: the gain is decay (4^alpha - 1) 10 ns
     grid = numpy.arange(-10, 20, 0.05)
-    tail = numpy.full(grid.size, 4.0)
-    assert model_fit.fitted_growth(grid, tail, 1.0, 0.5, 0.75, 2.0, 7.0) == pytest.approx(0.75, rel=1e-6)
+    tail = numpy.where((grid > 0) & (grid <= 10), 4.0, 0.0)
+    gain = 20 / math.log(10) * 0.75 * (4 ** 0.5 - 1) * 10
+    assert model_fit.gain_exponent(grid, tail, 1.0, 0.75, 12.0, gain) == pytest.approx(0.5, rel=1e-3)
+    assert model_fit.small_signal_gain_db(grid, tail, 1.0, 0.5, 0.75, 12.0) == pytest.approx(gain, rel=1e-2)
+    with pytest.raises(model_fit.FitError):
+        model_fit.gain_exponent(grid, tail, 1.0, 0.75, 12.0, 1e7)
 
 
-def test_pair_exponent_known_answer():
+def test_envelope_grows_and_saturates():
     grid = numpy.arange(-10, 20, 0.05)
-    tail = numpy.where(grid > 0, 4.0, 0.0)
-    assert model_fit.pair_exponent(grid, tail, 1.0, 1.0, 1.0, 0.0) == pytest.approx(0.5, rel=1e-4)
-    assert model_fit.pair_exponent(grid, tail, 1.0, 3.0, 1.0, 0.0) == pytest.approx(1.0, rel=1e-4)
+    tail = numpy.where((grid > 0) & (grid <= 10), 4.0, 0.0)
+    times, small = model_fit.envelope(grid, tail, 1.0, 0.5, 0.75, 1.0, 12.0, 1e-6)
+    assert small.max() == pytest.approx(1e-6 * math.exp(0.75 * 10), rel=0.05)
+    _, large = model_fit.envelope(grid, tail, 1.0, 0.5, 0.75, 1.0, 12.0, 1e-2)
+    assert large.max() == pytest.approx(1.0, rel=0.05)    # A1 sqrt(x - 1) with x = 2
+    assert times[-1] > grid[-1]
 
 
-def test_pair_exponent_reads_the_interval_after_the_crossing():
-    grid = numpy.arange(-10, 30, 0.05)
-    tail = numpy.where(grid > 6, 4.0, numpy.where(grid > 0, 2.0, 0.0))
-    # 2 to 7 ns after a crossing at 5 ns lies on the 4 mA step, after one at -1 ns on the 2 mA step
-    assert model_fit.pair_exponent(grid, tail, 1.0, 1.0, 1.0, 5.0) == pytest.approx(0.5, rel=1e-3)
-    assert model_fit.pair_exponent(grid, tail, 1.0, 1.0, 1.0, -1.0) == pytest.approx(1.0, rel=1e-3)
-
-
-def test_pair_exponent_garbled():
+def test_seed_for_peak_in_both_directions():
     grid = numpy.arange(-10, 20, 0.05)
-    tail = numpy.where(grid > 0, 4.0, 0.0)
+    tail = numpy.where((grid > 0) & (grid <= 10), 4.0, 0.0)
+
+    def grow(seed):
+        return model_fit.envelope(grid, tail, 1.0, 0.5, 0.75, 1.0, 12.0, seed)[1]
+
+    for peak in (0.01, 0.5):
+        assert grow(model_fit.seed_for_peak(peak, grow)).max() == pytest.approx(peak, rel=1e-6)
     with pytest.raises(model_fit.FitError):
-        model_fit.pair_exponent(grid, tail, 1.0, 2000.0, 1.0, 0.0)
+        model_fit.seed_for_peak(5.0, grow, high=0.1)
+
+
+def test_detune_table_follows_the_current():
+    table = model_fit.detune_table([0.0, 0.5, 1.0, 2.0], [0.0, 0.5, 1.0, 2.0], (0.5, 2.45e9), (2.0, 2.41e9))
+    # 2.45 GHz at 0.5 mA and 2.41 GHz at 2 mA: 2.44 GHz sits 10 MHz under the tank at 0.5 mA
+    assert table[1] == pytest.approx(2 * math.pi * -10e6 * 1e-9)
+    assert table[3] == pytest.approx(2 * math.pi * 30e6 * 1e-9)
+    assert table[0] < table[1] < table[2] < table[3]
     with pytest.raises(model_fit.FitError):
-        model_fit.pair_exponent(grid, tail, 0.0, 1.0, 1.0, 0.0)
-    with pytest.raises(model_fit.FitError):
-        model_fit.pair_exponent(grid, tail, 1.0, 1.0, 1.0, 30.0)
+        model_fit.detune_table([0.0], [0.0], (2.0, 2.45e9), (0.5, 2.41e9))
 
 
 def test_compression_amplitude():
