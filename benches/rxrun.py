@@ -182,7 +182,7 @@ def simulate(text, folder, name):
     data = os.path.join(folder, "rx.dat")
     if os.path.isfile(data):
         os.remove(data)
-    _, cpu = spice.run(text, folder, name)
+    _, cpu = spice.run(text, folder, name, nodesets=True)
     if not os.path.isfile(data):
         raise SimulationError(f"ngspice wrote no waveform for {name}")
     target = os.path.join(folder, f"{name}.dat")

@@ -30,8 +30,23 @@ def absolute_includes(lines, root=ROOT):
     return found
 
 
-def run(text, folder, name):
-    """Write the deck as NAME.sp in folder, run it there, keep NAME.log; returns the log and the CPU seconds."""
+def run(text, folder, name, nodesets=False):
+    """Write the deck as NAME.sp in folder, run it there, keep NAME.log; returns the log and the CPU seconds.
+
+    With nodesets, the deck's operating point is first found by the default sparse solver in a run of its
+    own, and given to the deck as .nodeset lines. KLU, which the receiver's transients need for speed,
+    finds no operating point of the ring on its own and falls back to a transient one of about a minute,
+    while the sparse solver's gmin stepping finds it in seconds.
+    """
+    cpu_op = 0.0
+    if nodesets:
+        lines, cpu_op = operating_point(text, folder, name)
+        text = with_nodesets(text, lines)
+    log_text, cpu = run_deck(text, folder, name)
+    return log_text, cpu + cpu_op
+
+
+def run_deck(text, folder, name):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as stream:
@@ -50,3 +65,71 @@ def run(text, folder, name):
     if bad:
         raise SimulationError(f"ngspice on {name}: {bad.group(1).strip()}")
     return log_text, cpu
+
+
+# OPERATING POINT AS NODESETS
+
+CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*$")
+
+
+def op_deck(text):
+    """The deck with its analyses replaced by an operating point under the sparse solver, every node saved
+    into an ascii raw file."""
+    if not CONTROL.search(text):
+        raise SimulationError("the deck holds no .control section to replace by an operating point")
+    lines = []
+    for line in CONTROL.sub(".control\nop\nset filetype=ascii\nwrite op.raw all\nquit\n.endc", text).split("\n"):
+        words = line.lower().split()
+        if words and words[0] in (".save", ".tran", ".ac", ".noise", ".op", ".meas", ".measure"):
+            continue
+        if words and words[0] == ".option":
+            line = " ".join(word for word in line.split() if word.lower() != "klu")
+            if len(line.split()) == 1:
+                continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def read_op_raw(path):
+    """Node voltages of an ascii raw file of one operating point, by node name."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"{os.path.basename(path)} was not written")
+    lines = open(path, errors="replace").read().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + k].split()[1] for k in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()[1:count + 1]
+        numbers = [float(value) for value in values]
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{os.path.basename(path)} is not an operating point's raw file") from None
+    if len(numbers) != count:
+        raise SimulationError(f"{os.path.basename(path)} holds {len(numbers)} values for {count} names")
+    # Internal nodes of the device models carry names that a .nodeset cannot hold; they are left out.
+    return {name[2:-1]: value for name, value in zip(names, numbers)
+            if name.lower().startswith("v(") and name.endswith(")") and re.fullmatch(r"[A-Za-z0-9_.]+", name[2:-1])}
+
+
+def nodeset_lines(voltages, per_line=8):
+    items = [f"v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    return [".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+
+
+def with_nodesets(text, lines):
+    """The deck with the nodeset lines placed before its .end."""
+    body = text.rstrip().split("\n")
+    if body[-1].strip().lower() != ".end":
+        raise SimulationError("the deck does not end in .end")
+    return "\n".join(body[:-1] + lines + [body[-1], ""])
+
+
+def operating_point(text, folder, name):
+    """The deck's operating point under the sparse solver, as .nodeset lines, and the CPU seconds."""
+    raw = os.path.join(folder, "op.raw")
+    if os.path.isfile(raw):
+        os.remove(raw)
+    _, cpu = run_deck(op_deck(text), folder, f"{name}_op")
+    voltages = read_op_raw(raw)
+    if not voltages:
+        raise SimulationError(f"the operating point of {name} holds no node voltage")
+    return nodeset_lines(voltages), cpu

@@ -98,7 +98,7 @@ def search(header, netlist, folder, vdd, ring_code, tank_code, loads, carriers=F
     """Run the tail search at the ring and tank codes, or only the growth at a fixed tail code. saturate adds a
     quench that saturates the tank, and carriers five that read small carriers."""
     text = deck_text(header, netlist, vdd, ring_code, tank_code, loads, carriers, saturate, fixed_code=fixed_code)
-    log_text, _ = spice.run(text, folder, "tail_cal")
+    log_text, _ = spice.run(text, folder, "tail_cal", nodesets=True)
     result = read_log(log_text, carriers, saturate)
     result.tail_path = os.path.join(folder, "tail_growth.txt")
     return result

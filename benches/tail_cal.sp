@@ -110,9 +110,9 @@ let tail_code = 0
 let growth_gain_db = 0
 
 * STEPS
-* 0 to 5 try the bits MSB first and keep each whose gain stays at or under the target. 6 grows a
-* burst at the found code, then one quench saturates it if asked, and five read small carriers at the
-* found code if asked. A fixed code skips the search and starts at step 6.
+* 0 to 2 search by secant steps on the gain in dB, from code 32 and a nominal slope of 0.8 dB a code,
+* and 3 grows a burst at the code they end on, or the search ends earlier once a step keeps its code. Then one quench saturates it if asked, and five read
+* small carriers at the found code if asked. A fixed code skips the search and starts at step 3.
 let carrier_ghz = vector(5)
 let carrier_ghz[0] = 2.30
 let carrier_ghz[1] = 2.37
@@ -120,18 +120,21 @@ let carrier_ghz[2] = 2.44
 let carrier_ghz[3] = 2.51
 let carrier_ghz[4] = 2.58
 let carrier_level = vector(5)
-let first_carrier = 7 + with_saturation
+let grow_step = 3
+let first_carrier = grow_step + 1 + with_saturation
 let steps = first_carrier + 5*with_carriers
-let kept = 0
-let trial = 32
 let code = 32
+let code_before = 32
+let gain_before = 0
+let slope = 0.8
+let next = 32
 let step = 0
 let threshold = 3.5
 let failed = 0
 
 if fixed >= 0
   let code = fixed
-  let step = 6
+  let step = grow_step
 end
 
 * The first code goes on the pins before the quench that reads it; later codes go on at each stop,
@@ -174,7 +177,7 @@ while step < steps
   let dt = time[1] - time[0]
   let half = floor(0.21e-9/dt)
 
-  if step < 7
+  if step <= grow_step
     * ENVELOPE
     * Peak of |vd| over one carrier period around each grid point
     let tstart = tq + 17e-9
@@ -217,21 +220,43 @@ while step < steps
     end
   end
 
-  * SUCCESSIVE APPROXIMATION
-  if step < 6
-    if gain_db <= target
-      let kept = code
+  * SECANT STEP
+  * The slope of the last two quenches replaces the nominal one once it is positive, and no step moves
+  * the code by more than 24.
+  if step < grow_step
+    if step > 0
+      if abs(code - code_before) > 0.5
+        let measured = (gain_db - gain_before)/(code - code_before)
+        if measured > 0.2
+          let slope = measured
+        end
+      end
     end
-    let trial = trial/2
-    let code = kept + floor(trial)
-    if step = 5
-      let code = kept
+    let change = (target - gain_db)/slope
+    if change > 24
+      let change = 24
     end
+    if change < -24
+      let change = -24
+    end
+    let next = floor(code + change + 0.5)
+    if next < 0
+      let next = 0
+    end
+    if next > 63
+      let next = 63
+    end
+    let code_before = code
+    let gain_before = gain_db
+    * A step that keeps the code ends the search, and this quench gives the growth at it.
+    if next = code
+      let step = grow_step
+    end
+    let code = next
   end
 
   * GROWTH AT THE FOUND CODE
-  if step = 6
-    let tq_grow = tq
+  if step = grow_step
     let tmin = tenv[kmin]
     let tmax = tenv[kmax]
     let ic = floor((tmin - t0)/dt)
@@ -386,7 +411,7 @@ while step < steps
   end
 
   * SATURATED AMPLITUDE AT THE FOUND CODE
-  if step = 7
+  if step = grow_step + 1
   if with_saturation > 0.5
     let ia = floor((ton_start - t0)/dt)
     let ib = floor((ton_start + 15e-9 - t0)/dt)
@@ -404,7 +429,7 @@ while step < steps
 
   * SET UP THE NEXT QUENCH
   setplot tran1
-  if step < 6
+  if step < grow_step
     let bit_level = vlevel*(floor(code/1) - 2*floor(code/2))
     alter vtrim0 dc = $&bit_level
     let bit_level = vlevel*(floor(code/2) - 2*floor(code/4))
@@ -418,7 +443,7 @@ while step < steps
     let bit_level = vlevel*(floor(code/32) - 2*floor(code/64))
     alter vtrim5 dc = $&bit_level
   end
-  if step = 6
+  if step = grow_step
     if with_saturation > 0.5
       alter vmode dc = 1
     end

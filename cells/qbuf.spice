@@ -62,67 +62,48 @@ XMKA ga n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26
 XMFB gb on vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast rising edge
 XMKB gb n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the reference current
 
-* TRIM CODE INVERTERS
-XT0P trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
-XT0N trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XT1P trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
-XT1N trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XT2P trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
-XT2N trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XT3P trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
-XT3N trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XT4P trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
-XT4N trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XT5P trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
-XT5N trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-
 * TAIL TRIM
-* The steering current follows (72 + code) PMOS units on n2 over (135 - code) NMOS diode units, so
-* each step of the code is a near-constant ratio (1.93 to 2.12%) and the code spans 0.40 to 1.40 times
-* the current at code 46.5. Each group of units has its own rail switch, as wide per unit as the
-* others, so every unit sees the same drop.
-XPWB pw_base vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=72 mult=72 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; always on, as the bit switches
-XPUB tn n2 pw_base vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=72 mult=72 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 72 units, long for a small share of the reference current
-XPW0 pw0 trimb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit's switch
-XPU0 tn n2 pw0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one unit
-XPW1 pw1 trimb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units' switch
-XPU1 tn n2 pw1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two units
-XPW2 pw2 trimb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four units' switch
-XPU2 tn n2 pw2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; four units
-XPW3 pw3 trimb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; eight units' switch
-XPU3 tn n2 pw3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; eight units
-XPW4 pw4 trimb4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 16 units' switch
-XPU4 tn n2 pw4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 16 units
-XPW5 pw5 trimb5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 32 units' switch
-XPU5 tn n2 pw5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 32 units
+* The steering current follows (72 + code) NMOS units over (135 - code) PMOS diode units, so each step
+* of the code is a near-constant ratio (1.9 to 2.1%) and the code spans 0.40 to 1.40 times the current
+* at code 46.5. A set bit switches its NMOS units in and its PMOS units out, so the pins drive the
+* switches directly. Each group of units has its own rail switch, as wide per unit as the others, so
+* every unit sees the same drop.
+XPR tr n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a copy of the reference current, as XMP2
+XNR tr tr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=7 mult=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 7 units, sets the units' share of the reference
 
-* A set bit switches its NMOS diode units off.
-XNUB tn tn nw_base vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=72 mult=72 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 72 units, near 1 uA each at the middle code
+XNUB n3 tr nw_base vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=72 mult=72 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 72 units
 XNWB nw_base vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=72 mult=72 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; always on, as the bit switches
-XNU0 tn tn nw0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one unit
-XNW0 nw0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one unit's switch
-XNU1 tn tn nw1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two units
-XNW1 nw1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; two units' switch
-XNU2 tn tn nw2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; four units
-XNW2 nw2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; four units' switch
-XNU3 tn tn nw3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; eight units
-XNW3 nw3 trimb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; eight units' switch
-XNU4 tn tn nw4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 16 units
-XNW4 nw4 trimb4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 16 units' switch
-XNU5 tn tn nw5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 32 units
-XNW5 nw5 trimb5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 32 units' switch
+XNU0 n3 tr nw0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one unit
+XNW0 nw0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one unit's switch
+XNU1 n3 tr nw1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; two units
+XNW1 nw1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; two units' switch
+XNU2 n3 tr nw2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; four units
+XNW2 nw2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; four units' switch
+XNU3 n3 tr nw3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; eight units
+XNW3 nw3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; eight units' switch
+XNU4 n3 tr nw4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 16 units
+XNW4 nw4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 16 units' switch
+XNU5 n3 tr nw5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 32 units
+XNW5 nw5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 32 units' switch
 
-* The mirror out of the diode units feeds the steering mirror's own diode.
-XNM n3 tn nw_mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=53 mult=53 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 53 units, about 35 uA at the middle code
-XNWM nw_mirror vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=53 mult=53 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; always on, as the bit switches
-XPD n3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 um, 1/9 of the steering pair's sources
+XPDB n3 n3 pw_base vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=72 mult=72 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 72 diode units, the steering sources' gate
+XPWB pw_base vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=72 mult=72 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; always on, as the bit switches
+XPD0 n3 n3 pw0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
+XPW0 pw0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit's switch, on while the bit is low
+XPD1 n3 n3 pw1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units
+XPW1 pw1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units' switch
+XPD2 n3 n3 pw2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four units
+XPW2 pw2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four units' switch
+XPD3 n3 n3 pw3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; eight units
+XPW3 pw3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; eight units' switch
+XPD4 n3 n3 pw4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 16 units
+XPW4 pw4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 16 units' switch
+XPD5 n3 n3 pw5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 32 units
+XPW5 pw5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 32 units' switch
 XCN3 vdd n3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, n3 follows the supply's edges as the steering sources' gates must
 
 * STEERING PAIR
-XMS4A s n3 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XPD units
-XMS4B s n3 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XPD units
-XMS4C s n3 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XPD units
-XMS4D s n3 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 9 x XPD units
+XMS4 s n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 m=144 mult=144 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 144 units of the diode units' size, so the ratio holds at every code
 XMSW1 diode ga s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; keeps s above the diode at ff_cold
 XMSW2 vss gb s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XMSW1
 
