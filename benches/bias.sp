@@ -15,8 +15,8 @@ Rtrim5 vdd trim5 1k
 Xs vdd vdd tail 0 0 0 0 sro_vss sro
 Vtail sro_vss 0 0
 
-* KLU: the ring's operating point needs it, as in the receiver benches.
-.option klu
+* The default sparse solver finds the ring's operating point by gmin stepping, where KLU falls back to
+* a transient one whose end state depends on the run. The settling is judged from the true one.
 .csparam vhalf={vdd/2}
 
 .control

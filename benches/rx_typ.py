@@ -7,9 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
 
-CODE = 27
+CODE = 33
 TANK_CODE = 6
-TAIL_CODE = 30
+TAIL_CODE = 31
 
 
 def main():

@@ -3,7 +3,7 @@
 .include cells/coils.spice
 .include cells/receiver.spice
 
-.param code=27 tank_code=6 tail_code=30 mute_level=0 prf_dbm=-60 vth_level=1.2 fcarrier=2.44e9
+.param code=33 tank_code=6 tail_code=31 mute_level=0 prf_dbm=-60 vth_level=1.2 fcarrier=2.44e9
 .param emf_peak={2*sqrt(100*1e-3*pwr(10, prf_dbm/10))}
 .param bit_delay=39n enable_at=150n tstop=1.5u tmax=20p
 
@@ -86,7 +86,8 @@ Cenvelope envelope 0 0.4p
 Bemf emf 0 V=v(envelope)*{emf_peak}*sin(6.283185307179586*{fcarrier}*time)
 Rsource emf ant 50
 
-* KLU: the sparse solver's operating point of the whole receiver needs gmin stepping and often a slow transient one.
+* KLU runs the transient about a fifth faster than the default sparse solver, but it finds no operating
+* point of the ring on its own, so the benches start it from the sparse solver's (benches/spice.py).
 .option klu
 * Only the vectors that the benches read are kept, which also shortens every step's bookkeeping.
 .save v(qclk) v(data) v(envelope) v(xrx.det_out) v(xrx.rep_out) v(xrx.tapa) v(xrx.tail) v(ant) v(emf) v(sup) i(vsup) v(vthsrc) i(vvth)

@@ -40,8 +40,8 @@ def run(text, folder, name, nodesets=False):
     """
     cpu_op = 0.0
     if nodesets:
-        lines, cpu_op = operating_point(text, folder, name)
-        text = with_nodesets(text, lines)
+        voltages, cpu_op = operating_point(text, folder, name)
+        text = with_nodesets(text, voltages)
     log_text, cpu = run_deck(text, folder, name)
     return log_text, cpu + cpu_op
 
@@ -115,8 +115,33 @@ def nodeset_lines(voltages, per_line=8):
     return [".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
 
 
-def with_nodesets(text, lines):
-    """The deck with the nodeset lines placed before its .end."""
+def driven_nodes(text, root=ROOT):
+    """Nodes that a voltage source of the deck's top level drives, in the deck or in a file of the project's
+    benches that it includes. KLU stops the run on a .nodeset there."""
+    found = {"0"}
+    lines = CONTROL.sub("", text).split("\n")
+    benches = os.path.join(root, "benches") + os.sep
+    for line in list(lines):
+        match = INCLUDE.match(line)
+        if match and match.group(2).startswith(benches) and os.path.isfile(match.group(2)):
+            lines += open(match.group(2)).read().split("\n")
+    for line in lines:
+        words = line.split()
+        if len(words) < 3 or words[0][0].upper() not in "VEB":
+            continue
+        kind = words[0][0].upper()
+        if kind == "B" and "V=" not in line.replace(" ", "").upper():
+            continue
+        found.add(words[1].lower())
+        if kind in "VE" and len(words) > 2:
+            found.add(words[2].lower())
+    return found
+
+
+def with_nodesets(text, voltages, per_line=8):
+    """The deck with .nodeset lines for the voltages of every node that no source drives, before its .end."""
+    driven = driven_nodes(text)
+    lines = nodeset_lines({node: value for node, value in voltages.items() if node.lower() not in driven}, per_line)
     body = text.rstrip().split("\n")
     if body[-1].strip().lower() != ".end":
         raise SimulationError("the deck does not end in .end")
@@ -124,7 +149,7 @@ def with_nodesets(text, lines):
 
 
 def operating_point(text, folder, name):
-    """The deck's operating point under the sparse solver, as .nodeset lines, and the CPU seconds."""
+    """The deck's node voltages at its operating point under the sparse solver, and the CPU seconds."""
     raw = os.path.join(folder, "op.raw")
     if os.path.isfile(raw):
         os.remove(raw)
@@ -132,4 +157,4 @@ def operating_point(text, folder, name):
     voltages = read_op_raw(raw)
     if not voltages:
         raise SimulationError(f"the operating point of {name} holds no node voltage")
-    return nodeset_lines(voltages), cpu
+    return voltages, cpu

@@ -71,9 +71,9 @@ Bclock count_clock 0 V={vdd} - v(tapa)
 .include benches/count.inc
 
 * The run stops each time the count passes this level, which the search raises by one a quench.
-Vstop_level stop_level 0 3.5
+Vstop_level stop_level 0 4.5
 
-* KLU: the ring's operating point needs it, as in the receiver benches.
+* KLU for the transient, started from the sparse solver's operating point as the receiver benches are.
 .option klu
 .csparam vhalf={vdd/2}
 .csparam vlevel={vdd}
@@ -120,7 +120,7 @@ let carrier_ghz[2] = 2.44
 let carrier_ghz[3] = 2.51
 let carrier_ghz[4] = 2.58
 let carrier_level = vector(5)
-let grow_step = 3
+let grow_step = 6
 let first_carrier = grow_step + 1 + with_saturation
 let steps = first_carrier + 5*with_carriers
 let code = 32
@@ -128,8 +128,13 @@ let code_before = 32
 let gain_before = 0
 let slope = 0.8
 let next = 32
+let low_code = -1
+let low_gain = 0
+let high_code = 64
+let high_gain = 0
+let done = 0
 let step = 0
-let threshold = 3.5
+let threshold = 4.5
 let failed = 0
 
 if fixed >= 0
@@ -220,10 +225,23 @@ while step < steps
     end
   end
 
-  * SECANT STEP
-  * The slope of the last two quenches replaces the nominal one once it is positive, and no step moves
-  * the code by more than 24.
+  * SEARCH STEP
+  * The codes read so far bracket the target once one reads at or under it and one over it, and the
+  * next code is then interpolated between the two. Until then the code moves by a secant step, on the
+  * slope of the last two quenches once that is positive, by at most 24. The search ends on the nearer
+  * of two neighbouring codes around the target, at an end of the range, or after six quenches.
   if step < grow_step
+    if gain_db <= target
+      if code > low_code
+        let low_code = code
+        let low_gain = gain_db
+      end
+    else
+      if code < high_code
+        let high_code = code
+        let high_gain = gain_db
+      end
+    end
     if step > 0
       if abs(code - code_before) > 0.5
         let measured = (gain_db - gain_before)/(code - code_before)
@@ -232,25 +250,62 @@ while step < steps
         end
       end
     end
-    let change = (target - gain_db)/slope
-    if change > 24
-      let change = 24
-    end
-    if change < -24
-      let change = -24
-    end
-    let next = floor(code + change + 0.5)
-    if next < 0
-      let next = 0
-    end
-    if next > 63
-      let next = 63
-    end
     let code_before = code
     let gain_before = gain_db
-    * A step that keeps the code ends the search, and this quench gives the growth at it.
-    if next = code
-      let step = grow_step
+    let done = 0
+    if low_code >= 0
+      if high_code <= 63
+        if high_code - low_code <= 1
+          let done = 1
+          let next = low_code
+          if high_gain - target < target - low_gain
+            let next = high_code
+          end
+        else
+          let next = floor(low_code + (target - low_gain)*(high_code - low_code)/(high_gain - low_gain) + 0.5)
+          if next <= low_code
+            let next = low_code + 1
+          end
+          if next >= high_code
+            let next = high_code - 1
+          end
+        end
+      end
+    end
+    if low_code < 0 | high_code > 63
+      let change = (target - gain_db)/slope
+      if change > 24
+        let change = 24
+      end
+      if change < -24
+        let change = -24
+      end
+      let next = floor(code + change + 0.5)
+      if next < 0
+        let next = 0
+      end
+      if next > 63
+        let next = 63
+      end
+      if next = code
+        let done = 1
+      end
+    end
+    if step = grow_step - 1
+      if done = 0
+        let done = 1
+        let next = low_code
+        if low_code < 0
+          let next = high_code
+        end
+      end
+    end
+    if done = 1
+      if next = code
+        let step = grow_step
+      else
+        let step = grow_step - 1
+      end
     end
     let code = next
   end

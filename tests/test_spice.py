@@ -73,9 +73,23 @@ def test_garbled_or_missing_raw_file_fails(tmp_path):
 
 
 def test_nodesets_go_before_the_end():
-    lines = spice.nodeset_lines({"b": 0.5, "a": 1.8}, per_line=1)
-    assert lines == [".nodeset v(a)=1.8", ".nodeset v(b)=0.5"]
-    text = spice.with_nodesets(DECK, lines)
+    assert spice.nodeset_lines({"b": 0.5, "a": 1.8}, per_line=1) == [".nodeset v(a)=1.8", ".nodeset v(b)=0.5"]
+    text = spice.with_nodesets(DECK.replace("V1 a 0 1.8", "R1 a 0 1k"), {"b": 0.5, "a": 1.8}, per_line=1)
     assert text.rstrip().split("\n")[-3:] == [".nodeset v(a)=1.8", ".nodeset v(b)=0.5", ".end"]
     with pytest.raises(spice.SimulationError):
-        spice.with_nodesets("Title\nV1 a 0 1\n", lines)
+        spice.with_nodesets("Title\nR1 a 0 1\n", {"a": 1.0})
+
+
+def test_nodesets_leave_out_driven_nodes():
+    deck = ("Title\nV1 a 0 1.8\nE1 c 0 a 0 1\nB1 d 0 V=v(a)\nB2 0 e I=1u\nR1 e 0 1k\n"
+            ".control\nif 1\nvalue = 2\nend\nendc v x y\n.endc\n.end\n")
+    assert spice.driven_nodes(deck) == {"0", "a", "c", "d"}
+    text = spice.with_nodesets(deck, {"a": 1.8, "c": 1.8, "d": 1.8, "e": 1e-3})
+    assert [line for line in text.split("\n") if line.startswith(".nodeset")] == [".nodeset v(e)=0.001"]
+
+
+def test_driven_nodes_of_an_included_bench_file(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "count.inc").write_text("Bphase phase 0 V=1\nCphase phase 0 1p\n")
+    deck = f"Title\n.include {tmp_path / 'benches' / 'count.inc'}\nR1 a 0 1k\n.end\n"
+    assert spice.driven_nodes(deck, root=str(tmp_path)) == {"0", "phase"}
