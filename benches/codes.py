@@ -33,9 +33,9 @@ class Codes:
         return self.tail.code
 
 
-def find(header, netlist, folder, vdd, carriers=False):
+def find(header, netlist, folder, vdd, carriers=0):
     """Ring search, tank search, the tank's loads and the tail search, each in its own folder. The receiver
-    benches need no saturated quench; carriers adds the small carriers of the detune figures."""
+    benches need no saturated quench; carriers is the number of small carriers read at the found codes."""
     ring = ring_cal.calibrate(header, netlist, os.path.join(folder, "search"), vdd)
     tank = tank_cal.calibrate(header, netlist, os.path.join(folder, "tank"), vdd)
     loads = tail_cal.tank_loads(header, netlist, os.path.join(folder, "loads"), vdd)
@@ -59,4 +59,5 @@ def report(codes, stream=sys.stdout):
         for ghz, level in sorted(codes.tail.carriers.items()):
             print(f"carrier {ghz:.2f} GHz: {level:.4g} mV", file=stream)
         print(f"channel_loss_db = {tail_cal.channel_loss_db(codes.tail.carriers):.3f}", file=stream)
-        print(f"detune_loss_db = {tail_cal.detune_loss_db(codes.tail.carriers):.3f}", file=stream)
+        if len(codes.tail.carriers) == len(tail_cal.CARRIERS_GHZ):
+            print(f"detune_loss_db = {tail_cal.detune_loss_db(codes.tail.carriers):.3f}", file=stream)

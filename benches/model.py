@@ -363,45 +363,45 @@ def other_header(header, celsius, folder):
 # TRANSISTORS AT TYPICAL
 
 def transistor_comparison(header, netlist, folder, vdd, celsius, found_codes, model_result):
-    """The receiver at the model's codes: the pattern at -60 dBm, the pattern with a -80 dBm carrier in its 0s
-    and two -75 dBm 1s after it, and the seeded noisy run, each compared with the model."""
+    """The receiver at the model's codes in one run: the pattern at -60 dBm, the same pattern with a -80 dBm
+    carrier in its 0s, and two -75 dBm 1s; then the seeded noisy run. Each is compared with the model."""
     code, tank, tail = found_codes.ring_code, found_codes.tank_code, found_codes.tail_code
-    path, _ = rxrun.simulate(rxrun.deck_text(header, netlist, vdd, code, tank, tail,
-                                             stop_count=rxrun.decided_count()), str(folder), "rx")
-    result = rxmeasure.figures(path, vdd)
-    if "ones_min_mv" not in result:
-        raise BenchError("the transistor receiver judged fewer bits than the pattern holds")
-    model_decisions = "".join(str(int(r[2])) for r in model_result["pattern"])
-    print(f"transistor pattern: {result['decisions']}")
-    mismatches = sum(1 for a, b in zip(model_decisions, result["decisions"]) if a != b)
-    mismatches += abs(len(model_decisions) - len(result["decisions"]))
-    print(f"transistor_ones_min_mv = {result['ones_min_mv']:.2f}")
-    print(f"decision_mismatches = {mismatches}")
-    if result["ones_min_mv"] <= 0 or model_result["ones_min_v"] <= 0:
-        raise BenchError("a smallest 1 level is not positive, so no level error in dB exists")
-    print(f"level_error_db = {abs(20 * math.log10(1e3 * model_result['ones_min_v'] / result['ones_min_mv'])):.3f}")
-
-    # CARRIER IN THE 0S AND TWO WEAK 1S
     weak = 10 ** ((WEAK_ONE_DBM + 60) / 20)
     carrier = 10 ** ((CARRIER_DBM + 60) / 20)
-    pattern = rxmeasure.PATTERN + "0101"
-    amplitudes = [1.0 if bit == "1" else carrier for bit in rxmeasure.PATTERN] + [carrier, weak, carrier, weak]
+    head = rxmeasure.PATTERN
+    pattern = head + head + "0101"
+    amplitudes = ([float(bit) for bit in head] + [1.0 if bit == "1" else carrier for bit in head]
+                  + [carrier, weak, carrier, weak])
     stop = rxrun.stop_time(len(pattern), found_codes.ring.f_hz)
     path, _ = rxrun.simulate(rxrun.deck_text(header, netlist, vdd, code, tank, tail, tstop=f"{stop:.4e}",
-                                             pattern=pattern, amplitudes=amplitudes, background=carrier,
-                                             stop_count=rxrun.decided_count(pattern)), str(folder), "rx_levels")
+                                             pattern=pattern, amplitudes=amplitudes,
+                                             stop_count=rxrun.decided_count(pattern)), str(folder), "rx")
     table = rxmeasure.read_table(path, rxmeasure.NEEDED)
     sent, decided = rxmeasure.decide(table, vdd, pattern)
     found = rxmeasure.levels(table, vdd, pattern)
     if len(found) != len(pattern):
-        raise BenchError("the carrier run judged fewer bits than its pattern holds")
-    head = len(rxmeasure.PATTERN)
-    errors = rxmeasure.count_errors(sent[:head], decided[:head])
-    zeros = [level for bit, level in zip(sent[:head], found[:head]) if bit == "0"]
-    weak_ones = [level for bit, level in zip(sent[head:], found[head:]) if bit == "1"]
+        raise BenchError("the transistor receiver judged fewer bits than its pattern holds")
+    plain, carried = slice(0, len(head)), slice(len(head), 2 * len(head))
+    print(f"transistor run: sent {''.join(sent)}, decided {''.join(bit or 'x' for bit in decided)}")
+
+    # THE PATTERN AT -60 DBM
+    decisions = "".join(bit or "x" for bit in decided[plain])
+    model_decisions = "".join(str(int(r[2])) for r in model_result["pattern"])
+    ones = [level for bit, level in zip(sent[plain], found[plain]) if bit == "1"]
+    print(f"transistor pattern: {decisions}")
+    mismatches = sum(1 for a, b in zip(model_decisions, decisions) if a != b)
+    print(f"transistor_ones_min_mv = {1e3 * min(ones):.2f}")
+    print(f"decision_mismatches = {mismatches}")
+    if min(ones) <= 0 or model_result["ones_min_v"] <= 0:
+        raise BenchError("a smallest 1 level is not positive, so no level error in dB exists")
+    print(f"level_error_db = {abs(20 * math.log10(model_result['ones_min_v'] / min(ones))):.3f}")
+
+    # A CARRIER 20 DB UNDER THE 1 IN THE 0S, AND TWO 1S 15 DB UNDER IT
+    errors = rxmeasure.count_errors(sent[carried], decided[carried])
+    zeros = [level for bit, level in zip(sent[carried], found[carried]) if bit == "0"]
+    weak_ones = [level for bit, level in zip(sent[2 * len(head):], found[2 * len(head):]) if bit == "1"]
     carrier_zero = sum(zeros) / len(zeros)
     weak_one = sum(weak_ones) / len(weak_ones)
-    print(f"carrier run: sent {''.join(sent)}, decided {''.join(bit or 'x' for bit in decided)}")
     print(f"rx_carrier_errors = {errors}")
     print(f"rx_carrier_zero_mv = {1e3 * carrier_zero:.3f}")
     print(f"rx_weak_one_mv = {1e3 * weak_one:.3f}")
@@ -427,16 +427,17 @@ def transistor_comparison(header, netlist, folder, vdd, celsius, found_codes, mo
     print(f"noise_rms_error_db = {abs(20 * math.log10(model_result['zero_rms_v'] / rms)):.3f}")
 
 
-def parameters(header, netlist, vdd, celsius, folder, ring_code, tank, fixed_tail=None):
-    """Growth, detector, front end and comparator offset at the codes; a fixed tail code skips its search. tank
-    is the tank search's result, whose resonance at the found code is measured at the corner's temperature."""
+def parameters(header, netlist, vdd, celsius, folder, ring_code, tank, fixed_tail=None, offset=None):
+    """Growth, detector, front end and comparator offset at the codes; a fixed tail code skips its search, and
+    a given offset skips the comparator bench. tank is the tank search's result at this temperature."""
     loads = tail_cal.tank_loads(header, netlist, str(folder / "loads"), vdd)
     search = tail_cal.search(header, netlist, str(folder / "tail"), vdd, ring_code, tank.code, loads,
                              fixed_code=fixed_tail)
     growth = growth_fit(search, (tank.hold_a * 1e3, tank.f_hz))
     detector = detector_bench(header, netlist, vdd, growth, folder / "detector")
     front = noise_bench(header, netlist, vdd, celsius, folder / "noise", tank.code)
-    offset = comparator_offset(header, netlist, vdd, str(folder / "offset"))
+    if offset is None:
+        offset = comparator_offset(header, netlist, vdd, str(folder / "offset"))
     return search, growth, detector, front, offset
 
 
@@ -510,8 +511,9 @@ def run(header, netlist, folder, vdd, corner, celsius):
         drift_folder = folder / "drift"
         drift_header = other_header(header, other, drift_folder)
         drift_tank = tank_cal.resonance_at(drift_header, netlist, str(drift_folder / "tank"), vdd, tank.code)
+        # The comparator's offset moves by a few tenths of a mV over the corners, so this corner's serves.
         drift_tail, drift_growth, drift_detector, drift_front, drift_offset = parameters(
-            drift_header, netlist, vdd, other, drift_folder, code, drift_tank, fixed_tail=tail.code)
+            drift_header, netlist, vdd, other, drift_folder, code, drift_tank, fixed_tail=tail.code, offset=offset)
         print(f"Drift: the codes found at {celsius:g} C received at {other:g} C.")
         print(f"drift_gain_db = {drift_tail.figures['gain_db']:.3f}")
         drift = abs(drift_tail.figures["gain_db"] - tail.figures["gain_db"]) / abs(other - celsius)

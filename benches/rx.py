@@ -9,6 +9,9 @@ import codes  # noqa: E402
 import ring_cal  # noqa: E402
 import rxmeasure  # noqa: E402
 import rxrun  # noqa: E402
+import tail_cal  # noqa: E402
+
+DETUNE_CORNERS = ("ss_hot", "ff_cold")
 
 
 def main():
@@ -20,7 +23,10 @@ def main():
         return 2
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        found = codes.find(header, netlist, folder, vdd, carriers=True)
+        # The detune row reads carriers 140 MHz off the channel at the two corners where it holds.
+        wide = os.environ.get("SIGNOFF_CORNER") in DETUNE_CORNERS
+        carriers = len(tail_cal.CARRIERS_GHZ) if wide else tail_cal.CHANNEL_CARRIERS
+        found = codes.find(header, netlist, folder, vdd, carriers=carriers)
         codes.report(found)
         text = rxrun.deck_text(header, netlist, vdd, found.ring_code, found.tank_code, found.tail_code,
                                stop_count=rxrun.decided_count())

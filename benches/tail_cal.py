@@ -17,7 +17,9 @@ DECK = ROOT / "benches" / "tail_cal.sp"
 LOAD_DECK = ROOT / "benches" / "tank_load.sp"
 TARGET_DB = 43.0
 CHANNEL_GHZ = 2.44
-DETUNE_GHZ = (2.30, 2.37, 2.44, 2.51, 2.58)
+CARRIERS_GHZ = (2.37, 2.44, 2.51, 2.30, 2.58)   # the deck's order; the first three lie about the channel
+CHANNEL_CARRIERS = 3
+DETUNE_GHZ = tuple(sorted(CARRIERS_GHZ))
 CARRIER = re.compile(r"^carrier_\d+ ghz ([0-9.]+) level ([-+0-9.eE]+) mV$")
 FIGURES = ["code_tail", "gain_db", "sigma_per_ns", "decay_per_ns", "x_peak", "f_ghz", "istart_ma", "quench_edge_ns",
            "ton_ns", "crossing_ns", "peak_ns", "clock_ns", "ton_start_ns", "itail_peak_ma", "ioff_na", "off_ratio"]
@@ -67,14 +69,16 @@ def deck_text(header, netlist, vdd, ring_code, tank_code, loads, carriers, satur
     fixed = -1 if fixed_code is None else int(fixed_code)
     if not -1 <= fixed <= 63:
         raise SearchError(f"a tail code lies from 0 to 63, not {fixed_code}")
-    overrides = [f".param tank_code={tank_code} target_db={target_db:g} carriers={1 if carriers else 0} "
+    if carriers not in (0, CHANNEL_CARRIERS, len(CARRIERS_GHZ)):
+        raise SearchError(f"the deck reads 0, {CHANNEL_CARRIERS} or {len(CARRIERS_GHZ)} carriers, not {carriers}")
+    overrides = [f".param tank_code={tank_code} target_db={target_db:g} carriers={carriers} "
                  f"saturate={1 if saturate else 0} fixed_code={fixed}",
                  f".param load_p_ff={loads.p_ff:.6g} load_n_ff={loads.n_ff:.6g} "
                  f"load_p_us={loads.p_us:.6g} load_n_us={loads.n_us:.6g}"]
     return text.replace("\n.end\n", "\n" + "\n".join(overrides) + "\n.end\n")
 
 
-def read_log(log_text, carriers, saturate=True):
+def read_log(log_text, carriers=0, saturate=True):
     found = dict(at_code.figures(log_text))
     missing = [name for name in FIGURES + ([SATURATION] if saturate else []) if name not in found]
     if missing:
@@ -84,8 +88,8 @@ def read_log(log_text, carriers, saturate=True):
         match = CARRIER.match(line.strip())
         if match:
             levels[round(float(match.group(1)), 3)] = float(match.group(2))
-    if carriers:
-        wanted = sorted(DETUNE_GHZ)
+    if carriers or levels:
+        wanted = sorted(CARRIERS_GHZ[:carriers])
         if sorted(levels) != wanted or min(levels.values()) <= 0:
             raise SearchError(f"the tail search read carriers {levels}, expected {wanted} with positive levels")
     code = found["code_tail"]
@@ -94,9 +98,9 @@ def read_log(log_text, carriers, saturate=True):
     return TailSearch(int(code), found, levels)
 
 
-def search(header, netlist, folder, vdd, ring_code, tank_code, loads, carriers=False, saturate=True, fixed_code=None):
+def search(header, netlist, folder, vdd, ring_code, tank_code, loads, carriers=0, saturate=True, fixed_code=None):
     """Run the tail search at the ring and tank codes, or only the growth at a fixed tail code. saturate adds a
-    quench that saturates the tank, and carriers five that read small carriers."""
+    quench that saturates the tank, and carriers that many quenches of small carriers."""
     text = deck_text(header, netlist, vdd, ring_code, tank_code, loads, carriers, saturate, fixed_code=fixed_code)
     log_text, _ = spice.run(text, folder, "tail_cal", nodesets=True)
     result = read_log(log_text, carriers, saturate)

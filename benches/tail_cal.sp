@@ -114,15 +114,15 @@ let growth_gain_db = 0
 * and 3 grows a burst at the code they end on, or the search ends earlier once a step keeps its code. Then one quench saturates it if asked, and five read
 * small carriers at the found code if asked. A fixed code skips the search and starts at step 3.
 let carrier_ghz = vector(5)
-let carrier_ghz[0] = 2.30
-let carrier_ghz[1] = 2.37
-let carrier_ghz[2] = 2.44
-let carrier_ghz[3] = 2.51
+let carrier_ghz[0] = 2.37
+let carrier_ghz[1] = 2.44
+let carrier_ghz[2] = 2.51
+let carrier_ghz[3] = 2.30
 let carrier_ghz[4] = 2.58
 let carrier_level = vector(5)
 let grow_step = 6
 let first_carrier = grow_step + 1 + with_saturation
-let steps = first_carrier + 5*with_carriers
+let steps = first_carrier + with_carriers
 let code = 32
 let code_before = 32
 let gain_before = 0
@@ -543,7 +543,7 @@ if with_saturation > 0.5
 end
 if with_carriers > 0.5
   let k = 0
-  while k < 5
+  while k < with_carriers
     let ghz = carrier_ghz[k]
     let level_mv = 1e3*carrier_level[k]
     echo "carrier_$&k ghz $&ghz level $&level_mv mV"

@@ -55,11 +55,15 @@ def test_detune_loss_in_both_orders():
 # LOG
 
 def test_read_log_known_answer():
-    carriers = "\n".join(f"carrier_{k} ghz {ghz} level {0.5 + k} mV" for k, ghz in enumerate(tail_cal.DETUNE_GHZ))
-    found = tail_cal.read_log(FIGURES + "\namp_v = 0.76\n" + carriers, carriers=True)
+    carriers = "\n".join(f"carrier_{k} ghz {ghz} level {0.5 + k} mV" for k, ghz in enumerate(tail_cal.CARRIERS_GHZ))
+    found = tail_cal.read_log(FIGURES + "\namp_v = 0.76\n" + carriers, carriers=5)
     assert found.code == 31
     assert found.figures["gain_db"] == 42.58
-    assert found.carriers[2.44] == 2.5
+    assert found.carriers[2.44] == 1.5
+    three = "\n".join(carriers.split("\n")[:3])
+    assert sorted(tail_cal.read_log(FIGURES + "\n" + three, carriers=3, saturate=False).carriers) == [2.37, 2.44, 2.51]
+    with pytest.raises(tail_cal.SearchError):
+        tail_cal.read_log(FIGURES + "\n" + three, carriers=0, saturate=False)
 
 
 def test_read_log_missing_figure_fails():
@@ -70,9 +74,9 @@ def test_read_log_missing_figure_fails():
 
 
 def test_read_log_needs_every_carrier():
-    carriers = "\n".join(f"carrier_{k} ghz {ghz} level 1.0 mV" for k, ghz in enumerate(tail_cal.DETUNE_GHZ[:4]))
+    carriers = "\n".join(f"carrier_{k} ghz {ghz} level 1.0 mV" for k, ghz in enumerate(tail_cal.CARRIERS_GHZ[:4]))
     with pytest.raises(tail_cal.SearchError):
-        tail_cal.read_log(FIGURES + "\n" + carriers, carriers=True, saturate=False)
+        tail_cal.read_log(FIGURES + "\n" + carriers, carriers=5, saturate=False)
 
 
 def test_read_log_refuses_a_code_outside_the_range():
@@ -84,17 +88,19 @@ def test_read_log_refuses_a_code_outside_the_range():
 
 def test_deck_text_sets_the_codes_and_loads(tmp_path):
     loads = tail_cal.Loads(80.5, 39.9, 81.8, 38.1)
-    text = tail_cal.deck_text("h.spice", "n.spice", 1.8, 25, 6, loads, carriers=True, saturate=False, fixed_code=40)
+    text = tail_cal.deck_text("h.spice", "n.spice", 1.8, 25, 6, loads, carriers=3, saturate=False, fixed_code=40)
     lines = text.splitlines()
     assert lines[-1] == ".end"
     assert ".param code=25" in lines
-    assert ".param tank_code=6 target_db=43 carriers=1 saturate=0 fixed_code=40" in lines
+    assert ".param tank_code=6 target_db=43 carriers=3 saturate=0 fixed_code=40" in lines
     assert ".param load_p_ff=80.5 load_n_ff=81.8 load_p_us=39.9 load_n_us=38.1" in lines
 
 
 def test_deck_text_refuses_a_fixed_code_outside_the_range():
     with pytest.raises(tail_cal.SearchError):
-        tail_cal.deck_text("h", "n", 1.8, 25, 6, tail_cal.Loads(1, 1, 1, 1), carriers=False, fixed_code=64)
+        tail_cal.deck_text("h", "n", 1.8, 25, 6, tail_cal.Loads(1, 1, 1, 1), carriers=0, fixed_code=64)
+    with pytest.raises(tail_cal.SearchError):
+        tail_cal.deck_text("h", "n", 1.8, 25, 6, tail_cal.Loads(1, 1, 1, 1), carriers=4)
 
 
 def test_tank_loads_need_every_figure(monkeypatch, tmp_path):
