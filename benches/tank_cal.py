@@ -6,6 +6,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ring_cal  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 COILS = ROOT / "cells" / "coils.spice"
 
@@ -342,10 +345,6 @@ def resonance_at(header, netlist, workdir, vdd, code):
                        found.hold_a, found.pull_hz)
 
 
-def cpu_seconds(before, after):
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
-
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -375,7 +374,7 @@ def main():
     print(f"startup_ma = {result.startup_a * 1e3:.4f}")
     print(f"hold_ma = {result.hold_a * 1e3:.4f}")
     print(f"pull_mhz = {result.pull_hz / 1e6:.3f}")
-    print(f"cpu_s = {cpu_seconds(start, end):.1f}")
+    print(f"cpu_s = {ring_cal.cpu_seconds(start, end):.1f}")
     return 0
 
 

@@ -211,15 +211,85 @@ The drawn core and its benches were read against the specification, with short r
    * - G3
      - The LNA's dummy half gives about 31% of the tank's noise at tt and draws 1.22 mA, because its source is grounded and its gate sits on a MIM. An off dummy would unbalance the tank under a supply step (case R8).
      - major
-     - Not built. Part of the noise mode after the specification: remove most of the dummy's channel noise while its load on tank N still balances tank P under a supply step.
-     - the noisy bench, ``ripple_zero_level``, ``ripple_false_ones``
+     - Built: the dummy's input device sits on a 184 ohm degeneration fed from a tap of the bias chain, and a make-up resistor behind a small MIM restores its conductance on tank N. Its share of the tank's noise fell from 31% to 10.5 to 13.6% over the corners (sweep S8 in ``doc/design_notes.md``), and its conductance and capacitance stay within 10% of the LNA half's at the five corners (at two passive crossings they do not, listed in ``signoff/pending``).
+     - ``lna_dummy_noise_share``, ``lna_dummy_conductance``, ``lna_dummy_capacitance``, ``lna_dummy_current``, ``ripple_zero_level``, ``ripple_false_ones``
    * - G4
      - Holding the ring's control nodes to their rails and a stage-2 threshold independent of VDD still leaves the on-phase at C (VDD - Vtrip) / I, because ramp 2 charges to VDD before it falls, about +/-0.5 ns under the square wave. The supply edges on the centre tap also seed the tank.
      - major
-     - Not built. The fix to build is the control mirrors held to their own rails and the on-phase timed on a ramp that starts from ground and is charged by the held PMOS source up to an NMOS threshold, with the gain calibration absorbing the rest.
-     - ``rx_ripple_errors`` at ss_hot, ``ripple_mismatch``, listed in ``signoff/pending``
+     - Built in the drawn ring: ctl and nctl held to their rails (8 pF and 1 pF), stage 2's source and load fed from a filtered copy ctl2 (2 pF), and the on-phase timed on stage 2's rising ramp from ground to an NMOS threshold. Under the square wave the on-phase spreads by 0.66 to 1.56% over the corners, and rx_ripple decodes at every corner (sweep S8). The on-phase now follows Vtn over VDD across process (9.2 to 12.3 ns), which the tail trim takes up.
+     - ``ripple_onphase``, ``rx_ripple_errors``, ``ripple_mismatch`` (``make ripple-mismatch``)
    * - G5
      - Two reasons in ``signoff/pending`` rested on the wrong cause: the false-1 row named the seed-to-noise ratio of G1, and the stretch sensitivity row said it rests on ``seed_snr_db``, while ``sens_dbm`` is the noise figure plus a 385 MHz bandwidth plus 14 dB.
      - minor
      - Both reasons corrected. The stretch of -75 dBm needs a window of 20 ns or more (a noise bandwidth of 50 MHz or less), a noise figure of 5 dB or less and the tank trim.
      - ``signoff/pending``
+
+Review of the built specification and of the noise-mode plan
+------------------------------------------------------------
+
+The landed specification was read with its logic, benches, model and datasheet, and the noise-mode plan was read against it. Cases L1 to L6 concern what was landed and N1 to N5 the plan. Figures named sweep S8 are in ``doc/design_notes.md``. The start-up searches in the logic are not built here: N3, and the parts of N1 and N2 that run in the logic, belong to them and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The model's comparison with the transistors could be met by a model 10 dB high or 20 dB low, because both 1s clip and the noiseless 0 is exactly zero.
+     - major
+     - The model bench runs the transistor receiver at tt once with the -60 dBm pattern, the same pattern with a -80 dBm carrier in its 0s, and two -75 dBm 1s, then the seeded noisy run, and compares each with the model. The comparator offset comes from the comparator bench at each corner, and the growth deck's tank carries what tank_load measures. At the other corners no transistor comparison runs, and the model bench says so.
+     - ``model_weak_one``, ``model_carrier_zero``, ``model_noise_rms`` (tt), ``model_level``, ``model_decisions``
+   * - L2
+     - A ring that stops during the search ended it with a wrong code and fail low.
+     - major
+     - A last window counts the final code (it also serves as the code-0 check), and fail rises when its count lies outside 126 to 130. The search ends after 94.25 us.
+     - logic bench cases ``stops_in_step0`` to ``stops_in_step6``; ``search_time``
+   * - L3
+     - The fail thresholds and the settling time were never tested.
+     - minor
+     - End cases whose readings straddle each threshold by one count (counts 124 to 131), and rings that reach their new frequency only after three reference cycles.
+     - logic bench cases ``band_count124`` to ``band_count131`` and ``settles_3_cycles_k0.90/1.00/1.10``
+   * - L4
+     - A start edge during a search was ignored.
+     - minor
+     - A start edge restarts the search from code 32 in any state.
+     - the logic bench: in every case the second search gets a start edge 30 to 74 us into it, which must return the code to 32 with done low
+   * - L5
+     - The datasheet's headline held only without noise.
+     - major
+     - The headline says that the bit errors are those of a noiseless transient and gives the noise estimates beside them.
+     - ``doc/datasheet.md``
+   * - L6
+     - A -80 dBm carrier in the silent bits was decided 1 at tt, on the transistors and in the model.
+     - major
+     - The gain at the tail trim's code (about 43 dB) with the tank on the carrier. At tt the transistors decide every such bit 0, and the model decides them 0 at every corner. The model's false-1 estimate with the carrier is 0.0084 at ss_cold (listed in ``signoff/pending``).
+     - ``rx_carrier_errors`` (tt), ``model_carrier_errors`` (every corner)
+   * - N1
+     - The gain search assumed a silent antenna.
+     - major
+     - Built here: the input mute, a 240 um switch that grounds the antenna side of the LNA's blocking capacitor (no MIM is needed there), with S11 met with the switch in place. The muted search in the logic, the antenna's own noise in the back-off and the fail on a count that does not rise belong to the start-up searches.
+     - ``lna_mute_isolation``, ``lna_mute_bias``, ``lna_s11``; the rest open with the start-up searches
+   * - N2
+     - A fixed back-off could not hold the gain in its window over temperature.
+     - major
+     - The tail trim has steps of a constant ratio (1.9 to 2.1%), and the model runs the drift case (codes found at one end of -20 to 85 C, received at the other, at ss and ff). The drift is 0.038 to 0.059 dB per degree against the 0.03 target (listed in ``signoff/pending``). The back-off in dB and the rerun of the muted search between packets belong to the start-up searches.
+     - ``gain_drift``, the model's ``drift_`` estimates
+   * - N3
+     - The three searches did not fit the locked 100 us.
+     - major
+     - Not built here: the tank and gain searches with their own done outputs are part of the start-up searches. The ring search keeps its own done and ends after 94.25 us.
+     - ``search_time`` for the ring search; the rest open
+   * - N4
+     - CI could not carry the trims as the benches were shaped, and nine noisy silent bits cannot judge 1e-3.
+     - major
+     - The tank code comes from one .ac session, the tail code from one growth transient that changes the code quench by quench, and rx, rx_ripple and the model each find the three codes once a corner. The 1e-3 figures are the model's, over 10,000 quenches of each kind, and the transistors check the model. CI's CPU time is still over its budget (``ci_cpu_time`` in ``signoff/pending``).
+     - ``model_false_ones``, ``model_misses``, the ``cpu_s`` of every bench
+   * - N5
+     - A 40 MHz tank step was too coarse for the oscillator's selectivity.
+     - minor
+     - A 4-bit bank with steps of at most 19.74 MHz, found from the small-signal resonance within 9.32 MHz of 2.44 GHz, and a row on the channel loss at the found code. The divider and the large-signal offset belong to the start-up searches.
+     - ``tank_trim_step``, ``tank_trim_error``, ``tank_resonance``, ``channel_loss``

@@ -534,6 +534,8 @@ dA/dt = sigma(t) A + eta (e(t) + n(t)),  sigma = decay (x / (1 + |A|^2 / A1^2) -
 
 Here e is the EMF's complex envelope, turning at the carrier's offset from the tank, and n is white in I and Q with the input-referred density S. The LNA enters only through eta, its transconductance into the tank over twice the tank capacitance.
 
+The table below is the first model's; the model at the trim codes replaced the growth deck and the alpha and detector fits (section Noise mode circuits in the receiver, Model at the codes).
+
 | Parameter | Bench | Fit |
 |---|---|---|
 | f(code) | ring table, eight codes in one session (`ring_cal.ring_table`) | each bit read back as DAC units through T = t0 + a/(b + u), as the ring bench's step figure does |
@@ -748,3 +750,57 @@ ring_cal is `make ring-table` on commit 75fbbe5, ring_ripple is `signoff sim sig
 - The on-phase now follows the detector's threshold over the supply (Vtn over VDD) across process: 9.17 ns at ff_hot to 12.27 ns at ss_cold, against 10.62 to 11.22 ns for C7's ring. On the growth bench that is -10.2 to +8.0 dB against C7 at one corner, at most 17% of the gain, which the tail trim must take up. The falling ramps bring VDD into the period, so any on-phase referred to ground keeps this ratio. Stronger sinks would shrink it (about ±10% at three times the source current, estimated) but move f(code) and k.
 - The ring starts 50 to 130 ns later than C7's. At ff_hot the period is within 0.2% only from 430 ns and within 0.1% from 529 ns, while ring_cal averages four periods from the first edge after 420 ns. In the start-up decks that mean lay within 0.04% of the settled period at every corner.
 - Not run on this ring: rx, rx_typ, rx_noise, bias, sro_detune, the model, rx_ripple except at ss_hot, the planted faults, ripple_mismatch, the crossings and the whole receiver configuration. The base-ratio fault's patch still applies, and with its slip a scratch deck gave f(0) = 11.10 MHz at ss_cold and 11.41 MHz at ss_hot, above 10.4 MHz.
+
+## Noise mode circuits in the receiver
+
+### Sweep S8
+
+The figures of this section come from one `signoff sim signoff/receiver.toml` run of every receiver bench (model, rx, rx_ripple, rx_typ, bias, ring_cal, ring_ripple, sens, tank_cal, lna, lna_mute, tank_load, det, comp_offset) at the five corners with `--samples 0 -j 8`, here called sweep S8. It ran on the tree that became commit 203e487: the benches of 0e1a4c1, except the model bench at tt, which started after its transistor comparison became one run. In the sweep, rx and rx_ripple read five small carriers at every corner; 203e487 reads three where no detune row reads five. The mismatch samples, the planted faults, the logic, the flow and the drawn cells' own configurations were not part of it.
+
+### Tail trim
+
+qbuf's steering mirror no longer takes its gate from a fixed diode. A copy of the reference current (XPR, as XMP2) runs into an NMOS diode of 7 units (XNR). NMOS units on that diode, 72 fixed and 1 to 32 switched by trim0 to trim5, draw from a PMOS diode made of 135 units less the code's (72 fixed, the others switched off by the same pins), and that diode is the gate of the 144 steering units (XMS4). The current into the steering mirror therefore goes as (72 + code) / (135 - code): 0.53 of code 32's at code 0 and 1.88 at code 63, with steps of 1.9 to 2.1% everywhere, a constant ratio in the middle of the range. A 1 pF MIM from VDD to the PMOS diode lets it follow supply edges as the steering gates must. At tt the peak tail current is 1.00, 2.47 and 3.48 mA at codes 0, 46 and 63.
+
+The trim needs no code inverters: each PMOS unit's switch is gated by the same pin as its NMOS twin and is on while the bit is low.
+
+### Tail search
+
+`benches/tail_cal.sp` is the growth deck (ring, qbuf, the extracted core, the tank's loads from tank_load) with one transient that stops at every quench (`stop when` on the bench's quench count) and changes the code between quenches. The search starts at code 32 and moves by secant steps on the gain in dB, from a nominal 0.8 dB a code, until the target of 43 dB is bracketed, then interpolates; it ends when a step keeps its code, after at most six quenches, and grows one more burst at the found code for the growth figures. In sweep S8 it took 2 to 5 quenches:
+
+| Corner | Codes tried (gain, dB) | Found |
+|---|---|---|
+| tt | 32 (44.0), 31 (43.2) | 31 |
+| ss_cold | 32 (59.9), 11 (33.9), 18 (42.1), 19 (43.5) | 19 |
+| ss_hot | 32 (50.5), 23 (42.0), 24 (44.5), 23 (44.2) | 23 |
+| ff_cold | 32 (32.4), 45 (44.0), 44 (43.0) | 44 |
+| ff_hot | 32 (30.3), 48 (41.4), 50 (42.6), 51 (43.5), 50 (42.8) | 50 |
+
+At ss_hot code 23 read 42.0 dB in the second quench and 44.2 dB in the fourth: the search runs inside the tail reference's settling (bias_settle, 534 ns at ss_hot), so the first quenches read low. The slope also differs from 0.8 dB a code across the range (about 1.4 dB a code at ss_cold between codes 11 and 19), which is why the search brackets before it interpolates.
+
+The tank code comes from `benches/tank_cal.py` (one .ac session), the tail code from this transient and the ring code from ring_cal's search; `benches/codes.py` runs the three once a corner for rx, rx_ripple and the model.
+
+### Failures met on the way
+
+- The new ring made KLU's operating point fail in the receiver and tail decks. `benches/spice.py` now finds the operating point with the default sparse solver in a run of its own and gives it to the KLU deck as .nodeset lines, leaving out nodes that a source drives (KLU stops on a .nodeset there) and the models' internal nodes. The bias bench uses the sparse solver's operating point the same way.
+- Secant steps alone, on a slope that changes along the range, could step past the target and back. The search now brackets the target first and then interpolates between the bracket's codes; at ss_cold it ends in four quenches.
+- rx_typ's codes on pins were those of C7's ring; they are now the codes found at tt (33, 6 and 31).
+
+### Model at the codes
+
+The model takes the ring, tank and tail codes from the same searches and fits at them:
+
+| Parameter | Bench | Fit |
+|---|---|---|
+| f(code) | ring table, eight codes in one session | as before |
+| i_tail(t), i_start, decay, A_sat, clock, sigma | the tail search's growth burst at the found code | alpha chosen so that the model's small-signal gain equals the bench's gain_db (`model_fit.gain_exponent`) |
+| eta, S, tank frequency | `model_noise.sp`, .noise at the tank code | as before; the tank's frequency follows the tail current linearly between tank_cal's hold point and the growth's mean current |
+| detector transfer | `model_det.sp`, bursts shaped as the model's own envelopes at the fitted parameters, peaks up to 0.98 of half the saturated amplitude | level at the clock against the peak per side |
+| comparator offset | `comp_offset.sp` at the corner | replaces the typed zero |
+
+Recorded attempts on the comparison rows at tt, each a full model run at tt against the same transistor runs (scratch runs on this tree; the figures of the row itself are sweep S8's): alpha from the small-signal slope (the C7 fit) against alpha from the gain; detector bursts growing exponentially against bursts of the model's own envelope; the tank's frequency from the noise bench, from the growth, from the tank search, and following the tail current in time. The kept combination is the one in the table. In sweep S8 at tt: the smallest 1 within 0.35 dB (model_level), a -75 dBm 1 within 1.45 dB (model_weak_one), the 0 level of a -80 dBm carrier within 1.57 mV (ratio 0.52 of the limit, model_carrier_zero), and every carrier bit decided 0 on the transistors (rx_carrier_errors). The seeded noisy run at the found codes decided no false 1 and no miss; its nine silent bits read 1.89 mV rms against the model's 3.04 mV, 4.15 dB apart against the 1 dB of model_noise_rms (listed in signoff/pending; nine levels carry about 1.5 dB of standard error). The model bench took 1255 s of CPU at tt with its transistor runs.
+
+The drift case takes the codes found at ss_cold (ss_hot, ff_cold, ff_hot) and runs the growth and the model at the other end of the temperature range with the same process, supply and comparator offset. The gain moves by 0.038 to 0.059 dB per degree against the 0.03 target, while the drift estimates stay at or below 3e-4 false 1s and no miss at -60 dBm (signoff/pending, gain_drift).
+
+### CPU time
+
+In sweep S8, with eight runs at a time on 8 cores, rx printed 611 to 789 s a corner, rx_ripple 470 to 879 s, rx_typ 355 to 371 s, the model 383 to 446 s at the four corners without the transistor comparison, ring_cal 75 to 90 s and bias 129 to 219 s. In rx at tt the ring search took about 54 s, the tank search 6 s, the tail transient about 300 s and the receiver run about 330 s (file times of the run folder). Summed over the runs CI makes, that is about 270 CPU-minutes against 180 (signoff/pending, ci_cpu_time).
