@@ -90,7 +90,7 @@ Figures are from sweep S8 (doc/design_notes.md): `signoff sim signoff/receiver.t
 
 | Figure | Limit | tt | Worst (corner) | Mismatch | Netlist |
 |---|---|---|---|---|---|
-| Bit errors, -60 dBm, codes on pins (noiseless) | 0 | 0 | | see the note below | extracted core |
+| Bit errors, -60 dBm, codes on pins (noiseless) | 0 | 0 | | **2 and 4 in samples 3 and 4 of 5** (see the note below) | extracted core |
 | Bit errors, -60 dBm, found codes (noiseless) | 0 | 0 | 0 (every corner) | | extracted core |
 | Smallest 1 over largest 0 at the detector | 10 dB min | 42.2 dB | 41.1 dB (ss_cold) | | extracted core |
 | Peak oscillator power at the antenna port | -30 dBm (stretch -40) | -70.2 dBm | -68.6 dBm (ff_hot) | | extracted core |
@@ -108,7 +108,7 @@ Figures are from sweep S8 (doc/design_notes.md): `signoff sim signoff/receiver.t
 | Model's calibrated frequency error | 2% | 0.03% | 0.53% (ss_cold) | | model |
 | Sensitivity at a bit error rate of 1e-3 (stretch, estimate from .noise) | -75 dBm | **-68.4 dBm** | **-67.3 dBm (ss_hot)** | | schematic LNA, extracted core |
 
-The five mismatch samples of the receiver with the codes on pins (rx_mismatch_errors, rx_mismatch_margin) were not part of sweep S8; CI runs them.
+The five mismatch samples of the receiver with the codes on pins (rx_mismatch_errors, rx_mismatch_margin) were not part of sweep S8. A separate run of them at tt on commit 203e487 decoded in samples 1, 2 and 5 and **lost 2 and 4 bits in samples 3 and 4**: the codes on the pins are the nominal ones, and at about 43 dB of gain the tail current's mismatch and the reference's settling cost those samples their 1s (signoff/pending). A die is meant to find its own codes.
 
 The project's own rows, from the same sweep:
 
@@ -180,4 +180,4 @@ A probability of 0 counted means none in 10,000, which bounds it near 3e-4 at 95
 
 ## Known limits
 
-These are unmet and listed in signoff/pending with their causes: the reference settling (tt, ss_hot, ff_hot), the gain loss over 2.30 to 2.58 GHz (now the oscillator's selectivity about a trimmed tank), the gain drift over temperature (0.038 to 0.059 dB per degree against 0.03), the model's false-1 estimate with a -80 dBm carrier at ss_cold, the model's noise rms against the noisy transistor run at tt (4.15 dB against 1 dB), the tank bank's span at tt (-134 to +119 MHz against +/-140 MHz), the stretch sensitivity, and CI's CPU time. The start-up searches for the tank and tail codes, the tank divider and the delay-locked loop that aligns the quench to the data are not part of this release.
+These are unmet and listed in signoff/pending with their causes: the receiver under mismatch with the nominal codes on its pins (2 of 5 samples lose bits), the tail search under mismatch (make ripple-mismatch ran no receiver), the reference settling (tt, ss_hot, ff_hot), the gain loss over 2.30 to 2.58 GHz (now the oscillator's selectivity about a trimmed tank), the gain drift over temperature (0.038 to 0.059 dB per degree against 0.03), the model's false-1 estimate with a -80 dBm carrier at ss_cold, the model's noise rms against the noisy transistor run at tt (4.15 dB against 1 dB), the tank bank's span at tt (-134 to +119 MHz against +/-140 MHz), the stretch sensitivity, and CI's CPU time. The start-up searches for the tank and tail codes, the tank divider and the delay-locked loop that aligns the quench to the data are not part of this release.

@@ -804,3 +804,12 @@ The drift case takes the codes found at ss_cold (ss_hot, ff_cold, ff_hot) and ru
 ### CPU time
 
 In sweep S8, with eight runs at a time on 8 cores, rx printed 611 to 789 s a corner, rx_ripple 470 to 879 s, rx_typ 355 to 371 s, the model 383 to 446 s at the four corners without the transistor comparison, ring_cal 75 to 90 s and bias 129 to 219 s. In rx at tt the ring search took about 54 s, the tank search 6 s, the tail transient about 300 s and the receiver run about 330 s (file times of the run folder). Summed over the runs CI makes, that is about 270 CPU-minutes against 180 (signoff/pending, ci_cpu_time).
+
+### Mismatch
+
+Two mismatch runs at tt on commit 203e487, outside CI, both failed (signoff/pending):
+
+- rx_typ with 5 samples, codes on pins at tt's found codes (33, 6, 31): samples 1, 2 and 5 decoded with margins of 44.7, 47.4 and 41.9 dB, samples 3 and 4 lost 2 and 4 bits. In sample 3 the tail reference settles slowly (the tail gate's peak from 0.57 V to its settled 0.83 V over about 570 ns, then 0.92 V), so the first two 1s are lost. In sample 4 the tail gate peaks at 0.806 V against 0.83 to 0.84 V and every 1 ends about 4 mV under the decision level. At 43 dB the 1s keep about 9 dB of level over the decision level at nominal, against about 14 dB at C7's 60 dB, and the tail trim's small units move the current under mismatch.
+- `make ripple-mismatch`: the tail search read 65.6 to 94.6 dB at code 32 against 44.0 dB nominal, ran down to code 0 or 8 and then stopped on a quench whose growth it could not find, so no receiver ran. The cause was not analysed.
+
+Both point at the same next step: a per-die search that the pair's offset cannot mislead, and trim units sized for mismatch.

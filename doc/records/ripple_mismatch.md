@@ -25,3 +25,16 @@ row rx_ripple_errors, met on the schematic: 0 bits (at most 0) at tt
 row ripple_zero_level, met on the schematic: 6.82309 mV (at most 23) at tt
 row ripple_false_ones, met on the schematic: 0 bits (at most 0) at tt
 ```
+
+## 2026-12-21T19:50Z, commit 203e487
+
+Command: `signoff sim signoff/receiver.toml rx_ripple --corner tt --samples 3`, exit status 1.
+
+```
+rx_ripple tt: code=33, tank_code=6, tail_code=31, onphase_min_ns=10.503, onphase_max_ns=10.701, onphase_spread_pct=0.937, errors=0, false_ones=0, zeros_max_mv=7.8742, ones_min_mv=131.47, fall_edge_bit=1, fall_edge_ns=365.2, fall_edge_gap_ns=47.99, fall_edge_offset_ns=-0.075, rise_edge_bit=7, rise_edge_ns=960.5, rise_edge_gap_ns=11.977, rise_edge_offset_ns=-0.046, cpu_s=629.6
+rx_ripple tt mismatch: 3 of 3 runs failed: the command of bench rx_ripple exited with 1: rx_ripple: ngspice exited with 1 on tail_cal; see tail_cal.log; see build/signoff/receiver.sim.rx_ripple/spec/rx_ripple/tt_sample_1/command.log
+row rx_ripple_errors, met on the schematic: 0 bits (at most 0) at tt
+row ripple_zero_level, met on the schematic: 7.87423 mV (at most 23) at tt
+row ripple_false_ones, met on the schematic: 0 bits (at most 0) at tt
+row ripple_onphase, met on the schematic: 0.937 % (at most 3) at tt
+```
