@@ -66,7 +66,7 @@ Limits are the specification's, or the project's own where a row says so. The fi
 | rx_mismatch_errors (project, 5 samples, separate run on 203e487) | 0 bits | **0, 0, 2, 4, 0** | | | | |
 | rx_mismatch_margin (project, same run) | 10 dB min | **44.7, 47.4, -60, 32.9, 41.9** | | | | |
 
-Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`, which also holds the rows not measured here and the project's own open items. Not in sweep S8: the mismatch samples (rx_mismatch_errors and rx_mismatch_margin, from a separate run at tt on 203e487, ring_cal_mismatch, comp_offset_sigma), the planted faults, the logic and flow rows, and the drawn cells' own configurations. The runs of the drawn cells' configurations (`signoff run signoff/sro.toml` on commit c2ffe88 and `signoff/ring.toml` on 85c541c) ended in SIGNOFF PASS, and ring_cal_mismatch on f7bdc0f read 0.011 to 0.866% over 20 samples (`doc/design_notes.md`). The logic bench passes 54 cases and 234 searches in Icarus and Verilator.
+Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`, which also holds the rows not measured here and the project's own open items. Not in sweep S8: the mismatch samples (rx_mismatch_errors and rx_mismatch_margin, from a separate run at tt on 203e487, ring_cal_mismatch, comp_offset_sigma), the planted faults, the logic and flow rows, and the drawn cells' own configurations. `signoff run signoff/sro.toml` and `signoff run signoff/ring.toml` on commit c423efa ended in SIGNOFF PASS (DRC, LVS, the planted cross-gate fault caught, the cells alone simulated), and ring_cal_mismatch on f7bdc0f read 0.011 to 0.866% over 20 samples (`doc/design_notes.md`). The logic bench passes 54 cases and 234 searches in Icarus and Verilator.
 
 The long records outside CI are in `doc/records/` and `doc/noise_runs.md`; `make crossings` was not rerun on the noise-mode circuits, and `make ripple-mismatch` on 203e487 ran no receiver: the tail search stopped in each of its 3 samples (signoff/pending).
 
