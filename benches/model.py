@@ -146,10 +146,10 @@ def detector_bench(header, netlist, vdd, growth, folder):
 def noise_bench(header, netlist, vdd, celsius, folder, tank_code):
     text = at_code.deck_text(ROOT / "benches" / "model_noise.sp", header, netlist, vdd, None, ROOT)
     supply = f".param vdd={vdd}\n"
-    if supply not in text or "\n.end\n" not in text:
+    if supply not in text:
         raise BenchError("the noise deck holds no supply line to set the source temperature after")
     text = text.replace(supply, supply + f".param source_dtemp={SOURCE_CELSIUS - celsius:.4f}\n", 1)
-    text = text.replace("\n.end\n", f"\n.param tank_code={tank_code}\n.end\n")
+    text = spice.before_end(text, [f".param tank_code={tank_code}"])
     spice.run(text, folder, "model_noise")
     table = model_fit.read_columns(os.path.join(folder, "model_noise.txt"), 4)
     if columns_differ(table[:, 0], table[:, 2]):

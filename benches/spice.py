@@ -138,14 +138,19 @@ def driven_nodes(text, root=ROOT):
     return found
 
 
+def before_end(text, lines):
+    """The deck with lines put before its closing .end; a deck that does not end in .end is refused."""
+    body = text.rstrip().split("\n")
+    if body[-1].strip().lower() != ".end":
+        raise SimulationError("the deck does not end in .end")
+    return "\n".join(body[:-1] + list(lines) + [body[-1], ""])
+
+
 def with_nodesets(text, voltages, per_line=8):
     """The deck with .nodeset lines for the voltages of every node that no source drives, before its .end."""
     driven = driven_nodes(text)
     lines = nodeset_lines({node: value for node, value in voltages.items() if node.lower() not in driven}, per_line)
-    body = text.rstrip().split("\n")
-    if body[-1].strip().lower() != ".end":
-        raise SimulationError("the deck does not end in .end")
-    return "\n".join(body[:-1] + lines + [body[-1], ""])
+    return before_end(text, lines)
 
 
 def operating_point(text, folder, name):

@@ -75,7 +75,7 @@ def deck_text(header, netlist, vdd, ring_code, tank_code, loads, carriers, satur
                  f"saturate={1 if saturate else 0} fixed_code={fixed}",
                  f".param load_p_ff={loads.p_ff:.6g} load_n_ff={loads.n_ff:.6g} "
                  f"load_p_us={loads.p_us:.6g} load_n_us={loads.n_us:.6g}"]
-    return text.replace("\n.end\n", "\n" + "\n".join(overrides) + "\n.end\n")
+    return spice.before_end(text, overrides)
 
 
 def read_log(log_text, carriers=0, saturate=True):

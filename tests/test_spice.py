@@ -93,3 +93,13 @@ def test_driven_nodes_of_an_included_bench_file(tmp_path):
     (tmp_path / "benches" / "count.inc").write_text("Bphase phase 0 V=1\nCphase phase 0 1p\n")
     deck = f"Title\n.include {tmp_path / 'benches' / 'count.inc'}\nR1 a 0 1k\n.end\n"
     assert spice.driven_nodes(deck, root=str(tmp_path)) == {"0", "phase"}
+
+
+def test_before_end_puts_lines_before_the_closing_end():
+    text = spice.before_end("* deck\nR1 a 0 1k\n.end\n", [".param x=1", ".param y=2"])
+    assert text.split("\n")[-4:] == [".param x=1", ".param y=2", ".end", ""]
+
+
+def test_before_end_refuses_a_deck_without_end():
+    with pytest.raises(spice.SimulationError):
+        spice.before_end("* deck\nR1 a 0 1k\n", [".param x=1"])
