@@ -759,7 +759,7 @@ The figures of this section come from one `signoff sim signoff/receiver.toml` ru
 
 ### Tail trim
 
-qbuf's steering mirror no longer takes its gate from a fixed diode. A copy of the reference current (XPR, as XMP2) runs into an NMOS diode of 7 units (XNR). NMOS units on that diode, 72 fixed and 1 to 32 switched by trim0 to trim5, draw from a PMOS diode made of 135 units less the code's (72 fixed, the others switched off by the same pins), and that diode is the gate of the 144 steering units (XMS4). The current into the steering mirror therefore goes as (72 + code) / (135 - code): 0.53 of code 32's at code 0 and 1.88 at code 63, with steps of 1.9 to 2.1% everywhere, a constant ratio in the middle of the range. A 1 pF MIM from VDD to the PMOS diode lets it follow supply edges as the steering gates must. At tt the peak tail current is 1.00, 2.47 and 3.48 mA at codes 0, 46 and 63.
+qbuf's steering mirror no longer takes its gate from a fixed diode. A copy of the reference current (XPR, as XMP2) runs into an NMOS diode of 7 units (XNR). NMOS units on that diode, 72 fixed and 1 to 32 switched by trim0 to trim5, draw from a PMOS diode made of 135 units less the code's (72 fixed, the others switched off by the same pins), and that diode is the gate of the 144 steering units (XMS4). The current into the steering mirror therefore goes as (72 + code) / (135 - code): 0.53 of code 32's at code 0 and 1.86 at code 63 by the unit counts, with steps of 1.9 to 2.1% everywhere, a constant ratio in the middle of the range. A 1 pF MIM from VDD to the PMOS diode lets it follow supply edges as the steering gates must. In sweep S8 the peak tail current at the found code was 1.85 mA at tt (code 31), 1.37 mA at ss_cold (19), 2.30 mA at ss_hot (23), 1.60 mA at ff_cold (44) and 2.78 mA at ff_hot (50).
 
 The trim needs no code inverters: each PMOS unit's switch is gated by the same pin as its NMOS twin and is on while the bit is low.
 
