@@ -37,8 +37,8 @@ The coils are lumped models (L with a series R for Q = 10 at 2.44 GHz) in `cells
 | iref | in | ring reference current, 20 uA into the cell from VDD |
 | ibias | in | LNA reference current, 100 uA into the cell from VDD |
 | code0 to code5 | in | DAC code, driven by quench_cal on the same rail |
-| tank0 to tank3 | in | tank trim code, tank0 the LSB; a higher code lowers the tank's frequency by about 17 to 20 MHz a step |
-| trim0 to trim5 | in | tail trim code, trim0 the LSB; each step raises the peak tail current by 1.9 to 2.1%, from about 0.53 to 1.86 times code 32's by its unit counts |
+| tank0 to tank3 | in | tank trim code, tank0 the LSB; a higher code lowers the tank's frequency, by 16.9 MHz a step on average and 19.45 MHz at most at tt (tank_cal in sweep S8) |
+| trim0 to trim5 | in | tail trim code, trim0 the LSB; by its unit counts each step raises the peak tail current by 1.9 to 2.1%, from 0.53 to 1.86 times code 32's |
 | mute | in | at VDD the LNA's input is grounded on the antenna side of its blocking capacitor, for the gain search |
 | data | out | decided bit, updated at each rising qclk edge; drives one sky130_fd_sc_hd inverter |
 | qclk | out | quench clock, one period a bit, rising as the on-phase ends |
