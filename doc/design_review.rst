@@ -227,7 +227,7 @@ The drawn core and its benches were read against the specification, with short r
 Review of the built specification and of the noise-mode plan
 ------------------------------------------------------------
 
-The landed specification was read with its logic, benches, model and datasheet, and the noise-mode plan was read against it. Cases L1 to L6 concern what was landed and N1 to N5 the plan. Figures named sweep S8 are in ``doc/design_notes.md``. The start-up searches in the logic are not built here: N3, and the parts of N1 and N2 that run in the logic, belong to them and stay open.
+Cases L1 to L6 were found in the landed logic, benches, model and datasheet, and N1 to N5 in the noise-mode plan. Figures named sweep S8 are in ``doc/design_notes.md``. The start-up searches in the logic are not built here: N3, and the parts of N1 and N2 that run in the logic, belong to them and stay open.
 
 .. list-table::
    :header-rows: 1
