@@ -227,7 +227,7 @@ The drawn core and its benches were read against the specification, with short r
 Review of the built specification and of the noise-mode plan
 ------------------------------------------------------------
 
-Cases L1 to L6 were found in the landed logic, benches, model and datasheet, and N1 to N5 in the noise-mode plan. Figures named sweep S8 are in ``doc/design_notes.md``. The start-up searches in the logic are not built here: N3, and the parts of N1 and N2 that run in the logic, belong to them and stay open.
+Cases L1 to L7 were found in the landed logic, benches, model and datasheet, and N1 to N5 in the noise-mode plan. Figures named sweep S8 are in ``doc/design_notes.md``. The start-up searches in the logic are not built here: N3, and the parts of N1 and N2 that run in the logic, belong to them and stay open.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +268,11 @@ Cases L1 to L6 were found in the landed logic, benches, model and datasheet, and
      - major
      - The gain at the tail trim's code (about 43 dB) with the tank on the carrier. At tt the transistors decide every such bit 0, and the model decides them 0 at every corner. The model's false-1 estimate with the carrier is 0.0084 at ss_cold (listed in ``signoff/pending``).
      - ``rx_carrier_errors`` (tt), ``model_carrier_errors`` (every corner)
+   * - L7
+     - Ring codes held only with the benches' 1 Mohm across iref; a held code drifts with temperature and supply.
+     - minor
+     - The datasheet and README say both.
+     - ``doc/datasheet.md``, ``README.md``
    * - N1
      - The gain search assumed a silent antenna.
      - major

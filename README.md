@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. The figures are from sweep S8 (`doc/design_notes.md`): `signoff sim signoff/receiver.toml` of every receiver bench at the five corners with `--samples 0`, on the tree that became commit 203e487, at the codes that the benches find at each corner. No full `.ci/run` of the noise-mode circuits was made before this was written; the last one, C7 on commit ce4ae41, ran the circuits before them (its figures are in the history of this file). The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics; lna_s11 is the schematic LNA by its definition; the model rows run the model with parameters from benches on the extracted core.
+Limits are the specification's, or the project's own where a row says so. The figures are from sweep S8 (`doc/design_notes.md`): `signoff sim signoff/receiver.toml` of every receiver bench at the five corners with `--samples 0`, on the tree that became commit 203e487, at the codes that the benches find at each corner. No full `.ci/run` of the noise-mode circuits was made before this was written; the last one, C7 on commit ce4ae41, ran the circuits before them (its figures are in the history of this file). The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics; lna_s11 is the schematic LNA by its definition; the model rows run the model with parameters from benches on the extracted core. The benches feed iref from a 20 uA source in parallel with 1 Mohm from VDD. With 20 uA alone the ring is slower at every code, so a die's quench_cal finds higher ring codes than these. Code 33 on the pins at tt with 20 uA alone puts the quench more than 2% under 10 MHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|

@@ -73,12 +73,12 @@ The calibration logic's ports:
 - Set the tank and tail codes. In this release they are found per corner by the benches `benches/tank_cal.py` (the tank's small-signal resonance nearest 2.44 GHz) and `benches/tail_cal.py` (a growth transient that tries a code a quench, for a gain near 43 dB), whose codes at the five corners are in the Performance section. Hold mute low while receiving.
 - Release rst_n and give start a rising edge on clk_ref. Each of the six steps waits four reference cycles for the DAC and counts ring cycles over 128 reference cycles. A count of 129 or more is too fast and clears the bit under test. After the six steps a last window counts the final code, and done rises 94.25 us after reset release (in the model). A start edge at any time, during a search too, restarts the search from code 32.
 - fail rises with done when the last window's count lies outside 126 to 130, that is when the quench at the final code is not within 2% of 10 MHz: the target lies outside the DAC's range, or the ring stopped or moved during the search.
-- After the search, the quench is within one DAC step or one count of 10 MHz. The transmitter's bits must be aligned so that each bit's centre falls on the oscillator's start-up, one on-phase (9 to 12 ns over the corners) before the rising qclk edge that decides it. The delay-locked loop that will align the quench to the data is not part of this IP.
+- After the search, the quench is within one DAC step or one count of 10 MHz. This holds near the temperature and supply at which the search ran. With the code held, the quench can move by more than 2% over -20 to 85 C, so a start edge must run the search again once the temperature or supply has moved. The transmitter's bits must be aligned so that each bit's centre falls on the oscillator's start-up, one on-phase (9 to 12 ns over the corners) before the rising qclk edge that decides it. The delay-locked loop that will align the quench to the data is not part of this IP.
 - The testbenches read data 30 ns after each rising qclk edge.
 
 ## Performance
 
-Figures are from sweep S8 (doc/design_notes.md): `signoff sim signoff/receiver.toml` with every receiver bench at the five corners of the locked limits and --samples 0, on the tree that became commit 203e487. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with res and cap high, ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C) with res and cap low. Receiver rows simulate the drawn oscillator core and ring from their extraction (capacitance only), with the LNA, quench buffer, detector, replica and comparator as schematics, at the codes the benches find at each corner. Mismatch figures come from the runs named beside them. No full CI run of these circuits was made before this datasheet was written. Bold figures miss their limit.
+Figures are from sweep S8 (doc/design_notes.md): `signoff sim signoff/receiver.toml` with every receiver bench at the five corners of the locked limits and --samples 0, on the tree that became commit 203e487. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with res and cap high, ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C) with res and cap low. Receiver rows simulate the drawn oscillator core and ring from their extraction (capacitance only), with the LNA, quench buffer, detector, replica and comparator as schematics, at the codes the benches find at each corner. Mismatch figures come from the runs named beside them. The benches feed iref from a 20 uA source in parallel with 1 Mohm from VDD. With 20 uA alone the ring is slower at every code, so a die's quench_cal finds higher ring codes than these. Code 33 on the pins at tt with 20 uA alone puts the quench more than 2% under 10 MHz. No full CI run of these circuits was made before this datasheet was written. Bold figures miss their limit.
 
 | Corner | Ring code | Tank code | Tail code | Tank at the code | Gain over the on-phase | Power |
 |---|---|---|---|---|---|---|
