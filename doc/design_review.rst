@@ -271,7 +271,7 @@ Cases L1 to L7 were found in the landed logic, benches, model and datasheet, and
    * - L7
      - Ring codes held only with the benches' 1 Mohm across iref; a held code drifts with temperature and supply.
      - minor
-     - The datasheet and README say both.
+     - The datasheet says both; the README says the first.
      - ``doc/datasheet.md``, ``README.md``
    * - N1
      - The gain search assumed a silent antenna.

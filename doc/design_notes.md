@@ -805,6 +805,11 @@ The drift case takes the codes found at ss_cold (ss_hot, ff_cold, ff_hot) and ru
 
 In sweep S8, with eight runs at a time on 8 cores, rx printed 611 to 789 s a corner, rx_ripple 470 to 879 s, rx_typ 355 to 371 s, the model 383 to 446 s at the four corners without the transistor comparison, ring_cal 75 to 90 s and bias 129 to 219 s. In rx at tt the ring search took about 54 s, the tank search 6 s, the tail transient about 300 s and the receiver run about 330 s (file times of the run folder). Summed over the runs CI makes, that is about 270 CPU-minutes against 180 (signoff/pending, ci_cpu_time).
 
+### CI run C8
+
+- `.ci/run` on a clean clone of commit 12e2951 (C8), the first full run of the noise-mode circuits, exited 0 after about 48 minutes on 8 cores. Both drawn cells ended in SIGNOFF PASS. The receiver ended in SIGNOFF OPEN, with 56 of its 62 spec items and all 4 of its faults passing. The six that failed are listed in signoff/pending: rx_mismatch_errors (4 bits at sample 4) and rx_mismatch_margin (-60 dB at sample 3), bias_settle (533.6 ns at ss_hot), sro_detune_loss (12.14 dB at ss_hot), model_noise_rms (4.149 dB) and gain_drift (0.0588 dB/C at ff_hot). Those worst figures equal sweep S8's and the 203e487 mismatch run's in the digits shown. The run folder was not kept, so C8's other figures were not read.
+- Its benches printed 17,431 CPU-seconds, 290.5 CPU-minutes, against 180 (signoff/pending, ci_cpu_time). In CPU-seconds: rx_ripple 4,138, the model 3,503, rx 3,499, rx_typ 1,944 (the nominal run and its 5 mismatch samples), ring_cal 1,570, bias 1,074, comp_offset 525, flow 476, and the two ring base-ratio faults 472. The other benches took 230 together. Sweep S8's sum of about 270 was therefore not an overestimate caused by its load.
+
 ### Mismatch
 
 Two mismatch runs at tt on commit 203e487, outside CI, both failed (signoff/pending):
