@@ -242,7 +242,7 @@ Cases L1 to L7 were found in the landed logic, benches, model and datasheet, and
      - The model's comparison with the transistors could be met by a model 10 dB high or 20 dB low, because both 1s clip and the noiseless 0 is exactly zero.
      - major
      - The model bench runs the transistor receiver at tt once with the -60 dBm pattern, the same pattern with a -80 dBm carrier in its 0s, and two -75 dBm 1s, then the seeded noisy run, and compares each with the model. The comparator offset comes from the comparator bench at each corner, and the growth deck's tank carries what tank_load measures. At the other corners no transistor comparison runs, and the model bench says so.
-     - ``model_weak_one`` (1.45 dB), ``model_carrier_zero`` (0.52 of its limit), ``model_noise_rms`` (tt; unmet at 4.15 dB, listed in ``signoff/pending``), ``model_level``, ``model_decisions``
+     - ``model_weak_one`` (1.78 dB in CI run C9), ``model_carrier_zero`` (0.67 of its limit in C9), ``model_noise_rms`` (tt; unmet at 4.15 dB, listed in ``signoff/pending``), ``model_level``, ``model_decisions``
    * - L2
      - A ring that stops during the search ended it with a wrong code and fail low.
      - major

@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. The figures are from sweep S8 (`doc/design_notes.md`): `signoff sim signoff/receiver.toml` of every receiver bench at the five corners with `--samples 0`, on the tree that became commit 203e487, at the codes that the benches find at each corner. No full `.ci/run` of the noise-mode circuits was made before this was written; the last one, C7 on commit ce4ae41, ran the circuits before them (its figures are in the history of this file). The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics; lna_s11 is the schematic LNA by its definition; the model rows run the model with parameters from benches on the extracted core. The benches feed iref from a 20 uA source in parallel with 1 Mohm from VDD. With 20 uA alone the ring is slower at every code, so a die's quench_cal finds higher ring codes than these. Code 33 on the pins at tt with 20 uA alone puts the quench more than 2% under 10 MHz.
+Limits are the specification's, or the project's own where a row says so. The figures are from CI run C9 (`doc/design_notes.md`): `.ci/run` on a clean clone of commit 3f92601 with `shared/` beside it, which exited 0 after 42.7 minutes on 8 cores. Its `signoff run signoff/receiver.toml` ran every row at the corners the locked limits give, with the mismatch samples and the planted faults, at the codes that the benches find at each corner. The receiver ended in SIGNOFF OPEN, with 56 of 62 spec items and 4 of 4 faults passing, and every failed row is in `signoff/pending`. The oscillator core and the ring each ended in SIGNOFF PASS. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics; lna_s11 is the schematic LNA by its definition; the model rows run the model with parameters from benches on the extracted core. The benches feed iref from a 20 uA source in parallel with 1 Mohm from VDD. With 20 uA alone the ring is slower at every code, so a die's quench_cal finds higher ring codes than these. Code 33 on the pins at tt with 20 uA alone puts the quench more than 2% under 10 MHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -31,19 +31,19 @@ Limits are the specification's, or the project's own where a row says so. The fi
 | rx_leakage | -30 dBm | -70.2 | -70.5 | -69.2 | -70.2 | -68.6 |
 | rx_ripple_errors | 0 bits | 0 | 0 | 0 | 0 | 0 |
 | ring_cal_error | 2 % | 0.74 | 0.75 | 0.51 | 0.56 | 0.68 |
-| ring_cal_low_supply_step (project, ff_cold at 1.94 V) | 2 % | | | | 0.56 | |
+| ring_cal_low_supply_step (project, ff_cold at 1.94 V) | 2 % | | | | 0.64 | |
 | bias_startup | 10 us | 1.08 | 1.33 | 1.49 | 1.22 | 1.14 |
 | lna_s11 | -10 dB | -15.4 | -14.3 | -12.7 | -13.7 | -12.6 |
 | sensitivity_estimate (stretch, estimate) | -75 dBm | **-68.4** | **-69.0** | **-67.3** | **-69.6** | **-67.5** |
 | search_time (model with the logic) | 100 us | 94.25 | 94.25 | 94.25 | 94.25 | 94.25 |
 | model_prbs_errors | 0 bits | 0 | 0 | 0 | 0 | 0 |
-| model_decisions, model_level | 0 bits, 2 dB | 0, 0.35 | | | | |
+| model_decisions, model_level | 0 bits, 2 dB | 0, 0.53 | | | | |
 | model_cal_error (project) | 2 % | 0.03 | 0.53 | 0.24 | 0.46 | 0.45 |
 | model_false_ones, model_misses (project, estimates, 10,000 quenches) | 1e-3 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | model_carrier_errors (project) | 0 bits | 0 | 0 | 0 | 0 | 0 |
 | rx_carrier_errors (project, -80 dBm carrier in the 0s) | 0 bits | 0 | | | | |
-| model_weak_one (project, -75 dBm 1) | 2 dB | 1.45 | | | | |
-| model_carrier_zero (project, error over its limit) | 1 | 0.52 | | | | |
+| model_weak_one (project, -75 dBm 1) | 2 dB | 1.78 | | | | |
+| model_carrier_zero (project, error over its limit) | 1 | 0.67 | | | | |
 | model_noise_rms (project, noisy 0-level rms against the seeded noisy run) | 1 dB | **4.15** | | | | |
 | noise_false_ones_estimate (project, seeded noisy run, estimate) | 1e-3 | 7e-186 | | | | |
 | gain_drift (project) | 0.03 dB/C | | **0.043** | **0.038** | **0.038** | **0.059** |
@@ -56,23 +56,42 @@ Limits are the specification's, or the project's own where a row says so. The fi
 | bias_settle (project) | 200 ns | **347** | 0 | **534** | 0 | **364** |
 | sro_gain_low, sro_gain_high (project, rx at the tail code) | 35 to 60 dB | 43.2 | 43.5 | 44.2 | 43.0 | 42.8 |
 | tank_resonance (project) | 10 MHz | 7.75 | 9.01 | 8.71 | 7.24 | 9.32 |
-| channel_loss (project) | 1 dB | 0.02 | 0.25 | 0.26 | 0.01 | 0.01 |
-| sro_detune_loss (project) | 5 dB | | | **12.1** | **8.4** | |
+| channel_loss (project) | 1 dB | 0.02 | 0.26 | 0.28 | 0.01 | 0.00 |
+| sro_detune_loss (project) | 5 dB | | | **12.1** | **8.2** | |
 | qbuf_off_ratio (project) | 0.1 | | | | 0.002 | |
 | tank_trim_step, tank_trim_rp_loss (project) | 20 MHz, 10 % | 19.45, 4.71 | 19.73, 5.16 | 19.68, 6.78 | 19.32, 3.03 | 19.37, 5.01 |
 | lna_dummy_noise_share (sens) | | 12.0 % | 10.5 % | 12.9 % | 10.7 % | 13.6 % |
 | det_grow_level (project) | 92 mV min | 143 | 152 | 130 | 149 | 130 |
 | noise_window_estimate (project, estimate) | 26 dB min | 30.8 | 32.5 | 28.7 | 34.8 | 29.1 |
-| rx_mismatch_errors (project, 5 samples, separate run on 203e487) | 0 bits | **0, 0, 2, 4, 0** | | | | |
-| rx_mismatch_margin (project, same run) | 10 dB min | **44.7, 47.4, -60, 32.9, 41.9** | | | | |
+| rx_mismatch_errors (project, 5 samples, codes on pins) | 0 bits | **0, 0, 2, 4, 0** | | | | |
+| rx_mismatch_margin (project, same samples) | 10 dB min | **44.7, 47.4, -60, 32.9, 41.9** | | | | |
 
-Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`, which also holds the rows not measured here and the project's own open items. Not in sweep S8: the mismatch samples (rx_mismatch_errors and rx_mismatch_margin, from a separate run at tt on 203e487, ring_cal_mismatch, comp_offset_sigma), the planted faults, the logic and flow rows, and the drawn cells' own configurations. `signoff run signoff/sro.toml` and `signoff run signoff/ring.toml` on commit c423efa ended in SIGNOFF PASS (DRC, LVS, the planted cross-gate fault caught, the cells alone simulated), and ring_cal_mismatch on f7bdc0f read 0.011 to 0.866% over 20 samples (`doc/design_notes.md`). The logic bench passes 54 cases and 234 searches in Icarus and Verilator.
+Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`, which also holds the rows not measured here and the project's own open items. C9 also ran ring_cal_mismatch (0.011 to 0.866% over 20 samples), comp_offset_sigma (3.72 mV over 20 samples), the logic bench (54 cases and 234 searches in Icarus and Verilator, every logic row met), the flow (every flow row met), the four planted faults of the receiver configuration (each failed its rows), and `signoff run` of `signoff/sro.toml` and `signoff/ring.toml` (DRC, LVS, the planted cross-gate fault caught, the cells alone simulated).
 
 The long records outside CI are in `doc/records/` and `doc/noise_runs.md`; `make crossings` was not rerun on the noise-mode circuits, and `make ripple-mismatch` on 203e487 ran no receiver: the tail search stopped in each of its 3 samples (signoff/pending).
 
 ### CPU time
 
-In sweep S8, eight runs at a time on 8 cores, the benches printed (CPU seconds a run): rx 611 to 789, rx_ripple 470 to 879, rx_typ 355 to 371, the model 383 to 446 without the transistor comparison (tt, with it, is longer), ring_cal 75 to 90, bias 129 to 219, ring_ripple 63 to 79 (no row reads it; it is not in CI), comp_offset 17 to 21, det 17 to 27, and sens, tank_cal, lna, lna_mute and tank_load under 14. Summed over the runs CI makes this is about 270 CPU-minutes, over the 180-minute budget; it is listed in `signoff/pending` as ci_cpu_time with its cause.
+C9's benches printed 13,915 CPU-seconds, 231.9 CPU-minutes, against the 180 of the budget. The budget is not met and is listed in `signoff/pending` as ci_cpu_time. C8, the same benches on commit 12e2951, printed 290.5 CPU-minutes, so the sum moves by a quarter between runs on this machine. Each bench's share of C9, in CPU-seconds over all its runs:
+
+| Bench | Runs | CPU s | Share |
+|---|---|---|---|
+| model (tt 1,501 with its transistor runs) | 5 | 3,091 | 22.2% |
+| rx_ripple | 5 | 2,922 | 21.0% |
+| rx | 5 | 2,409 | 17.3% |
+| rx_typ (nominal and 5 mismatch samples) | 6 | 1,761 | 12.7% |
+| ring_cal (5 corners, 20 mismatch samples, 1.94 V) | 26 | 1,247 | 9.0% |
+| bias | 5 | 868 | 6.2% |
+| comp_offset (20 mismatch samples at tt) | 20 | 497 | 3.6% |
+| flow | 1 | 400 | 2.9% |
+| planted faults (ring base-ratio slip on model 266 and on ring_cal 246, logic window 10, LNA degeneration 3) | 16 | 524 | 3.8% |
+| det | 5 | 105 | 0.8% |
+| sens | 5 | 30 | 0.2% |
+| tank_cal | 5 | 25 | 0.2% |
+| logic_verilator, logic | 2 | 31 | 0.2% |
+| tank_load, lna, lna_mute | 15 | 8 | 0.1% |
+
+The drawn cells' own decks (`benches/sro_alone.sp`, `benches/ring_alone.sp`) are run by `signoff` itself and print no CPU time. Their spec checks took 19 and 27 s of wall time in C9.
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 

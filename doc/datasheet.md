@@ -78,7 +78,7 @@ The calibration logic's ports:
 
 ## Performance
 
-Figures are from sweep S8 (doc/design_notes.md): `signoff sim signoff/receiver.toml` with every receiver bench at the five corners of the locked limits and --samples 0, on the tree that became commit 203e487. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with res and cap high, ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C) with res and cap low. Receiver rows simulate the drawn oscillator core and ring from their extraction (capacitance only), with the LNA, quench buffer, detector, replica and comparator as schematics, at the codes the benches find at each corner. Mismatch figures come from the runs named beside them. The benches feed iref from a 20 uA source in parallel with 1 Mohm from VDD. With 20 uA alone the ring is slower at every code, so a die's quench_cal finds higher ring codes than these. Code 33 on the pins at tt with 20 uA alone puts the quench more than 2% under 10 MHz. No full CI run of these circuits was made before this datasheet was written. Bold figures miss their limit.
+Figures are from CI run C9 (doc/design_notes.md), unless a figure names another run. C9 was `.ci/run` on a clean clone of commit 3f92601. Its `signoff run signoff/receiver.toml` ran every row at the five corners of the locked limits, with the mismatch samples. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and ss_hot (1.62 V, 85 C) with res and cap high, ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C) with res and cap low. Receiver rows simulate the drawn oscillator core and ring from their extraction (capacitance only), with the LNA, quench buffer, detector, replica and comparator as schematics, at the codes the benches find at each corner. The benches feed iref from a 20 uA source in parallel with 1 Mohm from VDD. With 20 uA alone the ring is slower at every code, so a die's quench_cal finds higher ring codes than these. Code 33 on the pins at tt with 20 uA alone puts the quench more than 2% under 10 MHz. Bold figures miss their limit.
 
 | Corner | Ring code | Tank code | Tail code | Tank at the code | Gain over the on-phase | Power |
 |---|---|---|---|---|---|---|
@@ -97,20 +97,20 @@ Figures are from sweep S8 (doc/design_notes.md): `signoff sim signoff/receiver.t
 | Bit errors, -57 dBm with a 100 mV p-p 24 MHz square wave on VDD | 0 | 0 | 0 (every corner) | | extracted core |
 | 1s decided in silent bits under the square wave | 0 | 0 | 0 (every corner) | | extracted core |
 | Average power while receiving | 10 mW | 5.47 mW | | | extracted core |
-| Quench frequency error after calibration | 2% | 0.74% | 0.75% (ss_cold) | 0.011 to 0.866% (20 samples, ring_cal on commit f7bdc0f) | extracted ring |
-| Same at ff_cold and 1.94 V | 2% | | 0.56% | | extracted ring |
+| Quench frequency error after calibration | 2% | 0.74% | 0.75% (ss_cold) | 0.011 to 0.866% (20 samples at tt) | extracted ring |
+| Same at ff_cold and 1.94 V | 2% | | 0.64% | | extracted ring |
 | Tail reference start-up after a 1 us supply ramp | 10 us | 1.08 us | 1.49 us (ss_hot) | | extracted core |
 | S11, 2.40 to 2.48 GHz | -10 dB | -15.4 dB | -12.6 dB (ff_hot) | | schematic LNA |
 | Search time, model with the logic | 100 us | 94.25 us | 94.25 us | | model |
 | Model bit errors, 32-bit PRBS at -60 dBm | 0 | 0 | 0 (every corner) | | model |
 | Model against transistors, 12 decisions that differ | 0 | 0 | | | model and extracted core |
-| Model against transistors, smallest 1 | 2 dB | 0.35 dB | | | model and extracted core |
+| Model against transistors, smallest 1 | 2 dB | 0.53 dB | | | model and extracted core |
 | Model's calibrated frequency error | 2% | 0.03% | 0.53% (ss_cold) | | model |
 | Sensitivity at a bit error rate of 1e-3 (stretch, estimate from .noise) | -75 dBm | **-68.4 dBm** | **-67.3 dBm (ss_hot)** | | schematic LNA, extracted core |
 
-The five mismatch samples of the receiver with the codes on pins (rx_mismatch_errors, rx_mismatch_margin) were not part of sweep S8. A separate run of them at tt on commit 203e487 decoded in samples 1, 2 and 5 and **lost 2 and 4 bits in samples 3 and 4**: the codes on the pins are the nominal ones, and at about 43 dB of gain the tail current's mismatch and the reference's settling cost those samples their 1s (signoff/pending). A die is meant to find its own codes.
+At tt, the five mismatch samples of the receiver with the codes on pins (rx_mismatch_errors, rx_mismatch_margin) decoded in samples 1, 2 and 5 and **lost 2 and 4 bits in samples 3 and 4**: the codes on the pins are the nominal ones, and at about 43 dB of gain the tail current's mismatch and the reference's settling cost those samples their 1s (signoff/pending). A die is meant to find its own codes.
 
-The project's own rows, from the same sweep:
+The project's own rows, from the same run:
 
 | Figure | Limit | tt | Worst (corner) | Netlist |
 |---|---|---|---|---|
@@ -120,17 +120,17 @@ The project's own rows, from the same sweep:
 | On-phase spread under the square wave | 3% | 0.94% | 1.56% (ss_cold) | extracted core |
 | Regenerative gain over the on-phase, at the tail code | 35 to 60 dB | 43.2 dB | 42.8 (ff_hot) to 44.2 dB (ss_hot) | extracted core |
 | Tank resonance at the found code, from 2.44 GHz | 10 MHz | 7.75 MHz | 9.32 MHz (ff_hot) | extracted core |
-| Channel loss at the found code | 1 dB | 0.02 dB | 0.26 dB (ss_hot) | extracted core |
-| Gain loss over carriers from 2.30 to 2.58 GHz | 5 dB | | **12.1 dB (ss_hot)**, **8.4 dB (ff_cold)** | extracted core |
+| Channel loss at the found code | 1 dB | 0.02 dB | 0.28 dB (ss_hot) | extracted core |
+| Gain loss over carriers from 2.30 to 2.58 GHz | 5 dB | | **12.1 dB (ss_hot)**, **8.2 dB (ff_cold)** | extracted core |
 | Gain drift, codes found at one end of -20 to 85 C | 0.03 dB/C | | **0.059 dB/C (ff_hot)** | model's benches, extracted core |
 | Tail reference settled within 5% | 200 ns | **347 ns** | **534 ns (ss_hot)** | extracted core |
 | Tail current outside the on-phase over the start-up current | 0.1 | | 0.002 (ff_cold) | extracted core |
 | Seed of a -60 dBm 1 over the rms noise seed (.noise) | 26 dB min | 30.8 dB | 28.7 dB (ss_hot) | schematic LNA, extracted core |
 | LNA dummy's share of the tank's noise | | 12.0% | 13.6% (ff_hot) | schematic LNA |
-| Comparator offset, with the followers | 5 mV sigma | 3.72 mV (20 samples, C7) | | schematic |
+| Comparator offset, with the followers | 5 mV sigma | 3.72 mV (20 samples) | | schematic |
 | Detector level of a burst grown to 0.4 V per side | 92 mV min | 143 mV | 130 mV (ff_hot) | schematic |
 
-The calibration logic passes its self-checking bench in Icarus and in Verilator (54 cases, 234 searches, no failed check) and its reset test (no unknown output). Through the stock OpenROAD flow on sky130_fd_sc_hd it routes with no DRC or antenna violation, and with a 5% derate its worst setup and hold slacks are 43.5 and 1.02 ns at the slow corner (ss, 100 C, 1.60 V) and 47.9 and 0.17 ns at the fast corner (ff, -40 C, 1.95 V), with clk_ref at 100 ns and qclk at 50 ns (signoff run of the logic and flow rows on commit 8fb1a4d).
+The calibration logic passes its self-checking bench in Icarus and in Verilator (54 cases, 234 searches, no failed check) and its reset test (no unknown output). Through the stock OpenROAD flow on sky130_fd_sc_hd it routes with no DRC or antenna violation, and with a 5% derate its worst setup and hold slacks are 43.5 and 1.02 ns at the slow corner (ss, 100 C, 1.60 V) and 47.9 and 0.17 ns at the fast corner (ff, -40 C, 1.95 V), with clk_ref at 100 ns and qclk at 50 ns (signoff run of the logic and flow rows on commit 8fb1a4d; C9's logic and flow rows read the same slacks).
 
 ## Curves
 
@@ -158,11 +158,11 @@ The curves are made by `scripts/plot_curves.py`, `scripts/plot_rx.py` and `scrip
 
 ## Supply ripple
 
-With a 100 mV p-p, 24 MHz square wave on VDD and -57 dBm, the receiver decodes at every corner in sweep S8, with the largest 0 at 8.4 mV. The ring's on-phase is timed on stage 2's ramp from ground to an NMOS threshold, with its control mirrors held to their rails, and spreads by 0.66 to 1.56% under the square wave (it spread by 9.3 to 13.8 ns at ss_hot before). The mismatch record (`make ripple-mismatch`, three samples at tt) is in doc/records/ripple_mismatch.md.
+With a 100 mV p-p, 24 MHz square wave on VDD and -57 dBm, the receiver decodes at every corner in C9, with the largest 0 at 8.4 mV. The ring's on-phase is timed on stage 2's ramp from ground to an NMOS threshold, with its control mirrors held to their rails, and spreads by 0.66 to 1.56% under the square wave (it spread by 9.3 to 13.8 ns at ss_hot before). The mismatch record (`make ripple-mismatch`, three samples at tt) is in doc/records/ripple_mismatch.md.
 
 ## Noise
 
-ngspice transients are noiseless, so what thermal noise does to a silent bit is given by estimates: the real-number model at the found codes over 10,000 silent and 10,000 -60 dBm quenches a corner, and at tt the seeded noisy transistor run, which checks the model. All are from sweep S8.
+ngspice transients are noiseless, so what thermal noise does to a silent bit is given by estimates: the real-number model at the found codes over 10,000 silent and 10,000 -60 dBm quenches a corner, and at tt the seeded noisy transistor run, which checks the model. All are from C9.
 
 | Estimate | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -173,10 +173,10 @@ ngspice transients are noiseless, so what thermal noise does to a silent bit is 
 | Model, gain at the found tail code | 42.7 dB | 43.8 dB | 43.1 dB | 42.8 dB | 43.0 dB |
 | Model, gain window where both estimates are at most 1e-3 | 31.8 to 50.1 dB | 30.0 to 48.5 dB | 32.4 to 49.7 dB | 31.0 to 50.0 dB | 33.7 to 50.7 dB |
 | Model, lowest carrier at which both are at most 1e-3 (stretch -75 dBm) | -68.6 dBm | -72.1 dBm | -68.2 dBm | -69.9 dBm | -67.1 dBm |
-| Model, codes found at the other end of -20 to 85 C: false 1s counted | | 0 | 0 | 0 | 3 |
+| Model, codes found at the other end of -20 to 85 C: false 1s counted | | 0 | 0 | 0 | 4 |
 | .noise, seed of a 1 over the rms noise seed | 30.8 dB | 32.5 dB | 28.7 dB | 34.8 dB | 29.1 dB |
 
-A probability of 0 counted means none in 10,000, which bounds it near 3e-4 at 95% confidence; the fitted figures are the model's extrapolation. At tt the transistors check the model: the smallest 1 within 0.35 dB, a -75 dBm 1 within 1.45 dB, the 0 level of a -80 dBm carrier within 1.57 mV, and every -80 dBm carrier bit decided 0. The seeded noisy transistor run at tt (nine silent bits, three 1s) decided no false 1 and no miss, with its 0 levels at 1.89 mV rms against the model's 3.04 mV: the model reads the noise 4.15 dB higher, outside the 1 dB of its row (listed in signoff/pending), so its false-1 estimates lean pessimistic. Before the noise mode the model estimated false-1 probabilities of 0.0024 to 0.64 over the corners (C6 and C7).
+A probability of 0 counted means none in 10,000, which bounds it near 3e-4 at 95% confidence; the fitted figures are the model's extrapolation. At tt the transistors check the model: the smallest 1 within 0.53 dB, a -75 dBm 1 within 1.78 dB, the 0 level of a -80 dBm carrier within 2.02 mV, and every -80 dBm carrier bit decided 0. The seeded noisy transistor run at tt (nine silent bits, three 1s) decided no false 1 and no miss, with its 0 levels at 1.89 mV rms against the model's 3.04 mV: the model reads the noise 4.15 dB higher, outside the 1 dB of its row (listed in signoff/pending), so its false-1 estimates lean pessimistic. Before the noise mode the model estimated false-1 probabilities of 0.0024 to 0.64 over the corners (C6 and C7).
 
 ## Known limits
 
