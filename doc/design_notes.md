@@ -815,6 +815,7 @@ In sweep S8, with eight runs at a time on 8 cores, rx printed 611 to 789 s a cor
 - `.ci/run` on a clean clone of commit 3f92601 (C9) exited 0 after 42.7 minutes on 8 cores, with the same verdicts as C8. The receiver ended in SIGNOFF OPEN with 56 of 62 spec items and 4 of 4 faults passing, and its six failed rows had the same worst figures as C8's. Both drawn cells ended in SIGNOFF PASS. The README's and the datasheet's figures are C9's, read from its `values.csv` and the benches' logs.
 - Its benches printed 13,915 CPU-seconds, 231.9 CPU-minutes, against C8's 290.5 for the same benches. The README gives each bench's share. The sum is over 180 either way (signoff/pending, ci_cpu_time).
 - Where C9 differs from sweep S8 in the digits the documents show: channel_loss at ss_cold and ss_hot read 0.26 and 0.28 dB (S8 0.25 and 0.26), and sro_detune_loss at ff_cold read 8.24 dB (S8 8.43). The sweep's rx read five carriers at every corner, where 203e487 and later read five only at ss_hot and ff_cold, which may explain ss_cold but not the other two. The model's comparison with the transistors at tt read 0.53 dB for the smallest 1 (S8 0.35), 1.78 dB for a -75 dBm 1 (1.45) and 2.02 mV for the carrier's 0 (1.57 mV, a ratio of 0.67 against 0.52). All three are met. The sweep's model run at tt started on a tree between two commits. None of these differences was traced further. The model's own figures (gain, windows, fits, noise rms) are the same. In the drift case the model counted 4 false 1s at ff_hot (S8 3), and the carrier estimates there read 0.109 (ss_hot) and 0.319 (ff_hot), against S8's 0.108 and 0.305.
+- `.ci/run` on a clean clone of commit 7a5ba38 (C10), which changed only documents after C9, exited 0 after 41.6 minutes with the same verdicts. Its `values.csv` is identical to C9's in row, place and value, and its benches printed 244.6 CPU-minutes.
 - ring_cal_low_supply_step reads 0.642%, as in the quench ring section. The README and the datasheet had given 0.56%, which is ff_cold's ring_cal_error, in its place. Both now give 0.64%.
 
 ### Mismatch
