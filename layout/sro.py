@@ -199,7 +199,8 @@ def tail_half(half):
     # gate bar, strapped in li under the source stripes
     bar_y = 0.95
     half.box("poly", x0 + STRIPE, bar_y - 0.2, -x0 - STRIPE, TAIL_Y - 0.15)
-    half.box("npc", x0 + STRIPE, bar_y - 0.185, -x0 - STRIPE, bar_y + 0.185)
+    first = x0 + STRIPE + TAIL_L / 2
+    half.box("npc", first - 0.185, bar_y - 0.185, -first + 0.185, bar_y + 0.185)   # licon.15: 0.1 round each end licon
     for k in range(12):
         x = x0 + STRIPE + k * (TAIL_L + STRIPE) + TAIL_L / 2
         half.box("licon", x - 0.085, bar_y - 0.085, x + 0.085, bar_y + 0.085)

@@ -211,6 +211,7 @@ The wire-load capacitors have left `cells/sro.spice`. `signoff/sro.toml` judges 
 ### Failures met on the way
 
 - KLayout found nsdm.1 at both ends of each pair row. The dummies had implant boxes of their own, 0.05 um from the row's, against a 0.38 um spacing. One nsdm box now covers each row with its dummies.
+- The kit's full KLayout deck (sky130A.lydrc with its front-end rules on) found licon.15 at the two end contacts of each tail gate bar, which signoff's KLayout DRC did not report. The npc box stopped at the poly's ends, 0.065 um from those contacts against 0.1 um. The npc box now reaches 0.185 um past the end contacts; the extracted netlist is the same as before, and `signoff run signoff/sro.toml` passes. The same deck still marks licon.12 twice on the trim switches' diffusions, m3.3ab 4 times and m4.5ab 54 times in the core, and m3.3ab 3 times and m4.5ab 8 times in the ring; these markers were not examined or changed.
 - Magic found capm.11 at the top of each met3 strap. The strap ended 1.0 um below the MIM, and met3 of another net must stay 1.34 um from capm. The MIMs moved out by 0.5 um and the straps now end 1.5 um from capm.
 - The extracted core runs at 2.418 GHz at tt in sro_alone, where the schematic gave 2.479 GHz with its old wire loads and 2.488 GHz without them. Most of the difference is the fringe between the MIM plates (38.9 fF of the 43.8 fF between outp and outn, in an extraction of the MIM layers alone), which the old 15 fF per side to ground did not model.
 
