@@ -199,10 +199,9 @@ def tail_half(half):
     # gate bar, strapped in li under the source stripes
     bar_y = 0.95
     half.box("poly", x0 + STRIPE, bar_y - 0.2, -x0 - STRIPE, TAIL_Y - 0.15)
-    first = x0 + STRIPE + TAIL_L / 2
-    half.box("npc", first - 0.185, bar_y - 0.185, -first + 0.185, bar_y + 0.185)   # licon.15: 0.1 round each end licon
-    for k in range(12):
-        x = x0 + STRIPE + k * (TAIL_L + STRIPE) + TAIL_L / 2
+    contacts = [x0 + STRIPE + k * (TAIL_L + STRIPE) + TAIL_L / 2 for k in range(12)]
+    half.box("npc", contacts[0] - 0.185, bar_y - 0.185, contacts[-1] + 0.185, bar_y + 0.185)   # licon.15: 0.1 round each contact
+    for x in contacts:
         half.box("licon", x - 0.085, bar_y - 0.085, x + 0.085, bar_y + 0.085)
     half.box("li", -TAIL_X - 0.165, bar_y - 0.165, TAIL_X + 0.165, bar_y + 0.165)
     for side in (-1, 1):
