@@ -211,7 +211,7 @@ The wire-load capacitors have left `cells/sro.spice`. `signoff/sro.toml` judges 
 ### Failures met on the way
 
 - KLayout found nsdm.1 at both ends of each pair row. The dummies had implant boxes of their own, 0.05 um from the row's, against a 0.38 um spacing. One nsdm box now covers each row with its dummies.
-- The kit's full KLayout deck (sky130A.lydrc with its front-end rules on) found licon.15 at the two end contacts of each tail gate bar, which signoff's KLayout DRC did not report. The npc box stopped at the poly's ends, 0.065 um from those contacts against 0.1 um. The npc box now reaches 0.185 um past the end contacts; the extracted netlist is the same as before, and `signoff run signoff/sro.toml` passes. The same deck still marks licon.12 twice on the trim switches' diffusions, m3.3ab 4 times and m4.5ab 54 times in the core, and m3.3ab 3 times and m4.5ab 8 times in the ring; these markers were not examined or changed.
+- The kit's full KLayout deck (sky130A.lydrc with its front-end rules on, run outside CI in KLayout 0.30.8 on the GDS of commit 4407b7c) found licon.15 at the two end contacts of each tail gate bar, which signoff's KLayout DRC did not report. The npc box stopped at the poly's ends, 0.065 um from those contacts against 0.1 um. The npc box now reaches 0.185 um past the end contacts. On the GDS of commit 9c4189c the same deck marks no licon.15, the extracted netlist is the same as before, and `signoff run signoff/sro.toml` passes. That run of the deck still marks licon.12 twice on the trim switches' diffusions, m3.3ab 4 times and m4.5ab 54 times in the core, and m3.3ab 3 times and m4.5ab 8 times in the ring; these markers were not examined or changed.
 - Magic found capm.11 at the top of each met3 strap. The strap ended 1.0 um below the MIM, and met3 of another net must stay 1.34 um from capm. The MIMs moved out by 0.5 um and the straps now end 1.5 um from capm.
 - The extracted core runs at 2.418 GHz at tt in sro_alone, where the schematic gave 2.479 GHz with its old wire loads and 2.488 GHz without them. Most of the difference is the fringe between the MIM plates (38.9 fF of the 43.8 fF between outp and outn, in an extraction of the MIM layers alone), which the old 15 fF per side to ground did not model.
 
@@ -818,6 +818,12 @@ In sweep S8, with eight runs at a time on 8 cores, rx printed 611 to 789 s a cor
 - Where C9 differs from sweep S8 in the digits the documents show: channel_loss at ss_cold and ss_hot read 0.26 and 0.28 dB (S8 0.25 and 0.26), and sro_detune_loss at ff_cold read 8.24 dB (S8 8.43). The sweep's rx read five carriers at every corner, where 203e487 and later read five only at ss_hot and ff_cold, which may explain ss_cold but not the other two. The model's comparison with the transistors at tt read 0.53 dB for the smallest 1 (S8 0.35), 1.78 dB for a -75 dBm 1 (1.45) and 2.02 mV for the carrier's 0 (1.57 mV, a ratio of 0.67 against 0.52). All three are met. The sweep's model run at tt started on a tree between two commits. None of these differences was traced further. The model's own figures (gain, windows, fits, noise rms) are the same. In the drift case the model counted 4 false 1s at ff_hot (S8 3), and the carrier estimates there read 0.109 (ss_hot) and 0.319 (ff_hot), against S8's 0.108 and 0.305.
 - `.ci/run` on a clean clone of commit 7a5ba38 (C10), which changed only documents after C9, exited 0 after 41.6 minutes with the same verdicts. Its `values.csv` is identical to C9's in row, place and value, and its benches printed 244.6 CPU-minutes.
 - ring_cal_low_supply_step reads 0.642%, as in the quench ring section. The README and the datasheet had given 0.56%, which is ff_cold's ring_cal_error, in its place. Both now give 0.64%.
+
+### CI run C11
+
+- `.ci/run` on a clean clone of commit 541c563 (C11), which moved the npc box of the tail gate bar and left the extracted netlist as it was, exited 0 after about 39.5 minutes on 8 cores. The receiver ended in SIGNOFF OPEN with 56 of 62 spec items and 4 of 4 faults passing, with the same six failed rows and worst figures as C9, and both drawn cells ended in SIGNOFF PASS.
+- Every figure in the README's table reads the same in C11's `values.csv` and rx logs (found codes) as in C9. The README's table, its run list and its CPU table now name C11. The datasheet's figures were not reread against C11 and still name C9.
+- Its benches printed 14,034 CPU-seconds, 233.9 CPU-minutes: rx 3,155 s, rx_ripple 3,091, the model 2,662 (tt 1,220). The sum is over 180 (signoff/pending, ci_cpu_time).
 
 ### Mismatch
 
