@@ -19,7 +19,7 @@ The oscillator core and the ring with its DAC are drawn (`layout/`), pass Magic 
 
 ## Results
 
-Limits are the specification's, or the project's own where a row says so. The figures are from CI run C11 (`doc/design_notes.md`): `.ci/run` on a clean clone of commit 541c563 with `shared/` beside it, which exited 0 after about 39.5 minutes on 8 cores. Every figure in the table is the same as in C9 (commit 3f92601), the run that the datasheet cites. C11's `signoff run signoff/receiver.toml` ran every row at the corners the locked limits give, with the mismatch samples and the planted faults, at the codes that the benches find at each corner. The receiver ended in SIGNOFF OPEN, with 56 of 62 spec items and 4 of 4 faults passing, and every failed row is in `signoff/pending`. The oscillator core and the ring each ended in SIGNOFF PASS. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics; lna_s11 is the schematic LNA by its definition; the model rows run the model with parameters from benches on the extracted core. The benches feed iref from a 20 uA source in parallel with 1 Mohm from VDD. With 20 uA alone the ring is slower at every code, so a die's quench_cal finds higher ring codes than these. Code 33 on the pins at tt with 20 uA alone puts the quench more than 2% under 10 MHz.
+Limits are the specification's, or the project's own where a row says so. The figures are from CI run C12 (`doc/design_notes.md`): `.ci/run` on a clean clone of commit 815a529 with `shared/` beside it, which exited 0 after about 36 minutes on 8 cores. Every figure in the table is the same as in C9 (commit 3f92601), the run that the datasheet cites. C12's `signoff run signoff/receiver.toml` ran every row at the corners the locked limits give, with the mismatch samples and the planted faults, at the codes that the benches find at each corner. The receiver ended in SIGNOFF OPEN, with 56 of 62 spec items and 4 of 4 faults passing, and every failed row is in `signoff/pending`. The oscillator core and the ring each ended in SIGNOFF PASS. The receiver rows are simulated on the extracted oscillator core and ring, with the LNA, qbuf, detector, replica and comparator as schematics; lna_s11 is the schematic LNA by its definition; the model rows run the model with parameters from benches on the extracted core. The benches feed iref from a 20 uA source in parallel with 1 Mohm from VDD. With 20 uA alone the ring is slower at every code, so a die's quench_cal finds higher ring codes than these. Code 33 on the pins at tt with 20 uA alone puts the quench more than 2% under 10 MHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -66,32 +66,32 @@ Limits are the specification's, or the project's own where a row says so. The fi
 | rx_mismatch_errors (project, 5 samples, codes on pins) | 0 bits | **0, 0, 2, 4, 0** | | | | |
 | rx_mismatch_margin (project, same samples) | 10 dB min | **44.7, 47.4, -60, 32.9, 41.9** | | | | |
 
-Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`, which also holds the rows not measured here and the project's own open items. C11 also ran ring_cal_mismatch (0.011 to 0.866% over 20 samples), comp_offset_sigma (3.72 mV over 20 samples), the logic bench (54 cases and 234 searches in Icarus and Verilator, every logic row met), the flow (every flow row met), the four planted faults of the receiver configuration (each failed its rows), and `signoff run` of `signoff/sro.toml` and `signoff/ring.toml` (DRC, LVS, the planted cross-gate fault caught, the cells alone simulated).
+Figures in bold miss their limit and are listed, with their causes and attempts, in `signoff/pending`, which also holds the rows not measured here and the project's own open items. C12 also ran ring_cal_mismatch (0.011 to 0.866% over 20 samples), comp_offset_sigma (3.72 mV over 20 samples), the logic bench (54 cases and 234 searches in Icarus and Verilator, every logic row met), the flow (every flow row met), the four planted faults of the receiver configuration (each failed its rows), and `signoff run` of `signoff/sro.toml` and `signoff/ring.toml` (DRC, LVS, the planted cross-gate fault caught, the cells alone simulated).
 
 The long records outside CI are in `doc/records/` and `doc/noise_runs.md`; `make crossings` was not rerun on the noise-mode circuits, and `make ripple-mismatch` on 203e487 ran no receiver: the tail search stopped in each of its 3 samples (signoff/pending).
 
 ### CPU time
 
-C11's benches printed 14,034 CPU-seconds, 233.9 CPU-minutes, against the 180 of the budget. The budget is not met and is listed in `signoff/pending` as ci_cpu_time. C9 printed 231.9 CPU-minutes and C8 290.5 for the same benches, so the sum moves by a quarter between runs on this machine. Each bench's share of C11, in CPU-seconds over all its runs:
+C12's benches printed 12,468 CPU-seconds, 207.8 CPU-minutes, against the 180 of the budget. The budget is not met and is listed in `signoff/pending` as ci_cpu_time. C11 printed 233.9 CPU-minutes, C9 231.9 and C8 290.5 for the same benches, so the sum moves by two fifths between runs on this machine. Each bench's share of C12, in CPU-seconds over all its runs:
 
 | Bench | Runs | CPU s | Share |
 |---|---|---|---|
-| rx | 5 | 3,155 | 22.5% |
-| rx_ripple | 5 | 3,091 | 22.0% |
-| model (tt 1,220 with its transistor runs) | 5 | 2,662 | 19.0% |
-| rx_typ (nominal and 5 mismatch samples) | 6 | 1,715 | 12.2% |
-| ring_cal (5 corners, 20 mismatch samples, 1.94 V) | 26 | 1,169 | 8.3% |
-| bias | 5 | 767 | 5.5% |
-| comp_offset (20 mismatch samples at tt) | 20 | 468 | 3.3% |
-| flow | 1 | 365 | 2.6% |
-| planted faults (ring base-ratio slip on model 225 and on ring_cal 210, logic window 8, LNA degeneration 3) | 16 | 446 | 3.2% |
-| det | 5 | 97 | 0.7% |
-| sens | 5 | 35 | 0.2% |
+| rx | 5 | 2,838 | 22.8% |
+| rx_ripple | 5 | 2,653 | 21.3% |
+| model (tt 1,101 with its transistor runs) | 5 | 2,240 | 18.0% |
+| rx_typ (nominal and 5 mismatch samples) | 6 | 1,695 | 13.6% |
+| ring_cal (5 corners, 20 mismatch samples, 1.94 V) | 26 | 996 | 8.0% |
+| bias | 5 | 580 | 4.7% |
+| comp_offset (20 mismatch samples at tt) | 20 | 533 | 4.3% |
+| flow | 1 | 323 | 2.6% |
+| planted faults (ring base-ratio slip on model 216 and on ring_cal 204, logic window 9, LNA degeneration 3) | 16 | 432 | 3.5% |
+| det | 5 | 93 | 0.7% |
+| sens | 5 | 31 | 0.2% |
 | tank_cal | 5 | 24 | 0.2% |
-| logic_verilator, logic | 2 | 33 | 0.2% |
-| tank_load, lna, lna_mute | 15 | 7 | 0.05% |
+| logic_verilator, logic | 2 | 20 | 0.2% |
+| tank_load, lna, lna_mute | 15 | 7 | 0.06% |
 
-The drawn cells' own decks (`benches/sro_alone.sp`, `benches/ring_alone.sp`) are run by `signoff` itself and print no CPU time. Their spec checks took 13 and 19 s of wall time in C11.
+The drawn cells' own decks (`benches/sro_alone.sp`, `benches/ring_alone.sp`) are run by `signoff` itself and print no CPU time. Their spec checks took 18 and 24 s of wall time in C12.
 
 ![Receiver at typical](doc/rx_typ_tt.png)
 

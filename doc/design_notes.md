@@ -819,11 +819,12 @@ In sweep S8, with eight runs at a time on 8 cores, rx printed 611 to 789 s a cor
 - `.ci/run` on a clean clone of commit 7a5ba38 (C10), which changed only documents after C9, exited 0 after 41.6 minutes with the same verdicts. Its `values.csv` is identical to C9's in row, place and value, and its benches printed 244.6 CPU-minutes.
 - ring_cal_low_supply_step reads 0.642%, as in the quench ring section. The README and the datasheet had given 0.56%, which is ff_cold's ring_cal_error, in its place. Both now give 0.64%.
 
-### CI run C11
+### CI runs C11 and C12
 
 - `.ci/run` on a clean clone of commit 541c563 (C11), which moved the npc box of the tail gate bar and left the extracted netlist as it was, exited 0 after about 39.5 minutes on 8 cores. The receiver ended in SIGNOFF OPEN with 56 of 62 spec items and 4 of 4 faults passing, with the same six failed rows and worst figures as C9, and both drawn cells ended in SIGNOFF PASS.
-- Every figure in the README's table reads the same in C11's `values.csv` and rx logs (found codes) as in C9. The README's table, its run list and its CPU table now name C11. The datasheet's figures were not reread against C11 and still name C9.
+- Every figure in the README's table reads the same in C11's `values.csv` and rx logs (found codes) as in C9. The datasheet's figures were not reread against C11 and still name C9.
 - Its benches printed 14,034 CPU-seconds, 233.9 CPU-minutes: rx 3,155 s, rx_ripple 3,091, the model 2,662 (tt 1,220). The sum is over 180 (signoff/pending, ci_cpu_time).
+- `.ci/run` on a clean clone of commit 815a529 (C12), which after C11 changed only how `layout/sro.py` writes the npc box (KLayout's LayoutDiff finds the GDS identical) and documents, exited 0 after about 36 minutes with the same verdicts. Its `values.csv` is identical to C11's in row, place and value, and its rx logs give the same found codes. Its benches printed 12,468 CPU-seconds, 207.8 CPU-minutes (rx 2,838 s, rx_ripple 2,653, the model 2,240), still over 180. The README's table, run list and CPU table name C12.
 
 ### Mismatch
 
